@@ -1,0 +1,82 @@
+Clavarn A2 loop gain with its divider, broken between X and INM
+
+* SUPPLY AND PINS
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Ibias vdd ibias {ibias}
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vtest test_src 0 0
+Rtest test_src test 1k
+
+* ELECTRODE
+Vsrc src 0 dc {vref}
+Rel src el {rel}
+Cel el in {cel}
+
+* BLOCKS
+XA1 in inn out vd vs pbias vdd 0 clavarn_a1
+XA2 vs inm aout x vdr nbias vdd 0 clavarn_a2
+XFB in inn out vref 0 clavarn_fb
+XBIAS ibias en test vref inn out x aout vdr vd pbias nbias vdd 0 clavarn_bias
+
+* LOOP BREAK
+* The divider node X, its route and the bias block's switch are on the driver side.
+Vprobe x inm dc 0 ac 1
+Iprobe 0 inm dc 0 ac 0
+
+* WIRE LOADS
+XWIRES in inn vs out x vd vdr 0 clavarn_wires
+
+Cload out 0 {cload}
+
+.control
+save v(x) v(inm) i(vprobe)
+
+* VOLTAGE INJECTION
+ac dec 100 1 100meg
+let tv = -v(x)/v(inm)
+
+* CURRENT INJECTION
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 100 1 100meg
+let ti = -i(vprobe)/(1 + i(vprobe))
+
+* TIAN LOOP GAIN
+* With INM open, the well loop through A2 has a gain above one, so T is negative at
+* low frequency. The phase margin is the principal angle of -T, which needs no
+* unwrapping from that start.
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = db(t)
+let margin_deg = ph(-t)*180/pi
+let logf = ln(real(frequency))
+let points = length(loop_db)
+
+* UNITY CROSSINGS
+* Every downward crossing is checked, and the one with the least margin is reported.
+let unity_found = 0
+let pm = 1e3
+let fu = 0
+let k = 1
+while k < points
+  if loop_db[k] < 0
+    if loop_db[k-1] >= 0
+      let w = loop_db[k-1]/(loop_db[k-1] - loop_db[k])
+      let margin = margin_deg[k-1] + w*(margin_deg[k] - margin_deg[k-1])
+      if margin < pm
+        let pm = margin
+        let fu = exp(logf[k-1] + w*(logf[k] - logf[k-1]))
+      end
+      let unity_found = 1
+    end
+  end
+  let k = k + 1
+end
+
+if unity_found > 0
+  echo "phase_margin_deg = $&pm"
+  echo "unity_hz = $&fu"
+end
+.endc
+.end

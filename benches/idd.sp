@@ -1,0 +1,32 @@
+Clavarn supply current, enabled and idle
+
+* SUPPLY AND PINS
+* IBIAS is fed from VDD, so I(Vdd) includes the reference current.
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Ibias vdd ibias {ibias}
+Ven en_src 0 pwl(0 0 50u 0 50.01u {vdd})
+Ren en_src en 1k
+Vtest test_src 0 0
+Rtest test_src test 1k
+
+* ELECTRODE
+Vsrc src 0 dc {vref}
+Rel src el {rel}
+Cel el in {cel}
+
+XDUT in out vref ibias en test vdd 0 clavarn
+Cload out 0 {cload}
+
+.control
+save i(vdd)
+tran 1u 2m 0 5u
+let idd = -i(vdd)
+meas tran idd_mean avg idd from=1m to=2m
+meas tran idd_off avg idd from=10u to=45u
+let idd_ua = idd_mean*1e6
+let idd_off_na = idd_off*1e9
+echo "idd_ua = $&idd_ua"
+echo "idd_disabled_na = $&idd_off_na"
+.endc
+.end

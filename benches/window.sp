@@ -1,0 +1,81 @@
+clavarn_bias settle window after EN and TEST edges
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Ibias vdd ibias {ibias}
+
+* CONTROL INPUTS
+* EN rises at 50 us, then each case starts at least 300 us after the last window.
+Ven en_drive 0 PWL(0 0 50u 0 50.01u {vdd}
++ 1900u {vdd} 1900.01u 0 1930u 0 1930.01u {vdd}
++ 2300u {vdd} 2300.01u 0 2301u 0 2301.01u {vdd})
+Vtest test_drive 0 PWL(0 0 400u 0 400.01u {vdd} 750u {vdd} 750.01u 0
++ 1100u 0 1100.01u {vdd} 1130u {vdd} 1130.01u 0
++ 1500u 0 1500.01u {vdd} 1501u {vdd} 1501.01u 0)
+Ren en_drive en 1k
+Rtest test_drive test 1k
+
+* STAND-IN LOADS
+C1 inn out 1p
+C2 inn 0 10p
+Cout out 0 5p
+Rout out vref 1meg
+Cx x 0 1p
+Va2 a2_model 0 1.2
+Raout aout a2_model 1meg
+Vdr vdr_model 0 1.2
+Rbw vdr_model vdr 640k
+Cvd vd 0 2p
+
+Xbias ibias en test vref inn out x aout vdr vd pbias nbias vdd 0 clavarn_bias
+
+.control
+save v(xbias.window) v(vdd) v(vd) v(ibias)
+* The step is held to 50 ns because with longer steps the Schmitt trigger switches up to 1 us
+* early on the slow timer ramp.
+tran 100n 2600u 0 50n
+
+let half = v(vdd)[0] / 2
+
+* WINDOW LENGTHS
+* Each window is timed from the last edge of its case. A measure that fails keeps its old value,
+* so both results are preset to -1 and a case that fails either check prints no figure.
+set cases = ( en_us test_rise_us test_fall_us test_pulse30_us test_pulse1_us en_pulse30_us en_pulse1_us )
+compose last_edges values 50u 400u 750u 1130u 1501u 1930u 2301u
+let index = 0
+foreach case $cases
+  let edge = last_edges[index]
+  let probe_time = edge + 2u
+  let window_end = -1
+  let window_high = -1
+  meas tran window_end when v(xbias.window)=$&half fall=1 from=$&edge
+  meas tran window_high find v(xbias.window) at=$&probe_time
+  if window_end > edge and window_high > half
+    let length = (window_end - edge) * 1e6
+    echo "$case = $&length"
+  else
+    echo "$case missing"
+  end
+  let index = index + 1
+end
+
+* TIE AND BIAS LEVELS
+let vd_tie = -1
+let ibias_level = -1
+meas tran vd_tie find v(vd) at=45u
+meas tran ibias_level find v(ibias) at=350u
+if vd_tie > 0
+  let vd_tie_mv = (v(vdd)[0] - vd_tie) * 1e3
+  echo "vd_tie_mv = $&vd_tie_mv"
+else
+  echo "vd_tie_mv missing"
+end
+if ibias_level > 0
+  echo "ibias_v = $&ibias_level"
+else
+  echo "ibias_v missing"
+end
+.endc
+
+.end

@@ -1,0 +1,114 @@
+import math
+
+import numpy as np
+
+POINTS_PER_PERIOD = 8  # least samples per period of the highest harmonic
+OVERSAMPLE = 4  # uniform grid points per input sample
+
+
+def tone(t, y, f0, harmonic=1):
+    """Complex peak amplitude A of harmonic h of f0, with y ~ Re(A exp(j 2 pi h f0 t)).
+
+    The record's last whole periods of f0 are resampled onto a uniform grid,
+    and a single DFT bin is taken there, so DC and the other harmonics fall
+    on zeros of the bin.
+    """
+    t, y = _record(t, y)
+    if harmonic < 1 or int(harmonic) != harmonic:
+        raise ValueError(f"harmonic must be a positive integer, not {harmonic}")
+    harmonic = int(harmonic)
+    if not f0 > 0:
+        raise ValueError(f"f0 must be positive, not {f0}")
+
+    # WINDOW
+    periods = math.floor((t[-1] - t[0]) * f0 + 1e-6)
+    if periods < 1:
+        raise ValueError(f"record of {t[-1] - t[0]:.3g} s is shorter than one period")
+    start = t[-1] - periods / f0
+    first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
+    step = np.max(np.diff(t[first:]))
+    if step > 1.0 / (POINTS_PER_PERIOD * harmonic * f0):
+        raise ValueError(
+            f"time step of {step:.3g} s gives fewer than {POINTS_PER_PERIOD} points"
+            f" per period of harmonic {harmonic}"
+        )
+
+    # RESAMPLE
+    count = max(OVERSAMPLE * (t.size - first), 4 * POINTS_PER_PERIOD * harmonic * periods)
+    grid = start + np.arange(count) * (periods / f0) / count
+    uniform = np.interp(grid, t, y)
+
+    # SINGLE BIN
+    omega = 2 * np.pi * harmonic * f0
+    return 2.0 / count * np.sum(uniform * np.exp(-1j * omega * grid))
+
+
+def thd_dbc(t, y, f0, harmonics=10):
+    """THD = 20 log10( sqrt(sum |H_k|^2, k = 2..n) / |H_1| ), in dBc."""
+    if harmonics < 2:
+        raise ValueError("THD needs at least the second harmonic")
+    h1 = abs(tone(t, y, f0, 1))
+    if h1 == 0:
+        raise ValueError("no fundamental")
+    power = sum(abs(tone(t, y, f0, k)) ** 2 for k in range(2, harmonics + 1))
+    return 20 * math.log10(math.sqrt(power) / h1)
+
+
+def gain_db(t, vin, vout, f0):
+    """Gain = 20 log10( |Vout(f0)| / |Vin(f0)| ), in dB."""
+    vin_tone = abs(tone(t, vin, f0))
+    if vin_tone == 0:
+        raise ValueError("no input tone")
+    return 20 * math.log10(abs(tone(t, vout, f0)) / vin_tone)
+
+
+def admittance(v, i, f):
+    """From complex V and I (into the port) at f: Y = I/V, so
+    zin = |V/I|, cin = Im(Y) / (2 pi f) and gin = Re(Y).
+    """
+    v = np.asarray(v, dtype=complex)
+    i = np.asarray(i, dtype=complex)
+    f = np.asarray(f, dtype=float)
+    if np.any(f <= 0) or np.any(~np.isfinite(f)):
+        raise ValueError("frequency must be positive and finite")
+    if np.any(v == 0) or np.any(i == 0):
+        raise ValueError("port voltage and current must be nonzero")
+    y = i / v
+    zin_ohm = np.abs(v / i)
+    cin_f = y.imag / (2 * np.pi * f)
+    gin_s = y.real
+    return _scalar(zin_ohm), _scalar(cin_f), _scalar(gin_s)
+
+
+def worst(values, bound):
+    """Worst figure against a limit: the smallest for a "min" limit, the
+    largest for a "max" limit. Returns (name, value).
+    """
+    if bound not in ("min", "max"):
+        raise ValueError(f"bound must be 'min' or 'max', not {bound!r}")
+    if not values:
+        raise ValueError("no values")
+    for name, value in values.items():
+        if math.isnan(value):
+            raise ValueError(f"{name} is NaN")
+    pick = min if bound == "min" else max
+    name = pick(values, key=values.__getitem__)
+    return name, values[name]
+
+
+def _record(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise ValueError("t and y must be one-dimensional and of equal length")
+    if t.size < 2:
+        raise ValueError("record has fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise ValueError("record holds NaN or infinite values")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not increasing")
+    return t, y
+
+
+def _scalar(array):
+    return array.item() if array.ndim == 0 else array

@@ -1,0 +1,59 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from clavarn.measure import gain_db, thd_dbc
+from clavarn.raw import RawError, read_raw
+
+F0 = 1e3  # test tone
+RECORD = 8e-3  # analysed tail of the transient
+
+
+def main():
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        return fail("SIGNOFF_DIR is not set")
+    path = Path(directory) / "tran.raw"
+
+    try:
+        vectors = read_raw(path)
+    except FileNotFoundError:
+        return fail(f"{path} is missing")
+    except RawError as error:
+        return fail(str(error))
+    for name in ("time", "v(src)", "v(out)"):
+        if name not in vectors:
+            return fail(f"{path} has no vector {name}")
+
+    # TAIL
+    # The tail starts at the last point at or before its nominal start, so
+    # that the analysis window can be interpolated across its first edge.
+    time = vectors["time"].real
+    start = time[-1] - RECORD
+    if time[0] > start + 1e-12:
+        return fail(f"{path} holds {time[-1] - time[0]:.4g} s, fewer than {RECORD:g} s")
+    first = int(np.searchsorted(time, start + 1e-12, side="right")) - 1
+    time = time[first:]
+    source = vectors["v(src)"].real[first:]
+    output = vectors["v(out)"].real[first:]
+
+    try:
+        gain = gain_db(time, source, output, F0)
+        thd = thd_dbc(time, output, F0)
+    except ValueError as error:
+        return fail(f"{path}: {error}")
+
+    print(f"gain_db = {gain:.4f}")
+    print(f"thd_dbc = {thd:.3f}")
+    return 0
+
+
+def fail(message):
+    print(f"post_tran: {message}", file=sys.stderr)
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+* Clavarn A2, well driver following VS with a gain just above one
+
+.subckt clavarn_a2 INP INM AOUT X VDR NBIAS VDD VSS
+
+* TAIL
+XMT1 TL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 NMOS units, 2 uA
+XMT2 TL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* INPUT PAIR
+* The non-inverting input is on the diode side of the mirror. INM is tied to X
+* in the top and kept apart here so that the loop can be broken in a testbench.
+* The pair sits in an isolated p-well with its body on the tail, so its Cgb is
+* bootstrapped and does not load X.
+XMN1 DA INP TL TL sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 200 um2, nfet flicker is high
+XMN2 AOUT INM TL TL sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to MN1
+
+* MIRROR
+* lvt keeps the mirror diode above the pair drains at 1.62 V.
+XMP3 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, VSG about 0.5 V
+XMP4 AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* GAIN DIVIDER
+* k = 1 + Cb/Ca, with MN2's gate and the pseudo-resistor adding to Cb. Cb sets
+* the net input capacitance near 20 fF at tt.
+XCA AOUT X sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF
+XCB X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; trims k, see the zin bench
+
+* COMPENSATION
+XCAO AOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF, holds the A2 crossover near 2 MHz
+
+* PR_A2
+* Wells sit at each element's midpoint, so no junction on X has DC bias.
+XMR1 X RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; regular Vt, above 1e11 Ohm to 70 C
+XMR2 RB RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR3 RB RC RC RC sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR4 AOUT RC RC RC sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WELL DRIVE BANDWIDTH
+* R_bw with the well, guard and CBW sets a pole near 100 kHz from passives alone.
+XRBW AOUT VDR VSS sky130_fd_pr__res_high_po w=0.35 l=690 ; about 640 kOhm
+XCBW VDR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, with about 0.5 pF of well and guard
+
+.ends clavarn_a2

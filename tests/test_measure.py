@@ -1,0 +1,272 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from clavarn.measure import admittance, gain_db, thd_dbc, tone, worst
+from clavarn.raw import read_raw
+from test_raw import write_raw
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parents[1]
+F0 = 1e3
+
+
+def jittered_time(periods, points_per_period, seed):
+    """Sorted, non-uniform time points from 0 to periods / F0."""
+    count = periods * points_per_period
+    step = 1 / (F0 * points_per_period)
+    rng = np.random.default_rng(seed)
+    time = np.arange(count + 1) * step + rng.uniform(-0.4, 0.4, count + 1) * step
+    time[0], time[-1] = 0.0, periods / F0
+    return time
+
+
+def synthesised(time, harmonics, amplitude=5e-3, offset=0.6):
+    """offset + amplitude * sum of 10^(dBc/20) cos(k w t + phase)."""
+    omega = 2 * np.pi * F0
+    wave = offset + amplitude * np.cos(omega * time)
+    for k, (dbc, phase) in harmonics.items():
+        wave += amplitude * 10 ** (dbc / 20) * np.cos(k * omega * time + phase)
+    return wave
+
+
+# INPUT ADMITTANCE
+
+
+def test_admittance_of_ngspice_rc(tmp_path):
+    resistance, capacitance = 2e9, 50e-15
+    subprocess.run(
+        ["ngspice", "-b", str(CASES / "rc_admittance.sp")],
+        cwd=tmp_path, check=True, capture_output=True,
+    )
+    for name in ("rc_admittance.raw", "rc_admittance_ascii.raw"):
+        vectors = read_raw(tmp_path / name)
+        zin, cin, gin = admittance(vectors["v(in)"][0], vectors["i(vsense)"][0], vectors["frequency"][0])
+
+        omega = 2 * np.pi * 1e3
+        expected_z = 1 / abs(1 / resistance + 1j * omega * capacitance)
+        assert zin == pytest.approx(expected_z, rel=1e-3)
+        assert cin == pytest.approx(capacitance, rel=1e-3)
+        assert gin == pytest.approx(1 / resistance, rel=1e-3)
+
+
+def test_admittance_of_series_rc():
+    resistance, capacitance, frequency = 1e6, 1e-12, 1e3
+    omega = 2 * np.pi * frequency
+    voltage = 0.01 * np.exp(0.4j)
+    current = voltage / (resistance + 1 / (1j * omega * capacitance))
+    zin, cin, gin = admittance(voltage, current, frequency)
+
+    tau = omega * resistance * capacitance
+    assert zin == pytest.approx(math.hypot(resistance, 1 / (omega * capacitance)), rel=1e-9)
+    assert cin == pytest.approx(capacitance / (1 + tau**2), rel=1e-9)
+    assert gin == pytest.approx(omega * tau * capacitance / (1 + tau**2), rel=1e-9)
+
+
+def test_admittance_refuses_zero_frequency():
+    with pytest.raises(ValueError):
+        admittance(1.0, 1e-9j, 0.0)
+
+
+# TONES, THD AND GAIN
+
+
+HARMONICS = {2: (-46.0, 0.7), 3: (-52.0, -2.1)}
+EXPECTED_THD = 10 * math.log10(10 ** (-46 / 10) + 10 ** (-52 / 10))
+
+
+def test_tone_amplitude_and_phase():
+    time = jittered_time(10, 400, seed=1)
+    wave = synthesised(time, HARMONICS)
+    first = tone(time[5:], wave[5:], F0)
+    second = tone(time, wave, F0, harmonic=2)
+    assert abs(first) == pytest.approx(5e-3, rel=1e-4)
+    assert np.angle(first) == pytest.approx(0.0, abs=1e-3)
+    assert abs(second) == pytest.approx(5e-3 * 10 ** (-46 / 20), rel=1e-3)
+    assert np.angle(second) == pytest.approx(0.7, abs=1e-2)
+
+
+def test_thd_of_synthesised_tone():
+    time = jittered_time(10, 400, seed=2)
+    # A record that is not a whole number of periods long must still work.
+    time = time[time > 0.37e-3]
+    wave = synthesised(time, HARMONICS)
+    assert EXPECTED_THD == pytest.approx(-45.03, abs=0.01)
+    assert thd_dbc(time, wave, F0) == pytest.approx(EXPECTED_THD, abs=0.1)
+
+
+def test_thd_ignores_harmonic_phase_and_sign():
+    time = jittered_time(8, 400, seed=3)
+    reference = thd_dbc(time, synthesised(time, HARMONICS), F0)
+    flipped = {k: (dbc, phase + np.pi) for k, (dbc, phase) in HARMONICS.items()}
+    shifted = {2: (-46.0, 0.0), 3: (-52.0, 1.0)}
+    for harmonics in (flipped, shifted):
+        assert thd_dbc(time, synthesised(time, harmonics), F0) == pytest.approx(reference, abs=0.01)
+    inverted = 1.2 - synthesised(time, HARMONICS)
+    assert thd_dbc(time, inverted, F0) == pytest.approx(reference, abs=0.01)
+
+
+def test_thd_of_pure_tone_is_low():
+    time = jittered_time(8, 400, seed=4)
+    assert thd_dbc(time, synthesised(time, {}), F0) < -90
+
+
+def test_gain_of_known_tone():
+    time = jittered_time(8, 400, seed=5)
+    source = synthesised(time, {})
+    output = 0.6 + 0.05 * np.cos(2 * np.pi * F0 * time - 0.3)
+    assert gain_db(time, source, output, F0) == pytest.approx(20.0, abs=0.01)
+    inverted = 0.6 - (output - 0.6)
+    assert gain_db(time, source, inverted, F0) == pytest.approx(20.0, abs=0.01)
+    assert gain_db(time, output, source, F0) == pytest.approx(-20.0, abs=0.01)
+
+
+def test_tone_refuses_short_record():
+    time = np.linspace(0, 0.9 / F0, 500)
+    with pytest.raises(ValueError, match="shorter than one period"):
+        tone(time, np.cos(2 * np.pi * F0 * time), F0)
+
+
+def test_tone_refuses_coarse_sampling():
+    time = np.linspace(0, 4 / F0, 4 * 60 + 1)
+    wave = np.cos(2 * np.pi * F0 * time)
+    assert abs(tone(time, wave, F0, harmonic=5)) < 1e-3
+    with pytest.raises(ValueError, match="points"):
+        tone(time, wave, F0, harmonic=10)
+    with pytest.raises(ValueError):
+        thd_dbc(time, wave, F0, harmonics=10)
+
+
+def test_tone_refuses_nan():
+    time = np.linspace(0, 2 / F0, 201)
+    wave = np.cos(2 * np.pi * F0 * time)
+    wave[50] = np.nan
+    with pytest.raises(ValueError):
+        tone(time, wave, F0)
+
+
+# WORST CASE
+
+
+@pytest.mark.parametrize(
+    "values",
+    [
+        {"tt": 20.1, "ss_cold": 19.7, "ff_hot": 20.4},
+        {"ff_hot": 20.4, "ss_cold": 19.7, "tt": 20.1},
+    ],
+)
+def test_worst_in_both_orders(values):
+    assert worst(values, "min") == ("ss_cold", 19.7)
+    assert worst(values, "max") == ("ff_hot", 20.4)
+
+
+def test_worst_with_negative_figures():
+    values = {"tt": -45.2, "ss_cold": -41.0, "ff_hot": -48.3}
+    assert worst(values, "max") == ("ss_cold", -41.0)
+    assert worst(dict(reversed(values.items())), "min") == ("ff_hot", -48.3)
+
+
+def test_worst_refuses_bad_input():
+    with pytest.raises(ValueError):
+        worst({}, "min")
+    with pytest.raises(ValueError):
+        worst({"tt": 1.0, "ss_cold": float("nan")}, "max")
+    with pytest.raises(ValueError):
+        worst({"tt": 1.0}, "typ")
+
+
+# POST_TRAN
+
+
+def run_post_tran(directory):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if directory is not None:
+        env["SIGNOFF_DIR"] = str(directory)
+    return subprocess.run(
+        [sys.executable, "-m", "clavarn.post_tran"],
+        cwd=ROOT, env=env, capture_output=True, text=True,
+    )
+
+
+def figures(stdout):
+    lines = stdout.splitlines()
+    assert len(lines) == 2
+    found = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines)
+    assert list(found) == ["gain_db", "thd_dbc"]
+    return {name: float(value) for name, value in found.items()}
+
+
+def tran_vectors(duration=12e-3, extra=True):
+    time = jittered_time(round(duration * F0), 200, seed=6)
+    source = synthesised(time, {})
+    output = synthesised(time, {2: (-40.0, 1.0)}, amplitude=0.05)
+    vectors = {"time": time, "v(src)": source, "v(out)": output}
+    if extra:
+        vectors["v(xdut.vd)"] = np.full_like(time, 1.2)
+    return vectors
+
+
+def test_post_tran_prints_both_figures(tmp_path):
+    write_raw(tmp_path / "tran.raw", tran_vectors())
+    result = run_post_tran(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert found["thd_dbc"] == pytest.approx(-40.0, abs=0.1)
+
+
+def test_post_tran_on_ngspice_record(tmp_path):
+    subprocess.run(
+        ["ngspice", "-b", str(CASES / "tran_tone.sp")],
+        cwd=tmp_path, check=True, capture_output=True,
+    )
+    result = run_post_tran(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert found["thd_dbc"] == pytest.approx(-40.0, abs=0.1)
+
+
+def test_post_tran_missing_file(tmp_path):
+    result = run_post_tran(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "tran.raw" in result.stderr
+
+
+def test_post_tran_without_directory():
+    result = run_post_tran(None)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_post_tran_missing_vector(tmp_path):
+    vectors = tran_vectors()
+    del vectors["v(src)"]
+    write_raw(tmp_path / "tran.raw", vectors)
+    result = run_post_tran(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "v(src)" in result.stderr
+
+
+def test_post_tran_short_record(tmp_path):
+    write_raw(tmp_path / "tran.raw", tran_vectors(duration=7e-3))
+    result = run_post_tran(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_post_tran_truncated_file(tmp_path):
+    path = write_raw(tmp_path / "tran.raw", tran_vectors())
+    path.write_bytes(path.read_bytes()[:-16])
+    result = run_post_tran(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
