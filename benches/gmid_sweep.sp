@@ -26,6 +26,14 @@ XN8 dn g 0 0 sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 
 XN10 dn g 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide bin, one table per L
 XN20 dn g 0 0 sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide bin, one table per L
 
+* NFET_01V8_LVT
+XV1 dn g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide bin, one table per L
+XV2 dn g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide bin, one table per L
+XV4 dn g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide bin, one table per L
+XV8 dn g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide bin, one table per L
+XV10 dn g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide bin, one table per L
+XV20 dn g 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide bin, one table per L
+
 * PFET_01V8_LVT
 XL1 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide bin, one table per L
 XL2 dp gp 0 0 sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide bin, one table per L
@@ -51,6 +59,7 @@ set wr_vecnames
 foreach l 1 2 4 8 10 20
   foreach p id gm gds cgg cgs cgd cgb vth
     save @m.xn{$l}.msky130_fd_pr__nfet_01v8[{$p}]
+    save @m.xv{$l}.msky130_fd_pr__nfet_01v8_lvt[{$p}]
     save @m.xl{$l}.msky130_fd_pr__pfet_01v8_lvt[{$p}]
     save @m.xp{$l}.msky130_fd_pr__pfet_01v8[{$p}]
   end
@@ -72,6 +81,18 @@ foreach l 1 2 4 8 10 20
   let cgb = -@m.xn{$l}.msky130_fd_pr__nfet_01v8[cgb]
   let vth = abs(@m.xn{$l}.msky130_fd_pr__nfet_01v8[vth])
   wrdata build/gmid/nfet_01v8_l{$l}.txt id gm gds cgg cgs cgd cgb vth
+end
+
+foreach l 1 2 4 8 10 20
+  let id = abs(@m.xv{$l}.msky130_fd_pr__nfet_01v8_lvt[id])
+  let gm = @m.xv{$l}.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gds = @m.xv{$l}.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let cgg = @m.xv{$l}.msky130_fd_pr__nfet_01v8_lvt[cgg]
+  let cgs = -@m.xv{$l}.msky130_fd_pr__nfet_01v8_lvt[cgs]
+  let cgd = -@m.xv{$l}.msky130_fd_pr__nfet_01v8_lvt[cgd]
+  let cgb = -@m.xv{$l}.msky130_fd_pr__nfet_01v8_lvt[cgb]
+  let vth = abs(@m.xv{$l}.msky130_fd_pr__nfet_01v8_lvt[vth])
+  wrdata build/gmid/nfet_01v8_lvt_l{$l}.txt id gm gds cgg cgs cgd cgb vth
 end
 
 foreach l 1 2 4 8 10 20

@@ -7,7 +7,7 @@ WIDTH = 10.0  # um, width of every swept device
 COLUMNS = ["v-sweep", "id", "gm", "gds", "cgg", "cgs", "cgd", "cgb", "vth"]
 PER_WIDTH = {"id", "gm", "gds", "cgg", "cgs", "cgd", "cgb"}
 POINTS = 181  # VGS from 0 to 1.8 V in 10 mV steps
-DEVICES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
+DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 LENGTHS = (1, 2, 4, 8, 10, 20)
 
 

@@ -1,11 +1,11 @@
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from clavarn.raw import RawError, read_raw
+from clavarn.post import read_run
+from clavarn.post import fail as post_fail
+from clavarn.raw import RawError
 
 # Each noise source has one total, input-referred and integrated over the band.
 MOSFET = re.compile(r"v\(inoise_total\.m\.xdut\.(.+)\.msky130_fd_pr__\w+\)")
@@ -41,16 +41,13 @@ def shares(vectors):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        return fail("SIGNOFF_DIR is not set")
-    path = Path(directory) / "noise.raw"
     try:
-        result = shares(read_raw(path))
-    except FileNotFoundError:
-        return fail(f"{path} is missing")
-    except (RawError, KeyError, IndexError) as error:
-        return fail(f"{path}: {error}")
+        path, vectors = read_run("noise.raw")
+        result = shares(vectors)
+    except RawError as error:
+        return fail(str(error))
+    except (KeyError, IndexError) as error:
+        return fail(f"{path}: no {error}")
 
     for key in ("a1", "a2", "pr", "bias"):
         if key not in result:
@@ -60,8 +57,7 @@ def main():
 
 
 def fail(message):
-    print(f"post_noise: {message}", file=sys.stderr)
-    return 1
+    return post_fail("post_noise", message)
 
 
 if __name__ == "__main__":

@@ -1,26 +1,19 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from clavarn.measure import gain_db, thd_dbc
-from clavarn.raw import RawError, read_raw
+from clavarn.post import read_run
+from clavarn.post import fail as post_fail
+from clavarn.raw import RawError
 
 F0 = 1e3  # test tone
 RECORD = 8e-3  # analysed tail of the transient
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        return fail("SIGNOFF_DIR is not set")
-    path = Path(directory) / "tran.raw"
-
     try:
-        vectors = read_raw(path)
-    except FileNotFoundError:
-        return fail(f"{path} is missing")
+        path, vectors = read_run("tran.raw")
     except RawError as error:
         return fail(str(error))
     for name in ("time", "v(src)", "v(out)"):
@@ -51,8 +44,7 @@ def main():
 
 
 def fail(message):
-    print(f"post_tran: {message}", file=sys.stderr)
-    return 1
+    return post_fail("post_tran", message)
 
 
 if __name__ == "__main__":

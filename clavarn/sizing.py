@@ -47,19 +47,20 @@ def main():
     # Its input-referred flicker goes as (gm3/gm1)^2 / (W L), that is as 1/L^2 at a
     # fixed current density, so each device is two of the kit's longest (L = 20 um)
     # in series. The pair is looked up as one L = 20 um device of half the width.
-    mirror = device("A1 mirror 2x20/20", "nfet_01v8", 20, 2 * uA, 20 / 2)
+    mirror = device("A1 mirror 2x40/20", "nfet_01v8_lvt", 20, 2 * uA, 40 / 2)
     rows.append(mirror)
 
     # A1 STAGE 2
     # 8 uA puts the second pole near 2 MHz, so A1 also holds as a follower in the
     # settle window. W5 = ID5 / (ID/W at the mirror's VGS) for each of two devices,
     # so the first-stage output sits at the mirror's level without systematic offset.
-    stage2_w = 4 * uA / Table("nfet_01v8", 8).at_vgs("id", mirror["vgs"])
-    stage2 = device("A1 stage 2, each", "nfet_01v8", 8, 4 * uA, stage2_w)
+    stage2_w = 4 * uA / Table("nfet_01v8_lvt", 8).at_vgs("id", mirror["vgs"])
+    stage2 = device("A1 stage 2, each", "nfet_01v8_lvt", 8, 4 * uA, stage2_w)
     rows.append(stage2)
 
     # A2 PAIR AND BIAS UNITS
     rows.append(device("A2 pair", "nfet_01v8", 10, 1 * uA, 200 / 10))
+    rows.append(device("A2 mirror", "pfet_01v8_lvt", 8, 1 * uA, 32))
     rows.append(device("PMOS bias unit", "pfet_01v8", 4, 1 * uA, 8))
     rows.append(device("NMOS bias unit", "nfet_01v8", 20, 1 * uA, 4))
 

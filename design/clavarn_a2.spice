@@ -15,13 +15,14 @@ XMN1 DA INP TL TL sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40
 XMN2 AOUT INM TL TL sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to MN1
 
 * MIRROR
-* lvt keeps the mirror diode above the pair drains at 1.62 V.
-XMP3 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, VSG about 0.5 V
-XMP4 AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt and a wide device keep the diode high enough that the pair holds 0.2 V of
+* drain headroom at sf, 1.62 V, 0 C. L = 8 um keeps A2's gain, which sets k.
+XMP3 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 1 uA, VSG about 0.55 V
+XMP4 AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * GAIN DIVIDER
 * k = 1 + Cb/Ca, with MN2's gate and the pseudo-resistor adding to Cb. Cb sets
-* the net input capacitance near 20 fF at tt.
+* the net input capacitance near 16 fF at tt.
 XCA AOUT X sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF
 XCB X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; trims k, see the zin bench
 

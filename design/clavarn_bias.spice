@@ -80,7 +80,8 @@ XMWBP windowb window VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 p
 
 * SETTLE SWITCHES
 * Each well sits at the DC level of the pseudo-resistor node it touches. S_set's
-* well is on OUT, not VREF, because A1's offset puts INN off VREF but never off OUT.
+* well is on OUT, not VREF, because A1's offset moves INN off VREF, while INN
+* follows OUT through PR_fb.
 XMSET INN windowb OUT OUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, 0.6 V of drive still gives 36 kOhm at ss_cold
 XMSA2 X windowb AOUT AOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, 6 kOhm at AOUT of 1 V
 XMSOUT OUT enb VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds 5 pF only, little injection

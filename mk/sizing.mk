@@ -3,7 +3,7 @@ NGSPICE ?= ngspice
 PYTHON ?= python3
 
 GMID_DIR := build/gmid
-GMID_DEVICES := nfet_01v8 pfet_01v8 pfet_01v8_lvt
+GMID_DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 GMID_LENGTHS := 1 2 4 8 10 20
 GMID_TABLES := $(foreach d,$(GMID_DEVICES),$(foreach l,$(GMID_LENGTHS),$(GMID_DIR)/$(d)_l$(l).txt))
 

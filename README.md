@@ -46,20 +46,20 @@ From `signoff run signoff/clavarn.toml` at the three corners of CI (tt at 1.8 V 
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| \|Zin\| at 1 kHz | at least 1 | 7.09 | 6.32 | 5.12 | GOhm |
-| Net input capacitance at 1 kHz | at least 0 | 17.4 | 19.5 | 28.5 | fF |
-| \|Zin\|, worst of 30 mismatch samples at tt | at least 0.5 | 6.84 | | | GOhm |
-| \|Zin\| at tt (stretch) | at least 5 | 7.09 | | | GOhm |
-| Lowest gain, 10 Hz to 10 kHz | at least 19 | 20.01 | 20.01 | 20.02 | dB |
-| Highest gain, 10 Hz to 10 kHz | at most 21 | 20.07 | 20.07 | 20.08 | dB |
-| THD, 10 mVpp at 1 kHz, transient | at most -40 | -74.9 | -75.1 | -65.6 | dBc |
-| Input-referred noise, 10 Hz to 10 kHz | at most 8 | 5.46 | 5.02 | 6.10 | uVrms |
+| \|Zin\| at 1 kHz | at least 1 | 7.55 | 6.93 | 7.75 | GOhm |
+| Net input capacitance at 1 kHz | at least 0 | 15.6 | 16.5 | 16.2 | fF |
+| \|Zin\|, worst of 30 mismatch samples at tt | at least 0.5 | 7.06 | | | GOhm |
+| \|Zin\| at tt (stretch) | at least 5 | 7.55 | | | GOhm |
+| Lowest gain, 10 Hz to 10 kHz | at least 19 | 20.01 | 20.01 | 20.00 | dB |
+| Highest gain, 10 Hz to 10 kHz | at most 21 | 20.07 | 20.07 | 20.07 | dB |
+| THD, 10 mVpp at 1 kHz, transient | at most -40 | -75.0 | -75.1 | -65.5 | dBc |
+| Input-referred noise, 10 Hz to 10 kHz | at most 8 | 5.09 | 4.62 | 5.79 | uVrms |
 | Supply current, enabled and idle | at most 20 | 16.0 | | | uA |
-| TEST input current ratio at 1 kHz | at least 5 | 26.9 | 25.8 | 18.1 | |
-| Transient gain at 1 kHz | 19 to 21 | 20.01 | 20.01 | 20.03 | dB |
-| A1 phase margin | at least 45 | 82.0 | 87.2 | 76.6 | deg |
-| A2 phase margin | at least 45 | 77.3 | 77.7 | 77.3 | deg |
-| BCN gain margin, worst of 10 kOhm and 1 MOhm electrode | at least 6 | 12.6 | 13.2 | 11.9 | dB |
+| TEST input current ratio at 1 kHz | at least 5 | 28.6 | 28.2 | 27.4 | |
+| Transient gain at 1 kHz | 19 to 21 | 20.01 | 20.01 | 20.01 | dB |
+| A1 phase margin | at least 45 | 79.1 | 84.3 | 73.4 | deg |
+| A2 phase margin | at least 45 | 66.7 | 67.1 | 67.7 | deg |
+| BCN gain margin, worst of 10 kOhm and 1 MOhm electrode | at least 6 | 12.5 | 13.1 | 11.7 | dB |
 | Model against transistors, \|Zin\| | at most 25 | not built | | | % |
 
 The project's own rows hold the settle window between 50 and 100 us after the last EN or TEST edge (56 to 90 us), the DC levels of IN, INN and X within 5 mV (0.09 mV at most), OUT within 20 mV of its later level 1 ms after EN rises (1.1 mV at most), and V_D no more than 0.3 V below VS after EN (0.09 V at most). The `.noise` figure leaves out the pseudo-resistors, whose kit model has no noise at zero bias (design review, DR5). Runs at the crossing corners outside CI are in doc/outside_ci.md.
