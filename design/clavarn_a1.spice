@@ -24,9 +24,9 @@ XMN4A N1 N2 N4 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.5
 XMN4B N4 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * SECOND STAGE
-* 8 uA puts the second pole near 2 MHz, so that A1 is also stable as a follower
+* 8 uA puts the second pole near 3 MHz, so that A1 is also stable as a follower
 * while the settle window shorts INN to OUT.
-XMN5 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 4 uA each at the mirror's VGS, about 1/gm5 = 9 kOhm
+XMN5 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 4 uA each at the mirror's VGS, 1/gm5 of the pair about 9 kOhm
 XMN6 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XML1 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 PMOS units, 8 uA
 XML2 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
