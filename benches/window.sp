@@ -28,7 +28,7 @@ Vdr vdr_model 0 1.2
 Rbw vdr_model vdr 640k
 Cvd vd 0 2p
 
-Xbias ibias en test vref inn out x aout vdr vd pbias nbias vdd 0 clavarn_bias
+Xbias ibias en test vref inn out x aout vdr vd pbias nbias setb vdd 0 clavarn_bias
 
 .control
 save v(xbias.window) v(vdd) v(vd) v(ibias)

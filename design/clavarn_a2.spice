@@ -23,8 +23,8 @@ XMP4 AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.
 * GAIN DIVIDER
 * k = 1 + Cb/Ca, with MN2's gate and the pseudo-resistor adding to Cb. Cb sets
 * the net input capacitance near 16 fF at tt.
-XCA AOUT X sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF
-XCB X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; trims k, see the zin bench
+XCA X AOUT sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, top plate on X
+XCB X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; top plate on X, trims k, see the zin bench
 
 * COMPENSATION
 XCAO AOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF, holds the A2 crossover near 2 MHz

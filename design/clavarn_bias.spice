@@ -1,5 +1,5 @@
 * clavarn bias and switches
-.subckt clavarn_bias IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS VDD VSS
+.subckt clavarn_bias IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB VDD VSS
 
 * INPUT BUFFERS
 * Logic devices are 0.5 um long because minimum-length ones leak about 0.3 uA in total at ff_hot.
@@ -75,15 +75,15 @@ XMSN3 VDD window sn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 XMSP1 window timer sp VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for a steady threshold
 XMSP2 sp timer VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for a steady threshold
 XMSP3 VSS window sp VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets the lower threshold
-XMWBN windowb window VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMWBP windowb window VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
+XMWBN setb window VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
+XMWBP setb window VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
 
 * SETTLE SWITCHES
 * Each well sits at the DC level of the pseudo-resistor node it touches. S_set's
 * well is on OUT, not VREF, because A1's offset moves INN off VREF, while INN
 * follows OUT through PR_fb.
-XMSET INN windowb OUT OUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, 0.6 V of drive still gives 36 kOhm at ss_cold
-XMSA2 X windowb AOUT AOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, 6 kOhm at AOUT of 1 V
+XMSET INN setb OUT OUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, 0.6 V of drive still gives 36 kOhm at ss_cold
+XMSA2 X setb AOUT AOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, 6 kOhm at AOUT of 1 V
 XMSOUT OUT enb VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds 5 pF only, little injection
 
 * WELL SWITCHES

@@ -1,6 +1,6 @@
 * Clavarn gain network, 9:1 MIM feedback with pseudo-resistors for DC
 
-.subckt clavarn_fb IN INN OUT VREF VSS
+.subckt clavarn_fb IN INN OUT VREF SETB VSS
 
 * C1
 * Top plates face INN, so bottom-plate parasitics land on low-impedance nodes.
@@ -31,5 +31,10 @@ XMI1 IN IA IA IA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1
 XMI2 IB IA IA IA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI3 IB IC IC IC sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI4 VREF IC IC IC sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* S_IN
+* Closes in the settle window, so IN starts each window end at VREF behind a
+* source with no DC path. Its well is at VREF, so its junction on IN has no DC bias.
+XMSIN IN SETB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; smallest lvt, under 1 fF on IN
 
 .ends clavarn_fb
