@@ -8,14 +8,14 @@ BENCHES := zin gain tran noise idd test a1_loop a2_loop bcn_loop window
 CROSSINGS := ss_hot,ff_hot_low_vdd,ss_cold_low_rc,ff_hot_high_rc,tt_cold_high_vdd,sf_cold_low_rc,fs_hot_high_rc
 OUTSIDE_BENCHES := zin gain tran noise test a1_loop a2_loop bcn_loop window
 
-.PHONY: all typical test pending outside clean
+.PHONY: all typical test pending outside layout clean
 
 all: typical
 
 $(VENV)/.installed: pyproject.toml
 	rm -rf $(VENV)
 	$(SYSTEM_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test]'
+	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test,layout]'
 	touch $@
 
 # BENCHES AT TYPICAL
@@ -57,6 +57,10 @@ outside: $(VENV)/.installed
 	@printf '```\n' >> build/outside_ci.md
 	@mv build/outside_ci.md doc/outside_ci.md
 	@echo "doc/outside_ci.md written"
+
+# LAYOUT
+layout: $(VENV)/.installed
+	python3 layout/clavarn.py
 
 pending:
 	@echo "Pending (signoff/pending):"

@@ -73,7 +73,7 @@ make typical   # every bench at tt, then the results table
 make test      # pytest, then signoff run on each configuration in signoff/
 ```
 
-Both targets set up a Python environment in build/venv first. `make sizing` writes the gm/ID tables under build/gmid and prints the sizing table, and `make outside` reruns the benches at the crossing corners and rewrites doc/outside_ci.md.
+Both targets set up a Python environment in build/venv first. `make sizing` writes the gm/ID tables under build/gmid and prints the sizing table, `make outside` reruns the benches at the crossing corners and rewrites doc/outside_ci.md, and `make layout` draws the core with gdstk into build/gds/clavarn.gds.
 
 ## Repository
 
@@ -81,6 +81,7 @@ Both targets set up a Python environment in build/venv first. `make sizing` writ
 |---|---|
 | design/ | one block a file: clavarn (top), clavarn_a1, clavarn_a2, clavarn_fb, clavarn_bias |
 | benches/ | ngspice testbenches, the gm/ID sweep, the configuration of the crossing corners |
+| layout/ | the gdstk script that draws the core, with its device and wiring primitives |
 | clavarn/ | Python measurement (raw reader, tone, THD, gain, admittance, worst case, noise shares) and gm/ID sizing |
 | signoff/ | the locked limits, the configuration, the pending list |
 | tests/ | pytest, with inputs in tests/cases/ |
