@@ -451,15 +451,34 @@ def _tap_contacts(pen, box, end):
         pen.cuts(layer, row, size, spacing)
 
 
-def tap(cell, box, kind):
-    """An n-tap or p-tap strip on box, contacted along its length to li and met1."""
+def tap(cell, box, kind, metal=True):
+    """An n-tap or p-tap strip on box, contacted along its length to li and, with metal, to met1.
+
+    Without metal the strip stops at li, so that met1 may cross it; it then joins its
+    net through the well or the substrate alone.
+    """
     pen = Pen(cell)
     pen.rect(TAP, box)
     pen.rect(NSDM if kind == "n" else PSDM, grow(box, IMPLANT_ENCLOSURE))
-    _tap_contacts(pen, box, 0.0)
+    if metal:
+        _tap_contacts(pen, box, 0.0)
+        top = Terminal(MET1, pen.rect(MET1, box), "tap")
+    else:
+        _tap_licons(pen, box)
+        top = Terminal(LI, box, "tap")
     pen.rect(LI, box)
-    metal = pen.rect(MET1, box)
-    return Drawn({"tap": Terminal(MET1, metal, "tap")}, pen.box, diffusion=box)
+    return Drawn({"tap": top}, pen.box, diffusion=box)
+
+
+def _tap_licons(pen, box):
+    along_x = box[2] - box[0] >= box[3] - box[1]
+    middle = center(box)
+    half = LICON_SIZE / 2
+    if along_x:
+        row = (box[0] + LICON_TAP_END, snap(middle[1] - half), box[2] - LICON_TAP_END, snap(middle[1] - half) + LICON_SIZE)
+    else:
+        row = (snap(middle[0] - half), box[1] + LICON_TAP_END, snap(middle[0] - half) + LICON_SIZE, box[3] - LICON_TAP_END)
+    pen.cuts(LICON, row, LICON_SIZE, LICON_SPACING)
 
 
 def tap_ring(cell, inner, kind, width=TAP_WIDTH, well=False):
@@ -613,6 +632,490 @@ def cap_mim_m3_1(cell, origin, w, l):
     tab = (plate[2], plate[1], plate[2] + CAPM_TAB, plate[3])
     terminals = {"top": Terminal(MET4, top, "top"), "bottom": Terminal(MET3, tab, "bottom")}
     return Drawn(terminals, pen.box, keepout={MET3: grow(capm, CAPM_MET3_SPACING)})
+
+
+# BLOCK ROUTING
+TRACK = 0.32                      # band track and drop width, one via wide
+TRACK_PITCH = 0.7
+TRACK_SPACING = 0.3               # between device tracks inside a block
+PIN_SIZE = 1.0
+
+
+def via12(cell, at):
+    return via_stack(cell, at, MET1, MET2)
+
+
+def vbar(cell, layer, x, y0, y1, width=TRACK):
+    """Vertical bar of width centred on x from y0 to y1."""
+    return rect(cell, layer, (x - width / 2, min(y0, y1), x + width / 2, max(y0, y1)))
+
+
+def hbar(cell, layer, y, x0, x1, width=TRACK):
+    """Horizontal bar of width centred on y from x0 to x1."""
+    return rect(cell, layer, (min(x0, x1), y - width / 2, max(x0, x1), y + width / 2))
+
+
+class Band:
+    """Horizontal met1 tracks across the top of a block, one a net, reached by met2 drops.
+
+    A drop climbs on met2 from a via on a device terminal to its net's track. A pin
+    climbs from its net's track (or from its own start, for a net with no track) to the
+    block's top edge, where it ends in a square of PIN_SIZE.
+    """
+
+    def __init__(self, cell, nets, bottom):
+        self.cell = cell
+        self.y = {net: snap(bottom + TRACK / 2 + i * TRACK_PITCH) for i, net in enumerate(nets)}
+        self.top = bottom + len(nets) * TRACK_PITCH
+        self.drops = []
+        self.pins = []
+
+    def drop(self, net, x, y):
+        self.drops.append((net, snap(x), snap(y)))
+
+    def pin(self, name, net, x, y=None):
+        self.pins.append((name, net, snap(x), None if y is None else snap(y)))
+
+    def draw(self, top):
+        bars = []
+        for net, x, y in self.drops:
+            bars.append((net, (x - TRACK / 2, min(y, self.y[net]) - TRACK / 2, x + TRACK / 2, max(y, self.y[net]) + TRACK / 2)))
+        pins = {}
+        xs = sorted(x for _, _, x, _ in self.pins)
+        if any(b - a < PIN_SIZE + MET2_SPACING for a, b in zip(xs, xs[1:])):
+            raise ValueError(f"pins closer than {PIN_SIZE + MET2_SPACING} at {xs}")
+        for name, net, x, y in self.pins:
+            start = self.y[net] if y is None else y
+            bars.append((net, (x - TRACK / 2, start - TRACK / 2, x + TRACK / 2, top)))
+            box = (x - PIN_SIZE / 2, top - PIN_SIZE, x + PIN_SIZE / 2, top)
+            rect(self.cell, MET2, box)
+            pins[name] = (MET2, (box[:2], box[2:]))
+            label(self.cell, name, Terminal(MET2, box, name))
+        for i, (net_a, a) in enumerate(bars):
+            for net_b, b in bars[i + 1:]:
+                if net_a != net_b and a[0] < b[2] + TRACK_SPACING and b[0] < a[2] + TRACK_SPACING \
+                        and a[1] < b[3] + TRACK_SPACING and b[1] < a[3] + TRACK_SPACING:
+                    raise ValueError(f"drops of {net_a} and {net_b} collide at {a} and {b}")
+        for net, box in bars:
+            rect(self.cell, MET2, box)
+        for net, y in self.y.items():
+            xs = [x for n, x, _ in self.drops if n == net] + [x for _, n, x, y0 in self.pins if n == net and y0 is None]
+            if not xs:
+                continue
+            hbar(self.cell, MET1, y, min(xs) - TRACK / 2, max(xs) + TRACK / 2)
+            for x in xs:
+                via12(self.cell, (x, y))
+        return pins
+
+
+def block_pin(cell, pins, name, box):
+    rect(cell, MET2, box)
+    label(cell, name, Terminal(MET2, box, name))
+    pins[name] = (MET2, (box[:2], box[2:]))
+
+
+# A1
+PAIR_FINGER = 6.25                # W/nf of MP1 and MP2, four fingers a unit, four units a device
+PAIR_LENGTH = 4
+PAIR_GAP = 1.0
+MIRROR_GAP = 1.0
+
+
+def _pair(cell, x0, y0):
+    """MP1 (A, gate INP) and MP2 (B, gate INM) in ABBA over BAAB in the V_D well.
+
+    A dummy finger closes each end of each row, its gate, source and drain on the
+    ring. Each row has its gate and source tracks below and its drain tracks above;
+    the near and far tracks swap between the rows, so both devices see the same
+    wiring. Returns the well's ring, the west column of INP and the east exits.
+    """
+    rows = []
+    dummy_width = PAIR_LENGTH + 2 * SD_LENGTH
+    y = y0
+    for order in ("ABBA", "BAAB"):
+        names = ["D"] + list(order) + ["D"]
+        x = x0
+        units = []
+        for i, name in enumerate(names):
+            side = "left" if i < len(names) // 2 else "right"
+            if name == "D":
+                device = pfet_01v8_lvt(cell, (x, y), PAIR_FINGER, PAIR_LENGTH, 1, gate_side=side)
+            else:
+                device = pfet_01v8_lvt(cell, (x, y), 4 * PAIR_FINGER, PAIR_LENGTH, 4, gate_side=side)
+            units.append((name, side, device))
+            x = device.diffusion[2] + PAIR_GAP
+        source_y = units[1][2]["s"].center[1]
+        near_gate = units[1][2]["s"].box[1] - TRACK_SPACING - TRACK / 2
+        drain_top = units[1][2]["d"].box[3]
+        near_drain = drain_top + TRACK_SPACING + TRACK / 2
+        pitch = TRACK + TRACK_SPACING
+        first, second = ("A", "B") if order == "ABBA" else ("B", "A")
+        rows.append({"units": units, "y": y, "vs": source_y,
+                     "gate": {first: near_gate, second: near_gate - pitch},
+                     "drain": {first: near_drain, second: near_drain + pitch},
+                     "bottom": near_gate - pitch - TRACK / 2, "top": near_drain + pitch + TRACK / 2})
+        y = snap(near_drain + pitch + TRACK / 2 + 2 * TRACK_SPACING + (y - (near_gate - pitch - TRACK / 2)))
+
+    left_dummy = rows[0]["units"][0][2]
+    right_dummy = rows[0]["units"][-1][2]
+    column_in = left_dummy["g"].box[0] - TRACK_SPACING - TRACK / 2
+    east = right_dummy["g"].box[2] + TRACK_SPACING + TRACK / 2
+    columns = {"INP": column_in}
+    for i, net in enumerate(("INM", "VS", "N1", "N2")):
+        columns[net] = snap(east + i * (TRACK + TRACK_SPACING))
+    inner = (column_in - TRACK / 2 - TRACK_SPACING, rows[0]["bottom"] - TRACK_SPACING,
+             columns["N2"] + TRACK / 2 + TRACK_SPACING, rows[1]["top"] + TRACK_SPACING)
+    ring = tap_ring(cell, inner, "n", well=True)
+
+    # exits and entry
+    exits = {"N2": rows[0]["y"] + 1.5, "N1": rows[0]["y"] + 3.5,
+             "INM": rows[1]["y"] + 1.5, "VS": rows[1]["y"] + 3.5, "INP": rows[0]["y"] + 3.1}
+
+    # tracks and stubs
+    spans = {net: [exits[net]] for net in columns}
+    gate_net = {"A": "INP", "B": "INM"}
+    drain_net = {"A": "N1", "B": "N2"}
+    for row in rows:
+        reach = {}
+        for name, side, device in row["units"]:
+            if name == "D":
+                _tie_dummy(cell, device, side, inner, row is rows[0])
+                continue
+            pad = device["g"].box
+            gate_y = row["gate"][name]
+            rect(cell, MET1, (pad[0], gate_y - TRACK / 2, pad[2], pad[3]))
+            via12(cell, (center(pad)[0], gate_y))
+            reach.setdefault(gate_net[name], []).append(center(pad)[0])
+            cx = center(device.diffusion)[0]
+            drain_y = row["drain"][name]
+            vbar(cell, MET1, cx, device["d"].box[1], drain_y + TRACK / 2)
+            via12(cell, (cx, drain_y))
+            reach.setdefault(drain_net[name], []).append(cx)
+            via12(cell, (cx, row["vs"]))
+            reach.setdefault("VS", []).append(cx)
+        for net, xs in reach.items():
+            y = {"INP": row["gate"]["A"], "INM": row["gate"]["B"], "N1": row["drain"]["A"],
+                 "N2": row["drain"]["B"], "VS": row["vs"]}[net]
+            ends = xs + [columns[net]]
+            hbar(cell, MET2, y, min(ends) - TRACK / 2, max(ends) + TRACK / 2)
+            via12(cell, (columns[net], y))
+            spans[net].append(y)
+    for net, x in columns.items():
+        vbar(cell, MET1, x, min(spans[net]) - TRACK / 2, max(spans[net]) + TRACK / 2)
+        via12(cell, (x, exits[net]))
+    well = grow(ring.diffusion, NWELL_NTAP_ENCLOSURE)
+    return {"ring": ring, "inner": inner, "well": well, "columns": columns, "exits": exits, "rows": rows}
+
+
+def _tie_dummy(cell, device, side, inner, bottom_row):
+    """Gate, source and drain of a dummy finger joined on met1 and run to the ring."""
+    pad = device["g"].box
+    if side == "left":
+        x_low, x_high = pad[0], device.strips[0].box[2]
+    else:
+        x_low, x_high = device.strips[-1].box[0], pad[2]
+    rect(cell, MET1, (x_low, device["s"].box[1], x_high, device["d"].box[3]))
+    if bottom_row:
+        rect(cell, MET1, (pad[0], inner[1] - 0.01, pad[2], device["s"].box[1]))
+    else:
+        rect(cell, MET1, (pad[0], device["d"].box[3], pad[2], inner[3] + 0.01))
+
+
+def _mirror(cell, x0, y0):
+    """MN3A/MN3B and MN4A/MN4B, each series pair crossed over two rows (3B 4B under 4A 3A).
+
+    Returns the devices, the bottom tap's y and the top of the block."""
+    pitch_x = 40 + 3 * SD_LENGTH + MIRROR_GAP
+    row1 = y0 + 23.2
+    m3b = nfet_01v8_lvt(cell, (x0, y0), 40, 20, 2)
+    m4b = nfet_01v8_lvt(cell, (x0 + pitch_x, y0), 40, 20, 2)
+    m4a = nfet_01v8_lvt(cell, (x0, row1), 40, 20, 2)
+    m3a = nfet_01v8_lvt(cell, (x0 + pitch_x, row1), 40, 20, 2)
+
+    # channel between the rows
+    t1 = m3b["d"].box[3] + TRACK_SPACING + TRACK / 2
+    t2 = t1 + TRACK + TRACK_SPACING
+    tap_y = snap((t2 + row1 - 0.455) / 2 - TAP_WIDTH / 2)
+    tap(cell, (x0 - 0.435, tap_y, m3a.diffusion[2], tap_y + TAP_WIDTH), "p", metal=False)
+    a, d = x0 + 15, x0 + 25
+    c, b = x0 + pitch_x + 15, x0 + pitch_x + 25
+    for x_from, x_to, y, low, high in ((a, b, t1, m3b, m3a), (c, d, t2, m4b, m4a)):
+        vbar(cell, MET1, x_from, low["d"].box[1], y + TRACK / 2)
+        via12(cell, (x_from, y))
+        hbar(cell, MET2, y, x_from - TRACK / 2, x_to + TRACK / 2)
+        via12(cell, (x_to, y))
+        vbar(cell, MET1, x_to, y - TRACK / 2, high["s"].box[3])
+
+    # gates and the diode on N2
+    n2_y = m4a["d"].box[3] + TRACK_SPACING + TRACK / 2
+    for low, high in ((m3b, m4a), (m4b, m3a)):
+        pad = low["g"].box
+        rect(cell, MET1, (pad[0], pad[1], pad[2], n2_y + TRACK / 2))
+        via12(cell, (center(pad)[0], n2_y))
+    diode_x = center(m3a.diffusion)[0] + 5
+    vbar(cell, MET1, diode_x, m3a["d"].box[1], n2_y + TRACK / 2)
+    via12(cell, (diode_x, n2_y))
+    hbar(cell, MET2, n2_y, m3b["g"].box[0], diode_x + TRACK / 2)
+
+    # N1 climbs past the N2 track on met1
+    n1_x = center(m4a.diffusion)[0] + 5
+    n1_y = n2_y + TRACK + TRACK_SPACING
+    vbar(cell, MET1, n1_x, m4a["d"].box[1], n1_y + TRACK / 2)
+    via12(cell, (n1_x, n1_y))
+
+    # sources of the lower row on the bottom tap
+    bottom = m3b["s"].box[1] - MET1_SPACING - 0.3
+    for device in (m3b, m4b):
+        rect(cell, MET1, (device["s"].box[0], bottom - 0.1, device["s"].box[2], device["s"].box[1]))
+    top_tap_y = n1_y + TRACK / 2 + 0.45
+    top_tap = tap(cell, (x0 - 0.435, top_tap_y, m3a.box[2] + 1.3, top_tap_y + TAP_WIDTH), "p")
+    return {"m3a": m3a, "m3b": m3b, "m4a": m4a, "m4b": m4b, "bottom": bottom, "n1": (n1_x, n1_y),
+            "top_tap": top_tap, "right": m3a.box[2]}
+
+
+def draw_clavarn_a1(library):
+    cell = library.new_cell("clavarn_a1")
+    pins = {}
+
+    # INPUT PAIR
+    x0, y0 = 0.0, 0.0
+    pair = _pair(cell, x0, y0)
+    ring, well = pair["ring"], pair["well"]
+
+    # west entry of INP over its shield
+    entry_y = pair["exits"]["INP"]
+    west = snap(well[0] - 2.0)
+    rect(cell, MET1, (west, entry_y - 1.0, ring["left"].box[2], entry_y + 1.0))
+    rect(cell, NWELL, (west, entry_y - 1.5, well[0] + 0.5, entry_y + 1.5))
+    hbar(cell, MET2, entry_y, west, pair["columns"]["INP"] + TRACK / 2)
+    block_pin(cell, pins, "INP", (west, entry_y - PIN_SIZE / 2, west + PIN_SIZE, entry_y + PIN_SIZE / 2))
+
+    # east exits into the gap
+    gap_x = {"VS": well[2] + 0.8, "INM": well[2] + 2.0, "N1": well[2] + 3.2}
+    for net in ("VS", "INM", "N1"):
+        hbar(cell, MET2, pair["exits"][net], pair["columns"][net], gap_x[net] + TRACK / 2)
+
+    # TAIL AND LOAD
+    load_origin = (x0 + 2.0, snap(well[3] + NWELL_SPACING + 1.71 + 0.3))
+    load = pfet_01v8(cell, load_origin, 64, 4, 8)
+    tail = pfet_01v8(cell, (load.diffusion[2] + 1.5, load_origin[1]), 32, 4, 4)
+    supply_inner = (load["g"].box[0] - 0.3, load["s"].box[1] - 0.3, tail.box[2] + 0.3, load["d"].box[3] + 0.3)
+    supply = tap_ring(cell, supply_inner, "n", well=True)
+    for device in (load, tail):
+        rect(cell, MET1, (device["s"].box[0], supply_inner[1] - 0.01, device["s"].box[2], device["s"].box[1]))
+
+    # MIRROR
+    mirror_x = snap(gap_x["N1"] + 0.16 + 0.3 + 0.435 + 0.5)
+    mirror = _mirror(cell, mirror_x, y0)
+    hbar(cell, MET2, pair["exits"]["N2"], pair["columns"]["N2"], mirror["m3b"]["g"].box[2])
+    via12(cell, (center(mirror["m3b"]["g"].box)[0], pair["exits"]["N2"]))
+
+    # SECOND STAGE
+    stage_x = snap(mirror["right"] + 3.0)
+    stage = nfet_01v8_lvt(cell, (stage_x, y0), 32, 8, 4)
+    rect(cell, MET1, (stage["s"].box[0], mirror["bottom"] - 0.1, stage["s"].box[2], stage["s"].box[1]))
+    tap_top = mirror["bottom"]
+    bottom_tap = tap(cell, (mirror_x - 1.0, tap_top - TAP_WIDTH, stage.diffusion[2] + 1.0, tap_top), "p")
+
+    # RZ AND CC
+    rz = res_high_po_series(cell, (stage_x + 25.0, snap(stage["d"].box[3] + 3.0 + RES_HEAD)), 26.75, 4)
+    cc_x = snap(stage.box[2] + 3.0)
+    cc = cap_mim_m3_1(cell, (cc_x, y0 + 0.2), 44.7, 44.7)
+    nz_y = snap(stage["d"].box[3] + 1.2)
+    nz_tab = via_stack(cell, (center(cc["bottom"].box)[0], nz_y), MET2, MET3)
+    nz_x = center(rz["b"].box)[0]
+    hbar(cell, MET2, nz_y, nz_x - TRACK / 2, center(cc["bottom"].box)[0])
+    vbar(cell, MET2, nz_x, nz_y - TRACK / 2, center(rz["b"].box)[1])
+    via12(cell, rz["b"].center)
+    top_stack = via_stack(cell, (cc_x - 2.0, cc["top"].box[3] - 1.0), MET2, MET4)
+    hbar(cell, MET4, cc["top"].box[3] - 1.0, cc_x - 2.0, cc["top"].box[0] + 1.0, width=1.0)
+
+    # BAND
+    block_top_devices = max(mirror["top_tap"].box[3], cc.box[3], supply.box[3])
+    band = Band(cell, ["VSS", "VDD", "PBIAS", "OUT", "VS", "N1"], snap(block_top_devices + 1.0))
+    top = snap(band.top + 2.0)
+
+    vd_x = center(ring["left"].box)[0]
+    via12(cell, (vd_x, center(ring["top"].box)[1]))
+    band.pin("VD", "VD", vd_x, center(ring["top"].box)[1])
+
+    for device in (load, tail):
+        via12(cell, device["g"].center)
+        band.drop("PBIAS", device["g"].center[0], device["g"].center[1])
+    band.pin("PBIAS", "PBIAS", tail["g"].center[0])
+    load_drain = (center(load.diffusion)[0], load["d"].center[1])
+    via12(cell, load_drain)
+    band.drop("OUT", *load_drain)
+    tail_drain = (center(tail.diffusion)[0], tail["d"].center[1])
+    via12(cell, tail_drain)
+    band.drop("VS", *tail_drain)
+    vdd_x = snap(center(load.diffusion)[0] + 8.0)
+    via12(cell, (vdd_x, center(supply["top"].box)[1]))
+    band.drop("VDD", vdd_x, center(supply["top"].box)[1])
+    band.pin("VDD", "VDD", vdd_x)
+
+    via12(cell, (gap_x["VS"], pair["exits"]["VS"]))
+    band.drop("VS", gap_x["VS"], pair["exits"]["VS"])
+    band.pin("VS", "VS", gap_x["VS"])
+    via12(cell, (gap_x["INM"], pair["exits"]["INM"]))
+    band.pin("INM", "INM", gap_x["INM"], pair["exits"]["INM"])
+    via12(cell, (gap_x["N1"], pair["exits"]["N1"]))
+    band.drop("N1", gap_x["N1"], pair["exits"]["N1"])
+    band.drop("N1", *mirror["n1"])
+
+    via12(cell, stage["g"].center)
+    band.drop("N1", *stage["g"].center)
+    band.drop("N1", cc_x - 2.0, cc["top"].box[3] - 1.0)
+    stage_drain = (center(stage.diffusion)[0], stage["d"].center[1])
+    via12(cell, stage_drain)
+    band.drop("OUT", *stage_drain)
+    via12(cell, rz["a"].center)
+    band.drop("OUT", *rz["a"].center)
+    band.pin("OUT", "OUT", stage_drain[0])
+
+    vss_x = snap(mirror["right"] + 1.0)
+    via12(cell, (vss_x, center(bottom_tap["tap"].box)[1]))
+    via12(cell, (vss_x, center(mirror["top_tap"]["tap"].box)[1]))
+    band.drop("VSS", vss_x, center(bottom_tap["tap"].box)[1])
+    band.pin("VSS", "VSS", vss_x)
+    pins.update(band.draw(top))
+    return cell, pins
+
+
+# GAIN NETWORK
+UNIT_CAP = 22.3                   # 1 pF cap_mim_m3_1 unit
+UNIT_PITCH = (25.5, 26.3)
+C1_PLACE = (2, 1)                 # column and row of C1 in the 5 x 2 array
+
+
+def _fb_input(library):
+    """PR_in (two lvt elements) and S_in, beside the IN route at the pin end.
+
+    IN is the pin on the south edge, which the route touches from below; VREF and
+    SETB face north. Each element and S_in has an n-well of its own.
+    """
+    cell = library.new_cell("clavarn_fb_input")
+    pins = {}
+    switch = pfet_01v8_lvt(cell, (2.0, 3.0), 0.42, 0.35)
+    body = tap(cell, (switch.diffusion[0] - 1.6, switch["s"].box[1], switch.diffusion[0] - 1.31, switch.diffusion[3] + 0.5), "n")
+    rect(cell, MET1, (body.diffusion[0], switch["s"].box[1], switch["s"].box[0] + 0.01, switch["s"].box[3]))
+    switch_well = union(well_box(switch), grow(body.diffusion, NWELL_NTAP_ENCLOSURE))
+    rect(cell, NWELL, switch_well)
+
+    first_x = snap(switch_well[2] + NWELL_SPACING + NWELL_PDIFF_ENCLOSURE + 0.2)
+    first = pseudo_resistor(cell, (first_x, 2.5), lvt=True, l=20)
+    second = pseudo_resistor(cell, (first_x, 2.5 + 3.2), lvt=True, l=20)
+
+    # IB joins the right ends
+    via12(cell, first["b"].center)
+    via12(cell, second["b"].center)
+    vbar(cell, MET2, first["b"].center[0], first["b"].center[1], second["b"].center[1])
+
+    # IN drops to the pin
+    in_y = snap(min(switch["s"].box[1], body.diffusion[1], first.box[1]) - 1.0)
+    drain = (center(switch["d"].box)[0], switch["d"].center[1])
+    via12(cell, drain)
+    vbar(cell, MET2, drain[0], drain[1], in_y)
+    via12(cell, first["a"].center)
+    vbar(cell, MET2, first["a"].center[0], first["a"].center[1], in_y)
+    hbar(cell, MET2, in_y, drain[0] - TRACK / 2, first["a"].center[0] + TRACK / 2)
+    pin_x = snap((drain[0] + first["a"].center[0]) / 2)
+    block_pin(cell, pins, "IN", (pin_x - PIN_SIZE / 2, in_y - TRACK / 2, pin_x + PIN_SIZE / 2, in_y - TRACK / 2 + PIN_SIZE))
+
+    # BAND
+    band = Band(cell, ["VREF", "SETB"], snap(second.box[3] + 1.0))
+    vref = (center(body.diffusion)[0], switch.diffusion[3])
+    via12(cell, vref)
+    band.drop("VREF", *vref)
+    via12(cell, second["a"].center)
+    band.drop("VREF", *second["a"].center)
+    band.pin("VREF", "VREF", vref[0])
+    via12(cell, switch["g"].center)
+    band.pin("SETB", "SETB", switch["g"].center[0], switch["g"].center[1])
+    pins.update(band.draw(snap(band.top + 2.0)))
+    return cell, pins
+
+
+def _fb_array(library):
+    """C1 and C2 as ten 1 pF units, C1 in the middle of the upper row, and PR_fb.
+
+    Every unit has its INN strap on its north side and its bottom-plate tab on its
+    east side, so each sees the same wiring. Bottom plates of C2 join on met2 under
+    the plates.
+    """
+    cell = library.new_cell("clavarn_fb_array")
+    pins = {}
+    riser_x = -3.0
+    vss_x = 4 * UNIT_PITCH[0] + UNIT_CAP + 1.2 + 1.5
+    bus_ys = []
+    c1_bottom = None
+    for j in range(2):
+        y = j * UNIT_PITCH[1]
+        bus_y = y + UNIT_CAP + 1.7
+        bus_ys.append(bus_y)
+        for i in range(5):
+            x = i * UNIT_PITCH[0]
+            unit = cap_mim_m3_1(cell, (x, y), UNIT_CAP, UNIT_CAP)
+            middle = x + UNIT_CAP / 2
+            rect(cell, MET4, (middle - 0.5, unit["top"].box[3] - 1.0, middle + 0.5, bus_y))
+            tab_x = center(unit["bottom"].box)[0]
+            if (i, j) == C1_PLACE:
+                c1_bottom = (tab_x, y + UNIT_CAP - 1.0)
+                via_stack(cell, c1_bottom, MET2, MET3)
+            else:
+                via_stack(cell, (tab_x, y + 1.0), MET2, MET3)
+        hbar(cell, MET4, bus_y, riser_x - 0.5, 4 * UNIT_PITCH[0] + UNIT_CAP / 2 + 0.5, width=1.0)
+        hbar(cell, MET2, y + 1.0, UNIT_CAP + 0.7, vss_x + TRACK / 2)
+
+    # INN riser and stack
+    stack_y = bus_ys[1] + 2.5
+    vbar(cell, MET4, riser_x, bus_ys[0] - 0.5, stack_y + 0.5, width=1.0)
+    via_stack(cell, (riser_x, stack_y), MET2, MET4)
+
+    # substrate tap under the VSS riser
+    substrate = tap(cell, (vss_x - 2.0, -2.0, vss_x + 0.5, -2.0 + TAP_WIDTH), "p")
+    via12(cell, (vss_x, center(substrate["tap"].box)[1]))
+
+    # PR_FB
+    element = pseudo_resistor(cell, (1.0, snap(stack_y + 2.0)))
+
+    # BAND
+    band = Band(cell, ["VSS", "OUT", "INN"], snap(element.box[3] + 1.0))
+    band.drop("VSS", vss_x, center(substrate["tap"].box)[1])
+    band.pin("VSS", "VSS", vss_x)
+    band.drop("INN", riser_x, stack_y)
+    via12(cell, element["a"].center)
+    band.drop("INN", *element["a"].center)
+    band.pin("INN", "INN", riser_x)
+    band.drop("OUT", *c1_bottom)
+    via12(cell, element["b"].center)
+    band.drop("OUT", *element["b"].center)
+    band.pin("OUT", "OUT", c1_bottom[0])
+    pins.update(band.draw(snap(band.top + 2.0)))
+    return cell, pins
+
+
+def draw_fb_parts(library):
+    """The two parts of the gain network, which the top cell places apart."""
+    return {"input": _fb_input(library), "array": _fb_array(library)}
+
+
+def draw_clavarn_fb(library):
+    """The gain network as one cell, its parts side by side, for the block's own check."""
+    parts = draw_fb_parts(library)
+    cell = library.new_cell("clavarn_fb")
+    pins = {}
+    x = 0.0
+    for part in ("input", "array"):
+        child, child_pins = parts[part]
+        low, high = child.bounding_box()
+        offset = (snap(x - low[0]), 0.0)
+        cell.add(gdstk.Reference(child, offset))
+        for name, (layer, (a, b)) in child_pins.items():
+            box = (a[0] + offset[0], a[1], b[0] + offset[0], b[1])
+            block_pin(cell, pins, name, box)
+        x += high[0] - low[0] + 10.0
+    return cell, pins
 
 
 # TOP
