@@ -708,7 +708,7 @@ class Band:
         return pins
 
 
-def block_pin(cell, pins, name, box):
+def edge_pin(cell, pins, name, box):
     rect(cell, MET2, box)
     label(cell, name, Terminal(MET2, box, name))
     pins[name] = (MET2, (box[:2], box[2:]))
@@ -888,7 +888,7 @@ def draw_clavarn_a1(library):
     rect(cell, MET1, (west, entry_y - 1.0, ring["left"].box[2], entry_y + 1.0))
     rect(cell, NWELL, (west, entry_y - 1.5, well[0] + 0.5, entry_y + 1.5))
     hbar(cell, MET2, entry_y, west, pair["columns"]["INP"] + TRACK / 2)
-    block_pin(cell, pins, "INP", (west, entry_y - PIN_SIZE / 2, west + PIN_SIZE, entry_y + PIN_SIZE / 2))
+    edge_pin(cell, pins, "INP", (west, entry_y - PIN_SIZE / 2, west + PIN_SIZE, entry_y + PIN_SIZE / 2))
 
     # east exits into the gap
     gap_x = {"VS": well[2] + 0.8, "INM": well[2] + 2.0, "N1": well[2] + 3.2}
@@ -1012,7 +1012,8 @@ def _fb_input(library):
     vbar(cell, MET2, first["b"].center[0], first["b"].center[1], second["b"].center[1])
 
     # IN drops to the pin
-    in_y = snap(min(switch["s"].box[1], body.diffusion[1], first.box[1]) - 1.0)
+    # The V_D well under the IN route keeps NWELL_SPACING from these wells.
+    in_y = snap(min(switch_well[1], first.keepout[NWELL][1] + NWELL_SPACING) - 3.0)
     drain = (center(switch["d"].box)[0], switch["d"].center[1])
     via12(cell, drain)
     vbar(cell, MET2, drain[0], drain[1], in_y)
@@ -1020,7 +1021,7 @@ def _fb_input(library):
     vbar(cell, MET2, first["a"].center[0], first["a"].center[1], in_y)
     hbar(cell, MET2, in_y, drain[0] - TRACK / 2, first["a"].center[0] + TRACK / 2)
     pin_x = snap((drain[0] + first["a"].center[0]) / 2)
-    block_pin(cell, pins, "IN", (pin_x - PIN_SIZE / 2, in_y - TRACK / 2, pin_x + PIN_SIZE / 2, in_y - TRACK / 2 + PIN_SIZE))
+    edge_pin(cell, pins, "IN", (pin_x - PIN_SIZE / 2, in_y - TRACK / 2, pin_x + PIN_SIZE / 2, in_y - TRACK / 2 + PIN_SIZE))
 
     # BAND
     band = Band(cell, ["VREF", "SETB"], snap(second.box[3] + 1.0))
@@ -1113,15 +1114,165 @@ def draw_clavarn_fb(library):
         cell.add(gdstk.Reference(child, offset))
         for name, (layer, (a, b)) in child_pins.items():
             box = (a[0] + offset[0], a[1], b[0] + offset[0], b[1])
-            block_pin(cell, pins, name, box)
+            edge_pin(cell, pins, name, box)
         x += high[0] - low[0] + 10.0
     return cell, pins
 
 
 # TOP
+# Ports of each block by the net of clavarn that they join
+BLOCK_NETS = {
+    "clavarn_a1": {"INP": "IN", "INM": "INN", "OUT": "OUT", "VD": "VD", "VS": "VS", "PBIAS": "PBIAS",
+                   "VDD": "VDD", "VSS": "VSS"},
+    "clavarn_a2": {"INP": "VS", "INM": "X", "AOUT": "AOUT", "X": "X", "VDR": "VDR", "NBIAS": "NBIAS",
+                   "VDD": "VDD", "VSS": "VSS"},
+    "clavarn_fb_input": {"IN": "IN", "VREF": "VREF", "SETB": "SETB"},
+    "clavarn_fb_array": {"INN": "INN", "OUT": "OUT", "VSS": "VSS"},
+    "clavarn_bias": {name: name for name in
+                     "IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB VDD VSS".split()},
+}
+NORTH_PORTS = ["VREF", "IBIAS", "EN", "TEST", "VDD", "VSS"]
+CHANNEL_NETS = ["VSS", "VDD", "OUT", "INN", "VREF", "SETB", "PBIAS", "VD", "VS", "NBIAS", "AOUT", "VDR", "X",
+                "IBIAS", "EN", "TEST"]
+ROUTE_WIDTH = 0.5                 # met2 drops and met3 channel tracks
+CHANNEL_PITCH = 1.2
+IN_ROUTE_Y = 6.0
+SHIELD_WIDTH = 2.0                # met1 guard under the IN route, on V_D
+GUARD_WELL_WIDTH = 3.0            # V_D n-well under the guard
+PORT_COLUMN = [6.0 + 2.0 * i for i in range(len(NORTH_PORTS))]
+BIAS_WIDTH = 200.0                # place kept for clavarn_bias until it is drawn
+A2_WIDTH = 160.0
+
+
+def _place(top, block, x, y):
+    """References block's cell with its bounding box's lower left corner at (x, y)."""
+    cell, pins = block
+    low, _ = cell.bounding_box()
+    offset = (snap(x - low[0]), snap(y - low[1]))
+    top.add(gdstk.Reference(cell, offset))
+    placed = {}
+    for name, (layer, (a, b)) in pins.items():
+        placed[name] = (a[0] + offset[0], a[1] + offset[1], b[0] + offset[0], b[1] + offset[1])
+    box = tuple(v + offset[i % 2] for i, v in enumerate((*low, *cell.bounding_box()[1])))
+    return {"pins": placed, "box": box}
+
+
+def _capm_boxes(top):
+    boxes = []
+    for polygon in top.get_polygons(layer=CAPM[0], datatype=CAPM[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        boxes.append((x0, y0, x1, y1))
+    return boxes
+
+
+def draw_clavarn(library, blocks):
+    """The core: the bottom row from IN to OUT, the channel, and the bias and A2 blocks above.
+
+    blocks maps clavarn_a1, clavarn_fb_input, clavarn_fb_array, clavarn_a2 and
+    clavarn_bias to (cell, pins); a top-row block that is None keeps its place empty.
+    """
+    top = library.new_cell("clavarn")
+
+    # BOTTOM ROW
+    fb_input = blocks["clavarn_fb_input"]
+    in_pin = fb_input[1]["IN"][1]
+    low, _ = fb_input[0].bounding_box()
+    placed = {}
+    placed["clavarn_fb_input"] = _place(top, fb_input, 2.0, low[1] + (IN_ROUTE_Y - ROUTE_WIDTH / 2) - in_pin[0][1])
+    a1 = blocks["clavarn_a1"]
+    inp = a1[1]["INP"][1]
+    low, _ = a1[0].bounding_box()
+    a1_x = placed["clavarn_fb_input"]["box"][2] + 3.0
+    placed["clavarn_a1"] = _place(top, a1, a1_x, IN_ROUTE_Y - (inp[0][1] + inp[1][1]) / 2 + low[1])
+    a1_box = placed["clavarn_a1"]["box"]
+    placed["clavarn_fb_array"] = _place(top, blocks["clavarn_fb_array"], a1_box[2] + 5.0, a1_box[1])
+    bottom_top = max(p["box"][3] for p in placed.values())
+
+    # IN ROUTE
+    # The route runs over a met1 guard on V_D, which the V_D well follows, from the
+    # pin to the well of the pair; PR_in and S_in sit above its west end.
+    a1_in = placed["clavarn_a1"]["pins"]["INP"]
+    hbar(top, MET2, IN_ROUTE_Y, 0.0, a1_in[0] + PIN_SIZE / 2, width=TRACK)
+    hbar(top, MET1, IN_ROUTE_Y, 0.3, a1_box[0] + 0.2, width=SHIELD_WIDTH)
+    hbar(top, NWELL, IN_ROUTE_Y, 0.3, a1_box[0] + 0.2, width=GUARD_WELL_WIDTH)
+    in_port = rect(top, MET2, (0.0, IN_ROUTE_Y - PIN_SIZE / 2, PIN_SIZE, IN_ROUTE_Y + PIN_SIZE / 2))
+    label(top, "IN", Terminal(MET2, in_port, "IN"))
+
+    # CHANNEL
+    channel_bottom = snap(bottom_top + 2.0)
+    track_y = {net: snap(channel_bottom + ROUTE_WIDTH / 2 + i * CHANNEL_PITCH) for i, net in enumerate(CHANNEL_NETS)}
+    channel_top = channel_bottom + len(CHANNEL_NETS) * CHANNEL_PITCH
+
+    # TOP ROW
+    row_y = snap(channel_top + 1.0)
+    x = PORT_COLUMN[-1] + 4.0
+    for name, width in (("clavarn_bias", BIAS_WIDTH), ("clavarn_a2", A2_WIDTH)):
+        if blocks.get(name) is None:
+            x += width + 5.0
+            continue
+        placed[name] = _place(top, blocks[name], x, row_y)
+        x = placed[name]["box"][2] + 5.0
+    north = snap(max([p["box"][3] for p in placed.values()] + [row_y + 40.0]) + 2.0)
+    east = snap(max(x - 5.0, max(p["box"][2] for p in placed.values())) + 2.0)
+
+    # DROPS
+    drops = []
+    for name, place in placed.items():
+        for port, box in place["pins"].items():
+            net = BLOCK_NETS[name][port]
+            if net == "IN":
+                continue
+            x = center(box)[0]
+            if box[3] <= channel_bottom:
+                drops.append((net, (x - ROUTE_WIDTH / 2, box[1], x + ROUTE_WIDTH / 2, track_y[net] + ROUTE_WIDTH / 2)))
+            else:
+                drops.append((net, (x - ROUTE_WIDTH / 2, track_y[net] - ROUTE_WIDTH / 2, x + ROUTE_WIDTH / 2, box[3])))
+    for port, x in zip(NORTH_PORTS, PORT_COLUMN):
+        drops.append((port, (x - ROUTE_WIDTH / 2, track_y[port] - ROUTE_WIDTH / 2, x + ROUTE_WIDTH / 2, north)))
+        box = rect(top, MET2, (x - PIN_SIZE / 2, north - PIN_SIZE, x + PIN_SIZE / 2, north))
+        label(top, port, Terminal(MET2, box, port))
+    for i, (net_a, a) in enumerate(drops):
+        for net_b, b in drops[i + 1:]:
+            if net_a != net_b and a[0] < b[2] + TRACK_SPACING and b[0] < a[2] + TRACK_SPACING \
+                    and a[1] < b[3] + TRACK_SPACING and b[1] < a[3] + TRACK_SPACING:
+                raise ValueError(f"drops of {net_a} and {net_b} collide at {a} and {b}")
+
+    # TRACKS
+    spans = {}
+    for net, box in drops:
+        rect(top, MET2, box)
+        x = center(box)[0]
+        via_stack(top, (x, track_y[net]), MET2, MET3)
+        spans.setdefault(net, []).append(x)
+    spans["OUT"].append(east - PIN_SIZE / 2)
+    for net, xs in spans.items():
+        if len(xs) < 2:
+            if all(blocks.get(name) is not None for name in BLOCK_NETS):
+                raise ValueError(f"{net} reaches the channel from one place only")
+            continue
+        hbar(top, MET3, track_y[net], min(xs) - ROUTE_WIDTH / 2, max(xs) + ROUTE_WIDTH / 2, width=ROUTE_WIDTH)
+    out_port = (east - PIN_SIZE, track_y["OUT"] - ROUTE_WIDTH / 2, east, track_y["OUT"] + ROUTE_WIDTH / 2)
+    label(top, "OUT", Terminal(MET3, out_port, "OUT"))
+
+    # Channel met3 keeps the MIM spacing from every capm of the blocks.
+    for box in _capm_boxes(top):
+        for net, y in track_y.items():
+            if net in spans and box[1] - CAPM_MET3_SPACING < y + ROUTE_WIDTH / 2 and y - ROUTE_WIDTH / 2 < box[3] + CAPM_MET3_SPACING:
+                raise ValueError(f"channel track {net} within {CAPM_MET3_SPACING} of capm {box}")
+    return top
+
+
 def main():
+    blocks_file = Path(__file__).with_name("blocks.py")
+    if not blocks_file.exists():
+        raise SystemExit(f"{blocks_file} is missing: clavarn_a2 and clavarn_bias are drawn there")
+    exec(blocks_file.read_text(), globals())
     library = gdstk.Library("clavarn")
-    library.new_cell("clavarn")
+    blocks = {"clavarn_a1": draw_clavarn_a1(library), "clavarn_a2": draw_clavarn_a2(library),
+              "clavarn_bias": draw_clavarn_bias(library)}
+    parts = draw_fb_parts(library)
+    blocks["clavarn_fb_input"], blocks["clavarn_fb_array"] = parts["input"], parts["array"]
+    draw_clavarn(library, blocks)
     path = Path("build/gds/clavarn.gds")
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
