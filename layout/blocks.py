@@ -12,11 +12,11 @@ def outline(draw, *args, **options):
     return draw(gdstk.Cell("outline"), (0.0, 0.0), *args, **options).box
 
 
-def block_pin(cell, pins, name, x, top=PIN_HEIGHT):
+def south_pin(cell, pins, name, x, top=PIN_HEIGHT):
     box = rect(cell, MET2, (x - PIN_WIDTH / 2, 0.0, x + PIN_WIDTH / 2, top))
     terminal = Terminal(MET2, box, name)
     label(cell, name, terminal)
-    pins[name] = (MET2, (box[:2], box[2:]))
+    pins[name] = (MET2, (tuple(round(v, 4) for v in box[:2]), tuple(round(v, 4) for v in box[2:])))
     return terminal
 
 
@@ -81,7 +81,7 @@ def draw_clavarn_a2(library):
     wire(cell, MET1, [(gates["XMN1"][0], A2_INP_Y), (gates["XMN1"][1], A2_INP_Y)], PAD)
     inp_x = gates["XMN1"][1]
     wire(cell, MET2, [(inp_x, A2_INP_Y), (inp_x, PIN_HEIGHT)], A2_SIGNAL)
-    block_pin(cell, pins, "INP", inp_x)
+    south_pin(cell, pins, "INP", inp_x)
 
     # MIRROR
     # Columns over the pair, so each drain rises straight into its mirror unit
@@ -123,7 +123,7 @@ def draw_clavarn_a2(library):
     vdd_pin_x = vdd_x - 1.0
     via_stack(cell, (vdd_pin_x, center(iso["well"].box)[1]), MET1, MET2)
     wire(cell, MET2, [(vdd_pin_x, center(iso["well"].box)[1]), (vdd_pin_x, PIN_HEIGHT)], 0.3)
-    block_pin(cell, pins, "VDD", vdd_pin_x)
+    south_pin(cell, pins, "VDD", vdd_pin_x)
 
     # GAIN DIVIDER
     # X leaves Ca's top plate at the south-west corner, straight down to its pin
@@ -133,10 +133,10 @@ def draw_clavarn_a2(library):
     via_stack(cell, x_stack, MET2, MET4)
     wire(cell, MET4, [x_stack, (capm_x + 1.0, x_stack[1])], 0.6)
     wire(cell, MET2, [x_stack, (x_stack[0], PIN_HEIGHT)], 0.3)
-    block_pin(cell, pins, "X", x_stack[0])
+    south_pin(cell, pins, "X", x_stack[0])
     inm_x = x_stack[0] + 2.4
     wire(cell, MET2, [(gates["XMN2"][1], A2_INM_Y), (inm_x, A2_INM_Y), (inm_x, PIN_HEIGHT)], A2_SIGNAL)
-    block_pin(cell, pins, "INM", inm_x)
+    south_pin(cell, pins, "INM", inm_x)
 
     tab_x = center(ca["bottom"].box)[0]
     via_stack(cell, (tab_x, A2_AOUT_Y), MET1, MET3)
@@ -194,12 +194,12 @@ def draw_clavarn_a2(library):
     for device in (first, second):
         via_stack(cell, device["g"].center, MET1, MET2)
     wire(cell, MET2, [second["g"].center, (nbias_x, PIN_HEIGHT)], 0.3)
-    block_pin(cell, pins, "NBIAS", nbias_x)
+    south_pin(cell, pins, "NBIAS", nbias_x)
 
     vss_x = tail_x + 10.0
     via_stack(cell, (vss_x, center(tap_low)[1]), MET1, MET2)
     wire(cell, MET2, [(vss_x, center(tap_low)[1]), (vss_x, PIN_HEIGHT)], 0.5)
-    block_pin(cell, pins, "VSS", vss_x)
+    south_pin(cell, pins, "VSS", vss_x)
 
     # COMPENSATION
     # C_AO sits over the tail; AOUT reaches it on met4 from the end of its met1 run
@@ -208,7 +208,7 @@ def draw_clavarn_a2(library):
     via_stack(cell, aout_stack, MET1, MET4)
     wire(cell, MET4, [aout_stack, (99.0, A2_AOUT_Y)], 0.6)
     wire(cell, MET2, [aout_stack, (aout_east, PIN_HEIGHT)], 0.3)
-    block_pin(cell, pins, "AOUT", aout_east)
+    south_pin(cell, pins, "AOUT", aout_east)
     cao_tab = (center(cao["bottom"].box)[0], center(tap_mid)[1])
     via_stack(cell, cao_tab, MET1, MET3)
 
@@ -226,7 +226,7 @@ def draw_clavarn_a2(library):
     via_stack(cell, vdr, MET1, MET4)
     wire(cell, MET4, [vdr, (vdr[0], 5.5)], 0.6)
     wire(cell, MET2, [vdr, (vdr[0], PIN_HEIGHT)], 0.3)
-    block_pin(cell, pins, "VDR", vdr[0])
+    south_pin(cell, pins, "VDR", vdr[0])
     cbw_tab = (center(cbw["bottom"].box)[0], cbw["bottom"].box[3] - 0.6)
     via_stack(cell, cbw_tab, MET1, MET3)
 
@@ -237,4 +237,227 @@ def draw_clavarn_a2(library):
     for x, y in ((cb_tab[0], cb_tab[1]), (cao_tab[0], cao_tab[1]), (cbw_tab[0], cbw_tab[1])):
         wire(cell, MET1, [(x, y), (x, center(trunk)[1])], 0.3)
 
+    return cell, pins
+
+
+# CLAVARN_BIAS
+# A row of nfets under a band of met1 tracks and a row of pfets over it. Each device is
+# (instance, kind, w, l, nf, gate, drain, source) as in the schematic; a group places its
+# nfets and pfets from the same x, so an inverter's gates and drains share their drops.
+# An nfet's drain faces the band and its source the VSS rail below; a pfet's drain faces
+# the band and its source the VDD rail above. S_a2 sits in the nfet row in its own well,
+# written source first, so that X leaves its lower bus straight down to the pin.
+N, P, PL = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
+BIAS_GROUPS = [
+    ([("XMENBN", N, 1, 0.5, 1, "EN", "enb", "VSS")], [("XMENBP", P, 2, 0.5, 1, "EN", "enb", "VDD")]),
+    ([("XMENIN", N, 1, 0.5, 1, "enb", "eni", "VSS")], [("XMENIP", P, 2, 0.5, 1, "enb", "eni", "VDD")]),
+    ([("XMTSBN", N, 1, 0.5, 1, "TEST", "testb", "VSS")], [("XMTSBP", P, 2, 0.5, 1, "TEST", "testb", "VDD")]),
+    ([("XMTSIN", N, 1, 0.5, 1, "testb", "testi", "VSS")], [("XMTSIP", P, 2, 0.5, 1, "testb", "testi", "VDD")]),
+    ([("XMDLBN", N, 1, 0.5, 1, "delayrc", "delayb", "VSS")], [("XMDLBP", P, 2, 0.5, 1, "delayrc", "delayb", "VDD")]),
+    ([("XMDLIN", N, 1, 0.5, 1, "delayb", "delayed", "VSS")], [("XMDLIP", P, 2, 0.5, 1, "delayb", "delayed", "VDD")]),
+    ([("XMXN1", N, 1, 0.5, 1, "testi", "pulse", "xn1")], [("XMXP1", P, 2, 0.5, 1, "testi", "xp1", "VDD")]),
+    ([("XMXN2", N, 1, 0.5, 1, "delayed", "xn1", "VSS")], [("XMXP2", P, 2, 0.5, 1, "delayed", "xp1", "VDD")]),
+    ([("XMXN3", N, 1, 0.5, 1, "testb", "pulse", "xn2")], [("XMXP3", P, 2, 0.5, 1, "testb", "pulse", "xp1")]),
+    ([("XMXN4", N, 1, 0.5, 1, "delayb", "xn2", "VSS")], [("XMXP4", P, 2, 0.5, 1, "delayb", "pulse", "xp1")]),
+    ([("XMRSTT", N, 4, 1, 1, "pulse", "timer", "VSS")], [("XMTIET", P, 2, 0.5, 1, "testb", "VD", "VDD")]),
+    ([("XMRSTE", N, 4, 1, 1, "enb", "timer", "VSS")], [("XMTIEE", P, 2, 0.5, 1, "eni", "VD", "VDD")]),
+    ([("XMSN1", N, 1, 1, 1, "timer", "window", "sn")], [("XMSP1", P, 2, 1, 1, "timer", "window", "sp")]),
+    ([("XMSN2", N, 1, 1, 1, "timer", "sn", "VSS")], [("XMSP2", P, 2, 1, 1, "timer", "sp", "VDD")]),
+    ([("XMSN3", N, 1, 1, 1, "window", "VDD", "sn")], [("XMSP3", P, 2, 1, 1, "window", "VSS", "sp")]),
+    ([("XMWBN", N, 1, 0.5, 1, "window", "setb", "VSS")], [("XMWBP", P, 2, 0.5, 1, "window", "setb", "VDD")]),
+    ([("XMVGN", N, 1, 0.5, 1, "eni", "vdgate", "vgn")], [("XMVGP", P, 2, 0.5, 1, "eni", "vdgate", "VDD")]),
+    ([("XMVGN2", N, 1, 0.5, 1, "testb", "vgn", "VSS")], [("XMVGP2", P, 2, 0.5, 1, "testb", "vdgate", "VDD")]),
+    ([("XMSOUT", N, 1, 0.5, 1, "enb", "OUT", "VREF")], [("XMSVD", PL, 4, 1, 1, "vdgate", "VD", "VDR")]),
+    ([("XMIOFF", N, 1, 0.5, 1, "enb", "IBIAS", "VSS")], [("XMPOFF", P, 1, 0.5, 1, "eni", "PBIAS", "VDD")]),
+    ([("XMNOFF", N, 1, 0.5, 1, "enb", "NBIAS", "VSS"), ("XMPASS", N, 1, 0.5, 1, "eni", "IBIAS", "NBIAS")],
+     [("XMPDIO", P, 8, 4, 2, "PBIAS", "PBIAS", "VDD")]),
+    ([("XMNDIO", N, 4, 20, 1, "NBIAS", "NBIAS", "VSS")], []),
+    ([("XMNMIR", N, 4, 20, 1, "NBIAS", "PBIAS", "VSS")], []),
+    ([], [("XMSET", PL, 2, 0.35, 1, "setb", "INN", "OUT")]),
+    ([("XMSA2", PL, 2, 0.35, 1, "setb", "AOUT", "X")], []),
+]
+BIAS_OWN_WELLS = {"XMSET": "OUT", "XMSA2": "AOUT"}   # pfets whose body is their source, each in its own n-well
+BIAS_OWN_WELL_GAP = 1.0
+
+# Band tracks from the nfet side up; every pair of drops that share a column keeps the nfet's track lower
+BIAS_TRACKS = ["xn2", "xn1", "pulse", "xp1", "sn", "sp", "vgn", "enb", "eni", "vdgate", "testb", "timer",
+               "OUT", "VD", "VREF", "VDR", "IBIAS", "NBIAS", "PBIAS", "VDD", "VSS", "EN", "TEST",
+               "testi", "delayrc", "delayb", "delayed", "window", "setb", "INN", "AOUT"]
+BIAS_PINS = ["VDD", "VSS", "IBIAS", "EN", "TEST", "VREF", "PBIAS", "NBIAS", "SETB", "VD", "VDR",
+             "INN", "OUT", "AOUT"]
+BIAS_PIN_PITCH = 2.5
+BIAS_DROP_PITCH = 0.65                    # drops of different nets side by side, a little over TRACK + TRACK_SPACING
+BIAS_WEST = ["eni", "timer", "testi", "delayrc", "VSS"]   # resistor and MIM nets by their ends, west to east
+
+TIMER_SEGMENTS = 128       # 16 x 480 um as 128 x 60 um
+TIMER_LENGTH = 60.0
+DELAY_SEGMENTS = 18        # 3 x 360 um as 18 x 60 um
+DELAY_LENGTH = 60.0
+
+
+def bias_slots(drawn):
+    """Drop positions of a fet: its gate pad, then two places along its buses."""
+    bus = drawn["s"].box
+    gate = drawn["g"].center[0]
+    left = max(bus[0] + PAD / 2, gate + BIAS_DROP_PITCH)
+    right = max(bus[2] - PAD / 2, left + BIAS_DROP_PITCH)
+    return gate, snap(left), snap(right)
+
+
+def draw_clavarn_bias(library):
+    cell = library.new_cell("clavarn_bias")
+    pins = {}
+    junctions = JUNCTIONS["clavarn_bias"] = {}
+
+    # TIMER AND DELAY
+    # Both resistors lie under their MIMs with every head to the south. Their nets jog east
+    # under the heads to drops at the west end of the band, the westernmost end on the lowest
+    # jog and the easternmost drop, so that no jog crosses another net's drop.
+    res_y = 6.5
+    timer_x = 1.5
+    timer = res_high_po_series(cell, (timer_x, res_y), TIMER_LENGTH, TIMER_SEGMENTS)
+    delay_x = snap(timer.box[2] + 2.0)
+    delay = res_high_po_series(cell, (delay_x, res_y), DELAY_LENGTH, DELAY_SEGMENTS)
+    timer_cap = cap_mim_m3_1(cell, (timer_x - 1.0, res_y), 70, 70)
+    delay_capm_x = snap(timer_x - 1.0 + 70 + CAPM_TAB + CAPM_MET3_ENCLOSURE + CAPM_MET3_SPACING + 0.5)
+    delay_cap = cap_mim_m3_1(cell, (delay_capm_x, res_y), 16, 16)
+    drop_x = {net: snap(delay_cap.box[2] + 0.8 + i * BIAS_DROP_PITCH) for i, net in enumerate(reversed(BIAS_WEST))}
+    vdd_tie_x = snap(max(drop_x.values()) + BIAS_DROP_PITCH)
+
+    # PLACEMENT
+    # Row 0 holds the nfets, gates up; row 1 the pfets, gates down
+    x = snap(vdd_tie_x + BIAS_DROP_PITCH + 0.3)
+    places = []
+    well_right = None
+    for group in BIAS_GROUPS:
+        ends = [x]
+        for row, devices in enumerate(group):
+            cursor = x
+            for device in devices:
+                instance, kind = device[0], device[1]
+                probe = mosfet(gdstk.Cell("outline"), (0.0, 0.0), kind, *device[2:5], gate_ends=("top", "bottom")[row])
+                left = cursor - probe.box[0]
+                if instance in BIAS_OWN_WELLS:
+                    left += BIAS_OWN_WELL_GAP
+                    if row == 1 and well_right is not None:
+                        left = max(left, well_right + NWELL_SPACING + NWELL_PDIFF_ENCLOSURE)
+                places.append((device, snap(left), row))
+                cursor = ceil_grid(left + max(bias_slots(probe)[2] + BIAS_DROP_PITCH - PAD / 2, probe.box[2] + 0.3))
+                if kind != N:
+                    well_right = left + probe.diffusion[2] + NWELL_PDIFF_ENCLOSURE
+            ends.append(cursor)
+        x = max(ends)
+
+    # ROWS
+    boxes = [[outline(mosfet, d[1], *d[2:5], gate_ends=("top", "bottom")[r]) for d, _, r in places if r == row]
+             for row in (0, 1)]
+    vss_top = snap(PIN_HEIGHT + 2.0 + TAP_WIDTH)
+    nfet_y = snap(vss_top + 0.3 - min(b[1] for b in boxes[0]))
+    band_bottom = snap(nfet_y + max(b[3] for b in boxes[0]) + 0.3)
+    band = Band(cell, BIAS_TRACKS, band_bottom)
+    pfet_y = ceil_grid(band.top + 0.3 - min(b[1] for b in boxes[1]))
+    vdd_bottom = snap(pfet_y + max(b[3] for b in boxes[1]) + 0.3)
+
+    drawn = {}
+    for device, left, row in places:
+        instance, kind, w, l, nf = device[:5]
+        fet = mosfet(cell, (left, (nfet_y, pfet_y)[row]), kind, w, l, nf, gate_ends=("top", "bottom")[row])
+        drawn[instance] = (device, fet, row)
+        facing, away = ("d", "s") if row == 0 else ("s", "d")
+        j = fet.junctions
+        key = {"d": ("ad", "pd"), "s": ("as", "ps")}
+        junctions[instance] = {"ad": j[key[facing][0]], "pd": j[key[facing][1]],
+                               "as": j[key[away][0]], "ps": j[key[away][1]]}
+
+    nfet_right = max(fet.box[2] for device, fet, row in drawn.values() if device[1] == N)
+    vss_rail = tap(cell, (drop_x["VSS"] - 0.4, vss_top - TAP_WIDTH, nfet_right, vss_top), "p")["tap"].box
+    main_right = max(fet.diffusion[2] for device, fet, row in drawn.values()
+                     if row == 1 and device[0] not in BIAS_OWN_WELLS)
+    vdd_rail = tap(cell, (vdd_tie_x - 0.4, vdd_bottom, main_right, vdd_bottom + TAP_WIDTH), "n")["tap"].box
+    rect(cell, NWELL, (vdd_rail[0] - NWELL_NTAP_ENCLOSURE, pfet_y - NWELL_PDIFF_ENCLOSURE,
+                       main_right + NWELL_PDIFF_ENCLOSURE, vdd_rail[3] + NWELL_NTAP_ENCLOSURE))
+
+    # DROPS
+    # Each drain rises or falls on its own drop; a source leaves through the rail or its own drop
+    direct = {}
+    for instance, (device, fet, row) in drawn.items():
+        gate, drain, source = device[5:]
+        gate_x, left_x, right_x = bias_slots(fet)
+        facing, away = ("d", "s") if row == 0 else ("s", "d")
+        rail = ("VSS", "VDD")[row]
+        terminals = [(gate, gate_x, fet["g"]), (drain, right_x, fet[facing])]
+        if instance in BIAS_OWN_WELLS:
+            body = fet[facing if drain == BIAS_OWN_WELLS[instance] else away].box
+            if body[1] > fet.diffusion[1]:
+                own = (body[0], body[3], body[2], body[3] + TAP_WIDTH)
+            else:
+                own = (body[0], body[1] - TAP_WIDTH, body[2], body[1])
+            tap(cell, own, "n")
+            rect(cell, NWELL, grow(union(fet.diffusion, own), NWELL_PDIFF_ENCLOSURE))
+            terminals.append((source, left_x, fet[away]))
+        elif source == rail:
+            bus = fet[away].box
+            if row == 0:
+                rect(cell, MET1, (bus[0], vss_rail[1], bus[2], bus[3]))
+            else:
+                rect(cell, MET1, (bus[0], bus[1], bus[2], vdd_rail[3]))
+        else:
+            terminals.append((source, left_x, fet[away]))
+        for net, at_x, terminal in terminals:
+            y = center(terminal.box)[1]
+            via_stack(cell, (at_x, y), MET1, MET2)
+            if net == "X":
+                direct[net] = (at_x, y)
+            else:
+                band.drop(net, at_x, y)
+
+    # RAIL TIES
+    via_stack(cell, (vdd_tie_x, center(vdd_rail)[1]), MET1, MET2)
+    band.drop("VDD", vdd_tie_x, center(vdd_rail)[1])
+    via_stack(cell, (drop_x["VSS"], center(vss_rail)[1]), MET1, MET2)
+
+    # WEST DROPS
+    # Each MIM top plate meets its resistor's free head through a stack below the head
+    stack_y = snap(res_y - RES_HEAD - 0.6)
+    for cap, end in ((timer_cap, timer["b"]), (delay_cap, delay["b"])):
+        head = end.box
+        rect(cell, MET1, (head[0], stack_y - 0.245, head[2], head[3]))
+        via_stack(cell, (center(head)[0], stack_y), MET1, MET4)
+        plate = cap["top"].box
+        into = min(center(head)[0], plate[2] - 1.0)
+        wire(cell, MET4, [(center(head)[0], stack_y), (into, stack_y), (into, plate[1] + 1.0)], 0.6)
+    ends = {"eni": timer["a"].center, "timer": (timer["b"].center[0], stack_y),
+            "testi": delay["a"].center, "delayrc": (delay["b"].center[0], stack_y)}
+    for net in ("eni", "testi"):
+        via_stack(cell, ends[net], MET1, MET2)
+    join_y = res_y + 10.0
+    timer_tab = center(timer_cap["bottom"].box)[0]
+    delay_tab = center(delay_cap["bottom"].box)[0]
+    for tab_x in (timer_tab, delay_tab):
+        via_stack(cell, (tab_x, join_y), MET2, MET3)
+    wire(cell, MET2, [(timer_tab, join_y), (delay_tab, join_y)], 0.3)
+    ends["VSS"] = (delay_tab, join_y)
+    jog_top = snap(stack_y - 0.245 - TRACK_SPACING - TRACK / 2)
+    for i, net in enumerate(reversed(BIAS_WEST)):
+        jog_y = snap(jog_top - i * BIAS_DROP_PITCH)
+        end_x, end_y = ends[net]
+        wire(cell, MET2, [(end_x, end_y), (end_x, jog_y), (drop_x[net], jog_y)], TRACK)
+        band.drop(net, drop_x[net], jog_y)
+
+    # PINS
+    # Pins drop from their tracks between the drops of the long bias-mirror nfets; X falls straight from S_a2
+    pin_zone = [fet for device, fet, row in drawn.values() if device[0] in ("XMNDIO", "XMNMIR")]
+    busy = [x for net, x, y in band.drops if y < band_bottom]
+    candidate = snap(pin_zone[0].diffusion[0] + 1.2)
+    for name in BIAS_PINS:
+        while any(abs(candidate - b) < PIN_WIDTH / 2 + TRACK_SPACING + TRACK / 2 for b in busy):
+            candidate = snap(candidate + 0.5)
+        band.drop(name if name != "SETB" else "setb", candidate, PIN_HEIGHT - TRACK / 2)
+        south_pin(cell, pins, name, candidate)
+        candidate = snap(candidate + BIAS_PIN_PITCH)
+    x_at = direct["X"]
+    wire(cell, MET2, [x_at, (x_at[0], PIN_HEIGHT)], TRACK)
+    south_pin(cell, pins, "X", x_at[0])
+
+    band.draw(band.top)
     return cell, pins
