@@ -3,22 +3,22 @@
 .subckt clavarn_a2 INP INM AOUT X VDR NBIAS VDD VSS
 
 * TAIL
-XMT1 TL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 NMOS units, 2 uA
-XMT2 TL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT1 TL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; 2 NMOS units, 2 uA
+XMT2 TL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.12 as=1.12 pd=8.56 ps=8.56
 
 * INPUT PAIR
 * The non-inverting input is on the diode side of the mirror. INM is tied to X
 * in the top and kept apart here so that the loop can be broken in a testbench.
 * The pair sits in an isolated p-well with its body on the tail, so its Cgb is
 * bootstrapped and does not load X.
-XMN1 DA INP TL TL sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 200 um2, nfet flicker is high
-XMN2 AOUT INM TL TL sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to MN1
+XMN1 DA INP TL TL sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.6 as=5.6 pd=41.12 ps=41.12 ; 200 um2, nfet flicker is high
+XMN2 AOUT INM TL TL sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.6 as=5.6 pd=41.12 ps=41.12 ; matched to MN1
 
 * MIRROR
 * lvt and a wide device keep the diode high enough that the pair holds 0.2 V of
 * drain headroom at sf, 1.62 V, 0 C. L = 8 um keeps A2's gain, which sets k.
-XMP3 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 1 uA, VSG about 0.55 V
-XMP4 AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMP3 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=8.96 as=8.96 pd=65.12 ps=65.12 ; 1 uA, VSG about 0.55 V
+XMP4 AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=8.96 as=8.96 pd=65.12 ps=65.12
 
 * GAIN DIVIDER
 * k = 1 + Cb/Ca, with MN2's gate and the pseudo-resistor adding to Cb. Cb sets
@@ -34,8 +34,8 @@ XCAO AOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF, holds the A2 cros
 * PR_A2
 * One element with its well at its midpoint, so no junction on X has DC bias. As in
 * PR_fb, a stack of two left X unresolved at 0 C.
-XMR1 X RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; regular Vt, 0.07 Hz on Ca at ff_hot
-XMR2 AOUT RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR1 X RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; regular Vt, 0.07 Hz on Ca at ff_hot
+XMR2 AOUT RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
 
 * WELL DRIVE BANDWIDTH
 * R_bw with the well, guard and CBW sets a pole near 100 kHz from passives alone.

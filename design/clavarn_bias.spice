@@ -3,45 +3,45 @@
 
 * INPUT BUFFERS
 * Logic devices are 0.5 um long because minimum-length ones leak about 0.3 uA in total at ff_hot.
-XMENBN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMENBP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit, twice the nfet for a centred trip
-XMENIN eni enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMENIP eni enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit, also feeds the timing resistor
-XMTSBN testb TEST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMTSBP testb TEST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
-XMTSIN testi testb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMTSIP testi testb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
+XMENBN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMENBP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit, twice the nfet for a centred trip
+XMENIN eni enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMENIP eni enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit, also feeds the timing resistor
+XMTSBN testb TEST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMTSBP testb TEST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
+XMTSIN testi testb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMTSIP testi testb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
 
 * BIAS REFERENCE
-XMPASS IBIAS eni NBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; triode, under 15 mV at 1 uA
-XMNDIO NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NMOS 1 uA unit, long for low flicker
-XMNOFF NBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only holds a gate line
-XMIOFF IBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks the bench current in a few mV
+XMPASS IBIAS eni NBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; triode, under 15 mV at 1 uA
+XMNDIO NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; NMOS 1 uA unit, long for low flicker
+XMNOFF NBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; only holds a gate line
+XMIOFF IBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; sinks the bench current in a few mV
 
 * PMOS BIAS BRANCH
-XMNMIR PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NMOS 1 uA unit
-XMPDIO PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; PMOS 1 uA unit
-XMPOFF PBIAS eni VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only holds a gate line
+XMNMIR PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; NMOS 1 uA unit
+XMPDIO PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.24 as=1.12 pd=17.12 ps=8.56 ; PMOS 1 uA unit
+XMPOFF PBIAS eni VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; only holds a gate line
 
 * TEST EDGE DETECTOR
 XRDLY1 testi delay1 VSS sky130_fd_pr__res_high_po w=0.35 l=360 ; three segments of 335 kOhm
 XRDLY2 delay1 delay2 VSS sky130_fd_pr__res_high_po w=0.35 l=360
 XRDLY3 delay2 delayrc VSS sky130_fd_pr__res_high_po w=0.35 l=360
 XCDLY delayrc VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, with 1 MOhm about 0.5 us, top on delayrc, bottom on VSS
-XMDLBN delayb delayrc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMDLBP delayb delayrc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
-XMDLIN delayed delayb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMDLIP delayed delayb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
+XMDLBN delayb delayrc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMDLBP delayb delayrc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
+XMDLIN delayed delayb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMDLIP delayed delayb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
 
 * Pulse of one delay after each TEST edge
-XMXN1 pulse testi xn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMXN2 xn1 delayed VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMXN3 pulse testb xn2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMXN4 xn2 delayb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMXP1 xp1 testi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
-XMXP2 xp1 delayed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
-XMXP3 pulse testb xp1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
-XMXP4 pulse delayb xp1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
+XMXN1 pulse testi xn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMXN2 xn1 delayed VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMXN3 pulse testb xn2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMXN4 xn2 delayb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMXP1 xp1 testi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
+XMXP2 xp1 delayed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
+XMXP3 pulse testb xp1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
+XMXP4 pulse delayb xp1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
 
 * SETTLE TIMER
 * The resistor is fed from the buffered EN, so it draws no current while EN is low and the reset
@@ -63,36 +63,36 @@ XRTIM14 timer13 timer14 VSS sky130_fd_pr__res_high_po w=0.35 l=480
 XRTIM15 timer14 timer15 VSS sky130_fd_pr__res_high_po w=0.35 l=480
 XRTIM16 timer15 timer VSS sky130_fd_pr__res_high_po w=0.35 l=480
 XCTIM timer VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 9.8 pF, top on timer, bottom on VSS
-XMRSTE timer enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 kOhm empties 10 pF within a 50 ns EN glitch, long against leakage
-XMRSTT timer pulse VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 kOhm, 25 time constants inside the shortest pulse
+XMRSTE timer enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; 1 kOhm empties 10 pF within a 50 ns EN glitch, long against leakage
+XMRSTT timer pulse VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; 1 kOhm, 25 time constants inside the shortest pulse
 
 * WINDOW DETECTOR
 * Schmitt inverter, so window is high until the timer crosses the upper threshold. Every device
 * is 1 um long because the threshold then moves least with supply, temperature and N/P skew.
-XMSN1 window timer sn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for a steady threshold
-XMSN2 sn timer VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for a steady threshold
-XMSN3 VDD window sn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; equal to XMSN2, upper threshold near 0.6 VDD
-XMSP1 window timer sp VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for a steady threshold
-XMSP2 sp timer VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for a steady threshold
-XMSP3 VSS window sp VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets the lower threshold
-XMWBN setb window VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMWBP setb window VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
+XMSN1 window timer sn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; long for a steady threshold
+XMSN2 sn timer VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; long for a steady threshold
+XMSN3 VDD window sn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; equal to XMSN2, upper threshold near 0.6 VDD
+XMSP1 window timer sp VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; long for a steady threshold
+XMSP2 sp timer VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; long for a steady threshold
+XMSP3 VSS window sp VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; sets the lower threshold
+XMWBN setb window VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMWBP setb window VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
 
 * SETTLE SWITCHES
 * Each well sits at the DC level of the pseudo-resistor node it touches. S_set's
 * well is on OUT, not VREF, because A1's offset moves INN off VREF, while INN
 * follows OUT through PR_fb.
-XMSET INN setb OUT OUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, 0.6 V of drive still gives 36 kOhm at ss_cold
-XMSA2 X setb AOUT AOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, 6 kOhm at AOUT of 1 V
-XMSOUT OUT enb VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds 5 pF only, little injection
+XMSET INN setb OUT OUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; lvt, 0.6 V of drive still gives 36 kOhm at ss_cold
+XMSA2 X setb AOUT AOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; lvt, 6 kOhm at AOUT of 1 V
+XMSOUT OUT enb VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; holds 5 pF only, little injection
 
 * WELL SWITCHES
-XMVGN vdgate eni vgn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMVGN2 vgn testb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
-XMVGP vdgate eni VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
-XMVGP2 vdgate testb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
-XMSVD VD vdgate VDR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, 14 kOhm at VD of 1 V, l=1 against off leakage
-XMTIEE VD eni VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; full drive, only leakage to carry
-XMTIET VD testb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; full drive, only leakage to carry
+XMVGN vdgate eni vgn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMVGN2 vgn testb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMVGP vdgate eni VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
+XMVGP2 vdgate testb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
+XMSVD VD vdgate VDR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; lvt, 14 kOhm at VD of 1 V, l=1 against off leakage
+XMTIEE VD eni VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; full drive, only leakage to carry
+XMTIET VD testb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; full drive, only leakage to carry
 
 .ends clavarn_bias
