@@ -7,17 +7,15 @@ PIN_HEIGHT = 1.2
 JUNCTIONS = {}
 
 
-def outline(draw, *args, **options):
-    """Box of a device drawn at the origin, measured in a scratch cell."""
-    return draw(gdstk.Cell("outline"), (0.0, 0.0), *args, **options).box
+def probe(draw, *args, **options):
+    """A device drawn at the origin into a scratch cell, to measure it before placing it."""
+    return draw(gdstk.Cell("probe"), (0.0, 0.0), *args, **options)
 
 
-def south_pin(cell, pins, name, x, top=PIN_HEIGHT):
-    box = rect(cell, MET2, (x - PIN_WIDTH / 2, 0.0, x + PIN_WIDTH / 2, top))
-    terminal = Terminal(MET2, box, name)
-    label(cell, name, terminal)
+def south_pin(cell, pins, name, x):
+    box = rect(cell, MET2, (x - PIN_WIDTH / 2, 0.0, x + PIN_WIDTH / 2, PIN_HEIGHT))
+    label(cell, name, Terminal(MET2, box, name))
     pins[name] = (MET2, (tuple(round(v, 4) for v in box[:2]), tuple(round(v, 4) for v in box[2:])))
-    return terminal
 
 
 def add_junctions(table, name, device):
@@ -27,10 +25,9 @@ def add_junctions(table, name, device):
 
 
 def ring_side(inner, bottom, side):
-    """A side of a symmetric ring around inner whose bottom side is the box bottom."""
-    width = bottom[3] - bottom[1]
+    """Another side of a ring around inner, from the box of its bottom side."""
     gap = inner[1] - bottom[3]
-    outer = grow(inner, gap + width)
+    outer = grow(inner, gap + bottom[3] - bottom[1])
     return {
         "top": (outer[0], inner[3] + gap, outer[2], outer[3]),
         "left": (outer[0], inner[1], inner[0] - gap, inner[3]),
@@ -39,12 +36,28 @@ def ring_side(inner, bottom, side):
 
 
 # CLAVARN_A2
-A2_UNIT_PITCH = 12.0      # pair and mirror columns
-A2_SIGNAL = 0.2           # met2 signal width
-A2_INM_Y = 1.7            # INM run to its pin, below the pair and Ca
-A2_INP_Y = 2.3            # INP join on met1
-A2_AOUT_Y = 20.5          # AOUT on met1 between the deep n-well and the mirror well
+# Floor plan from west to east: PR_a2 and Cb, Ca, the pair in its deep n-well with the
+# mirror above, the tail under C_AO, R_bw under C_BW. Origins are capm or diffusion corners.
+A2_PR = (0.5, 6.5)
+A2_CB = (1.2, 10.5)
+A2_CA = (8.0, 3.4)
+A2_PAIR_WEST = 43.0                # outer edges of the deep n-well's ring
+A2_PAIR_SOUTH = 2.9
+A2_TAIL_X = 98.0
+A2_CAO = (97.9, 4.0)
+A2_RBW = (123.0, 3.6)
+A2_CBW = (124.0, 4.2)
+A2_RBW_SEGMENTS = 24               # 690 um as 24 x 28.75 um
+A2_RBW_LENGTH = 28.75
+
+A2_UNIT_PITCH = 12.0               # pair and mirror columns
+A2_SIGNAL = 0.2                    # met2 signal width
+A2_INM_Y = 1.7                     # INM runs west under Ca to its pin beside X
+A2_INP_Y = 2.3
+A2_AOUT_Y = 20.5                   # AOUT on met1 between the deep n-well and the mirror well
 A2_TL_Y = 12.0
+ISO_MARGIN = 0.35                  # devices to the inner edge of their tap ring
+ISO_RING = TAP_WIDTH + PTAP_NWELL_SPACING + DNWELL_HOLE_ENCLOSURE + NWELL_DNWELL_OUTSIDE
 
 
 def draw_clavarn_a2(library):
@@ -54,14 +67,14 @@ def draw_clavarn_a2(library):
 
     # INPUT PAIR
     # ABBA in one row inside the isolated p-well, every gate to the south
-    unit = outline(nfet_01v8, 10, 10)
-    pair_x = snap(43.0 + 2.2 - unit[0])
-    pair_y = snap(2.9 + 2.2 - unit[1])
+    unit = probe(nfet_01v8, 10, 10).box
+    pair_x = snap(A2_PAIR_WEST + ISO_MARGIN + ISO_RING - unit[0])
+    pair_y = snap(A2_PAIR_SOUTH + ISO_MARGIN + ISO_RING - unit[1])
     order = ["XMN1", "XMN2", "XMN2", "XMN1"]
     pair = [nfet_01v8(cell, (pair_x + i * A2_UNIT_PITCH, pair_y), 10, 10) for i in range(4)]
     for name, device in zip(order, pair):
         add_junctions(junctions, name, device)
-    inner = grow(union(*(device.box for device in pair)), 0.35)
+    inner = grow(union(*(device.box for device in pair)), ISO_MARGIN)
     iso = isolated_pwell(cell, inner)
     body = iso["body"].box
     for device in pair:
@@ -69,7 +82,7 @@ def draw_clavarn_a2(library):
         rect(cell, MET1, (source[0], body[1], source[2], source[3]))
     rect(cell, MET1, (pair[1]["d"].box[2] - 0.01, pair[1]["d"].box[1], pair[2]["d"].box[0] + 0.01, pair[1]["d"].box[3]))
 
-    # Gates: INP joins the outer units on met1, INM runs west on met2 to its pin beside X
+    # gates
     gates = {}
     for name, device in zip(order, pair):
         x, y = device["g"].center
@@ -84,16 +97,16 @@ def draw_clavarn_a2(library):
     south_pin(cell, pins, "INP", inp_x)
 
     # MIRROR
-    # Columns over the pair, so each drain rises straight into its mirror unit
-    mirror_unit = outline(pfet_01v8_lvt, 16, 8, gate_ends="top")
-    mirror_y = ceil_grid(iso.keepout[NWELL][3] + 0.35 + TAP_WIDTH + NWELL_NTAP_ENCLOSURE - mirror_unit[1])
+    # Columns over the pair, so that each drain rises straight into its mirror unit
+    mirror_unit = probe(pfet_01v8_lvt, 16, 8, gate_ends="top")
+    mirror_y = ceil_grid(iso.keepout[NWELL][3] + ISO_MARGIN + TAP_WIDTH + NWELL_NTAP_ENCLOSURE - mirror_unit.box[1])
     mirror_order = ["XMP3", "XMP4", "XMP4", "XMP3"]
-    columns = [snap(pair_x + i * A2_UNIT_PITCH + 5.28) for i in range(4)]
-    mirror = [pfet_01v8_lvt(cell, (x - 4.28, mirror_y), 16, 8, gate_ends="top") for x in columns]
+    columns = [snap(pair_x + i * A2_UNIT_PITCH + center(pair[0].diffusion)[0] - pair[0].diffusion[0]) for i in range(4)]
+    mirror_offset = center(mirror_unit.diffusion)[0]
+    mirror = [pfet_01v8_lvt(cell, (x - mirror_offset, mirror_y), 16, 8, gate_ends="top") for x in columns]
     for name, device in zip(mirror_order, mirror):
         add_junctions(junctions, name, device)
-    mirror_inner = grow(union(*(device.box for device in mirror)), 0.35)
-    mirror_ring = tap_ring(cell, mirror_inner, "n", well=True)
+    mirror_ring = tap_ring(cell, grow(union(*(device.box for device in mirror)), ISO_MARGIN), "n", well=True)
     for device in mirror:
         source = device["d"].box
         rect(cell, MET1, (source[0], source[1], source[2], mirror_ring["top"].box[3]))
@@ -102,7 +115,7 @@ def draw_clavarn_a2(library):
         via_stack(cell, device["g"].center, MET1, MET2)
     wire(cell, MET2, [(mirror[0]["g"].center[0], gate_y), (columns[3], gate_y)], PAD)
 
-    # Drains: DA rises to the mirror gates, AOUT stops at the mirror and meets its met1 run
+    # DA rises to the mirror gates; AOUT stops at the mirror and meets its met1 run
     for i, x in enumerate(columns):
         low = pair[i]["d"].center[1]
         drain = mirror[i]["s"].center[1]
@@ -114,7 +127,7 @@ def draw_clavarn_a2(library):
             wire(cell, MET2, [(x, low), (x, drain)], A2_SIGNAL)
             via_stack(cell, (x, A2_AOUT_Y), MET1, MET2)
 
-    # VDD joins the mirror ring and the deep n-well ring
+    # VDD on both well rings
     vdd_x = columns[3] + 4.1
     well_top = ring_side(inner, iso["well"].box, "top")
     for y in (center(mirror_ring["bottom"].box)[1], center(well_top)[1]):
@@ -126,12 +139,11 @@ def draw_clavarn_a2(library):
     south_pin(cell, pins, "VDD", vdd_pin_x)
 
     # GAIN DIVIDER
-    # X leaves Ca's top plate at the south-west corner, straight down to its pin
-    ca = cap_mim_m3_1(cell, (8.0, 3.4), 31.6, 31.6)
-    capm_x = 8.0
-    x_stack = (snap(capm_x - 1.8), 4.4)
+    # X leaves Ca's top plate at its south-west corner, straight down to its pin
+    ca = cap_mim_m3_1(cell, A2_CA, 31.6, 31.6)
+    x_stack = (snap(A2_CA[0] - 1.8), 4.4)
     via_stack(cell, x_stack, MET2, MET4)
-    wire(cell, MET4, [x_stack, (capm_x + 1.0, x_stack[1])], 0.6)
+    wire(cell, MET4, [x_stack, (A2_CA[0] + 1.0, x_stack[1])], 0.6)
     wire(cell, MET2, [x_stack, (x_stack[0], PIN_HEIGHT)], 0.3)
     south_pin(cell, pins, "X", x_stack[0])
     inm_x = x_stack[0] + 2.4
@@ -140,50 +152,49 @@ def draw_clavarn_a2(library):
 
     tab_x = center(ca["bottom"].box)[0]
     via_stack(cell, (tab_x, A2_AOUT_Y), MET1, MET3)
-    aout_east = columns[3] + 9.3
-    wire(cell, MET1, [(tab_x, A2_AOUT_Y), (aout_east, A2_AOUT_Y)], 0.3)
+    aout_x = columns[3] + 9.3
+    wire(cell, MET1, [(tab_x, A2_AOUT_Y), (aout_x, A2_AOUT_Y)], 0.3)
 
-    cb = cap_mim_m3_1(cell, (1.2, 10.5), 2, 2)
-    wire(cell, MET4, [center(cb["top"].box), (capm_x + 1.0, center(cb["top"].box)[1])], 0.6)
+    cb = cap_mim_m3_1(cell, A2_CB, 2, 2)
+    wire(cell, MET4, [center(cb["top"].box), (A2_CA[0] + 1.0, center(cb["top"].box)[1])], 0.6)
     cb_tab = center(cb["bottom"].box)
     via_stack(cell, cb_tab, MET1, MET3)
 
     # PR_A2
-    pr = pseudo_resistor(cell, (0.5, 6.5))
+    pr = pseudo_resistor(cell, A2_PR)
     for name in ("XMR1", "XMR2"):
         junctions[name] = dict(pr.junctions)
     pr_x, pr_aout = pr["a"].center, pr["b"].center
+    under = snap(pr.box[1] - 0.4)
     via_stack(cell, pr_x, MET1, MET2)
-    wire(cell, MET2, [pr_x, (pr_x[0], 5.6), (x_stack[0], 5.6), x_stack], A2_SIGNAL)
+    wire(cell, MET2, [pr_x, (pr_x[0], under), (x_stack[0], under), x_stack], A2_SIGNAL)
     via_stack(cell, pr_aout, MET1, MET2)
     via_stack(cell, (tab_x, pr_aout[1]), MET2, MET3)
     wire(cell, MET2, [pr_aout, (tab_x, pr_aout[1])], A2_SIGNAL)
 
     # TAIL
     # Two units stacked under C_AO, gates to the east, TL joined on the west
-    tail_x = 98.0
-    tail_unit = outline(nfet_01v8, 4, 20, gate_side="right")
-    tap_low = (tail_x, 2.47, 119.6, 2.47 + TAP_WIDTH)
-    first_y = snap(tap_low[3] + 0.3 - tail_unit[1])
-    first = nfet_01v8(cell, (tail_x, first_y), 4, 20, gate_side="right")
+    tail_unit = probe(nfet_01v8, 4, 20, gate_side="right").box
+    tap_east = A2_TAIL_X + tail_unit[2] + 0.6
+    tap_low = (A2_TAIL_X, 2.47, tap_east, 2.47 + TAP_WIDTH)
+    first = nfet_01v8(cell, (A2_TAIL_X, snap(tap_low[3] + 0.3 - tail_unit[1])), 4, 20, gate_side="right")
     tap_mid_y = first["d"].box[3] + 0.3
-    tap_mid = (tail_x, tap_mid_y, 121.2, tap_mid_y + TAP_WIDTH)
-    second = nfet_01v8(cell, (tail_x, snap(tap_mid[3] + 0.3 - tail_unit[1])), 4, 20, gate_side="right")
+    tap_mid = (A2_TAIL_X, tap_mid_y, tap_east + 1.6, tap_mid_y + TAP_WIDTH)
+    second = nfet_01v8(cell, (A2_TAIL_X, snap(tap_mid[3] + 0.3 - tail_unit[1])), 4, 20, gate_side="right")
     for name, device in (("XMT1", first), ("XMT2", second)):
         add_junctions(junctions, name, device)
     tap(cell, tap_low, "p")
     tap(cell, tap_mid, "p")
     rect(cell, MET1, (first["s"].box[0], tap_low[1], first["s"].box[2], first["s"].box[3]))
     rect(cell, MET1, (second["s"].box[0], tap_mid[1], second["s"].box[2], second["s"].box[3]))
-    rect(cell, MET1, (119.3, tap_low[1], 119.6, tap_mid[3]))
+    rect(cell, MET1, (tap_east - 0.3, tap_low[1], tap_east, tap_mid[3]))
 
-    tl_x = tail_x - 0.45
+    tl_x = A2_TAIL_X - 0.45
     for device in (first, second):
         bus = device["d"].box
         rect(cell, MET1, (tl_x - 0.15, bus[1], bus[0] + 0.01, bus[3]))
     wire(cell, MET1, [(tl_x, first["d"].box[1] + 0.15), (tl_x, second["d"].box[3] - 0.15)], 0.3)
-    body_right = ring_side(inner, body, "right")
-    tl_start = (center(body_right)[0], A2_TL_Y)
+    tl_start = (center(ring_side(inner, body, "right"))[0], A2_TL_Y)
     tl_out = (snap(iso.box[2] + 0.5), A2_TL_Y)
     via_stack(cell, tl_start, MET1, MET2)
     via_stack(cell, tl_out, MET1, MET2)
@@ -196,35 +207,36 @@ def draw_clavarn_a2(library):
     wire(cell, MET2, [second["g"].center, (nbias_x, PIN_HEIGHT)], 0.3)
     south_pin(cell, pins, "NBIAS", nbias_x)
 
-    vss_x = tail_x + 10.0
+    vss_x = A2_TAIL_X + 10.0
     via_stack(cell, (vss_x, center(tap_low)[1]), MET1, MET2)
     wire(cell, MET2, [(vss_x, center(tap_low)[1]), (vss_x, PIN_HEIGHT)], 0.5)
     south_pin(cell, pins, "VSS", vss_x)
 
     # COMPENSATION
-    # C_AO sits over the tail; AOUT reaches it on met4 from the end of its met1 run
-    cao = cap_mim_m3_1(cell, (97.9, 4.0), 22.3, 22.3)
-    aout_stack = (aout_east, A2_AOUT_Y)
+    # AOUT reaches C_AO on met4 from the east end of its met1 run
+    cao = cap_mim_m3_1(cell, A2_CAO, 22.3, 22.3)
+    aout_stack = (aout_x, A2_AOUT_Y)
     via_stack(cell, aout_stack, MET1, MET4)
-    wire(cell, MET4, [aout_stack, (99.0, A2_AOUT_Y)], 0.6)
-    wire(cell, MET2, [aout_stack, (aout_east, PIN_HEIGHT)], 0.3)
-    south_pin(cell, pins, "AOUT", aout_east)
+    wire(cell, MET4, [aout_stack, (A2_CAO[0] + 1.1, A2_AOUT_Y)], 0.6)
+    wire(cell, MET2, [aout_stack, (aout_x, PIN_HEIGHT)], 0.3)
+    south_pin(cell, pins, "AOUT", aout_x)
     cao_tab = (center(cao["bottom"].box)[0], center(tap_mid)[1])
     via_stack(cell, cao_tab, MET1, MET3)
 
     # WELL DRIVE BANDWIDTH
-    # R_bw under C_BW, both heads to the south, clear of C_BW's met3 keepout
-    rbw = res_high_po_series(cell, (123.0, 3.6), 28.75, 24)
+    # Both heads of R_bw to the south, their stacks clear of C_BW's met3 keepout
+    rbw = res_high_po_series(cell, A2_RBW, A2_RBW_LENGTH, A2_RBW_SEGMENTS)
     head_y = center(rbw["a"].box)[1]
-    rbw_aout = (122.4, head_y)
+    rbw_aout = (snap(rbw["a"].box[0] - 0.6), head_y)
     rect(cell, MET1, (rbw_aout[0] - 0.3, head_y - 0.32, rbw["a"].box[2], head_y + 0.32))
     via_stack(cell, rbw_aout, MET1, MET4)
-    wire(cell, MET4, [rbw_aout, (rbw_aout[0], 5.0), (119.0, 5.0)], 0.6)
-    cbw = cap_mim_m3_1(cell, (124.0, 4.2), 30, 30)
+    into_y = cao["top"].box[1] + 0.8
+    wire(cell, MET4, [rbw_aout, (rbw_aout[0], into_y), (cao["top"].box[2] - 1.6, into_y)], 0.6)
+    cbw = cap_mim_m3_1(cell, A2_CBW, 30, 30)
     vdr = (snap(rbw["b"].box[2] + 0.65), head_y)
     rect(cell, MET1, (rbw["b"].box[0], head_y - 0.32, vdr[0] + 0.3, head_y + 0.32))
     via_stack(cell, vdr, MET1, MET4)
-    wire(cell, MET4, [vdr, (vdr[0], 5.5)], 0.6)
+    wire(cell, MET4, [vdr, (vdr[0], cbw["top"].box[1] + 1.1)], 0.6)
     wire(cell, MET2, [vdr, (vdr[0], PIN_HEIGHT)], 0.3)
     south_pin(cell, pins, "VDR", vdr[0])
     cbw_tab = (center(cbw["bottom"].box)[0], cbw["bottom"].box[3] - 0.6)
@@ -234,47 +246,49 @@ def draw_clavarn_a2(library):
     # A p-tap along the north edge carries VSS to the bottom plates of Cb, C_AO and C_BW
     trunk_y = snap(mirror_ring.box[3] + 0.6)
     trunk = tap(cell, (0.3, trunk_y, cbw["bottom"].box[2], trunk_y + TAP_WIDTH), "p")["tap"].box
-    for x, y in ((cb_tab[0], cb_tab[1]), (cao_tab[0], cao_tab[1]), (cbw_tab[0], cbw_tab[1])):
+    for x, y in (cb_tab, cao_tab, cbw_tab):
         wire(cell, MET1, [(x, y), (x, center(trunk)[1])], 0.3)
 
     return cell, pins
 
 
 # CLAVARN_BIAS
-# A row of nfets under a band of met1 tracks and a row of pfets over it. Each device is
-# (instance, kind, w, l, nf, gate, drain, source) as in the schematic; a group places its
-# nfets and pfets from the same x, so an inverter's gates and drains share their drops.
-# An nfet's drain faces the band and its source the VSS rail below; a pfet's drain faces
-# the band and its source the VDD rail above. S_a2 sits in the nfet row in its own well,
-# written source first, so that X leaves its lower bus straight down to the pin.
-N, P, PL = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
+# The nfets sit in a row under a band of met1 tracks and the pfets in a row over it, each
+# device as (instance, kind, w, l, nf, gate, drain, source). A group starts its nfets and
+# pfets at one x, so that an inverter's gates and drains share their drops. Drains face the
+# band; sources face the VSS rail below or the VDD rail above. S_a2 sits in the nfet row in
+# its own well with drain and source exchanged, so that X leaves its lower bus straight down
+# to its pin.
+NFET, PFET, PFET_LVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 BIAS_GROUPS = [
-    ([("XMENBN", N, 1, 0.5, 1, "EN", "enb", "VSS")], [("XMENBP", P, 2, 0.5, 1, "EN", "enb", "VDD")]),
-    ([("XMENIN", N, 1, 0.5, 1, "enb", "eni", "VSS")], [("XMENIP", P, 2, 0.5, 1, "enb", "eni", "VDD")]),
-    ([("XMTSBN", N, 1, 0.5, 1, "TEST", "testb", "VSS")], [("XMTSBP", P, 2, 0.5, 1, "TEST", "testb", "VDD")]),
-    ([("XMTSIN", N, 1, 0.5, 1, "testb", "testi", "VSS")], [("XMTSIP", P, 2, 0.5, 1, "testb", "testi", "VDD")]),
-    ([("XMDLBN", N, 1, 0.5, 1, "delayrc", "delayb", "VSS")], [("XMDLBP", P, 2, 0.5, 1, "delayrc", "delayb", "VDD")]),
-    ([("XMDLIN", N, 1, 0.5, 1, "delayb", "delayed", "VSS")], [("XMDLIP", P, 2, 0.5, 1, "delayb", "delayed", "VDD")]),
-    ([("XMXN1", N, 1, 0.5, 1, "testi", "pulse", "xn1")], [("XMXP1", P, 2, 0.5, 1, "testi", "xp1", "VDD")]),
-    ([("XMXN2", N, 1, 0.5, 1, "delayed", "xn1", "VSS")], [("XMXP2", P, 2, 0.5, 1, "delayed", "xp1", "VDD")]),
-    ([("XMXN3", N, 1, 0.5, 1, "testb", "pulse", "xn2")], [("XMXP3", P, 2, 0.5, 1, "testb", "pulse", "xp1")]),
-    ([("XMXN4", N, 1, 0.5, 1, "delayb", "xn2", "VSS")], [("XMXP4", P, 2, 0.5, 1, "delayb", "pulse", "xp1")]),
-    ([("XMRSTT", N, 4, 1, 1, "pulse", "timer", "VSS")], [("XMTIET", P, 2, 0.5, 1, "testb", "VD", "VDD")]),
-    ([("XMRSTE", N, 4, 1, 1, "enb", "timer", "VSS")], [("XMTIEE", P, 2, 0.5, 1, "eni", "VD", "VDD")]),
-    ([("XMSN1", N, 1, 1, 1, "timer", "window", "sn")], [("XMSP1", P, 2, 1, 1, "timer", "window", "sp")]),
-    ([("XMSN2", N, 1, 1, 1, "timer", "sn", "VSS")], [("XMSP2", P, 2, 1, 1, "timer", "sp", "VDD")]),
-    ([("XMSN3", N, 1, 1, 1, "window", "VDD", "sn")], [("XMSP3", P, 2, 1, 1, "window", "VSS", "sp")]),
-    ([("XMWBN", N, 1, 0.5, 1, "window", "setb", "VSS")], [("XMWBP", P, 2, 0.5, 1, "window", "setb", "VDD")]),
-    ([("XMVGN", N, 1, 0.5, 1, "eni", "vdgate", "vgn")], [("XMVGP", P, 2, 0.5, 1, "eni", "vdgate", "VDD")]),
-    ([("XMVGN2", N, 1, 0.5, 1, "testb", "vgn", "VSS")], [("XMVGP2", P, 2, 0.5, 1, "testb", "vdgate", "VDD")]),
-    ([("XMSOUT", N, 1, 0.5, 1, "enb", "OUT", "VREF")], [("XMSVD", PL, 4, 1, 1, "vdgate", "VD", "VDR")]),
-    ([("XMIOFF", N, 1, 0.5, 1, "enb", "IBIAS", "VSS")], [("XMPOFF", P, 1, 0.5, 1, "eni", "PBIAS", "VDD")]),
-    ([("XMNOFF", N, 1, 0.5, 1, "enb", "NBIAS", "VSS"), ("XMPASS", N, 1, 0.5, 1, "eni", "IBIAS", "NBIAS")],
-     [("XMPDIO", P, 8, 4, 2, "PBIAS", "PBIAS", "VDD")]),
-    ([("XMNDIO", N, 4, 20, 1, "NBIAS", "NBIAS", "VSS")], []),
-    ([("XMNMIR", N, 4, 20, 1, "NBIAS", "PBIAS", "VSS")], []),
-    ([], [("XMSET", PL, 2, 0.35, 1, "setb", "INN", "OUT")]),
-    ([("XMSA2", PL, 2, 0.35, 1, "setb", "AOUT", "X")], []),
+    ([("XMENBN", NFET, 1, 0.5, 1, "EN", "enb", "VSS")], [("XMENBP", PFET, 2, 0.5, 1, "EN", "enb", "VDD")]),
+    ([("XMENIN", NFET, 1, 0.5, 1, "enb", "eni", "VSS")], [("XMENIP", PFET, 2, 0.5, 1, "enb", "eni", "VDD")]),
+    ([("XMTSBN", NFET, 1, 0.5, 1, "TEST", "testb", "VSS")], [("XMTSBP", PFET, 2, 0.5, 1, "TEST", "testb", "VDD")]),
+    ([("XMTSIN", NFET, 1, 0.5, 1, "testb", "testi", "VSS")], [("XMTSIP", PFET, 2, 0.5, 1, "testb", "testi", "VDD")]),
+    ([("XMDLBN", NFET, 1, 0.5, 1, "delayrc", "delayb", "VSS")],
+     [("XMDLBP", PFET, 2, 0.5, 1, "delayrc", "delayb", "VDD")]),
+    ([("XMDLIN", NFET, 1, 0.5, 1, "delayb", "delayed", "VSS")],
+     [("XMDLIP", PFET, 2, 0.5, 1, "delayb", "delayed", "VDD")]),
+    ([("XMXN1", NFET, 1, 0.5, 1, "testi", "pulse", "xn1")], [("XMXP1", PFET, 2, 0.5, 1, "testi", "xp1", "VDD")]),
+    ([("XMXN2", NFET, 1, 0.5, 1, "delayed", "xn1", "VSS")], [("XMXP2", PFET, 2, 0.5, 1, "delayed", "xp1", "VDD")]),
+    ([("XMXN3", NFET, 1, 0.5, 1, "testb", "pulse", "xn2")], [("XMXP3", PFET, 2, 0.5, 1, "testb", "pulse", "xp1")]),
+    ([("XMXN4", NFET, 1, 0.5, 1, "delayb", "xn2", "VSS")], [("XMXP4", PFET, 2, 0.5, 1, "delayb", "pulse", "xp1")]),
+    ([("XMRSTT", NFET, 4, 1, 1, "pulse", "timer", "VSS")], [("XMTIET", PFET, 2, 0.5, 1, "testb", "VD", "VDD")]),
+    ([("XMRSTE", NFET, 4, 1, 1, "enb", "timer", "VSS")], [("XMTIEE", PFET, 2, 0.5, 1, "eni", "VD", "VDD")]),
+    ([("XMSN1", NFET, 1, 1, 1, "timer", "window", "sn")], [("XMSP1", PFET, 2, 1, 1, "timer", "window", "sp")]),
+    ([("XMSN2", NFET, 1, 1, 1, "timer", "sn", "VSS")], [("XMSP2", PFET, 2, 1, 1, "timer", "sp", "VDD")]),
+    ([("XMSN3", NFET, 1, 1, 1, "window", "VDD", "sn")], [("XMSP3", PFET, 2, 1, 1, "window", "VSS", "sp")]),
+    ([("XMWBN", NFET, 1, 0.5, 1, "window", "setb", "VSS")], [("XMWBP", PFET, 2, 0.5, 1, "window", "setb", "VDD")]),
+    ([("XMVGN", NFET, 1, 0.5, 1, "eni", "vdgate", "vgn")], [("XMVGP", PFET, 2, 0.5, 1, "eni", "vdgate", "VDD")]),
+    ([("XMVGN2", NFET, 1, 0.5, 1, "testb", "vgn", "VSS")], [("XMVGP2", PFET, 2, 0.5, 1, "testb", "vdgate", "VDD")]),
+    ([("XMSOUT", NFET, 1, 0.5, 1, "enb", "OUT", "VREF")], [("XMSVD", PFET_LVT, 4, 1, 1, "vdgate", "VD", "VDR")]),
+    ([("XMIOFF", NFET, 1, 0.5, 1, "enb", "IBIAS", "VSS")], [("XMPOFF", PFET, 1, 0.5, 1, "eni", "PBIAS", "VDD")]),
+    ([("XMNOFF", NFET, 1, 0.5, 1, "enb", "NBIAS", "VSS"), ("XMPASS", NFET, 1, 0.5, 1, "eni", "IBIAS", "NBIAS")],
+     [("XMPDIO", PFET, 8, 4, 2, "PBIAS", "PBIAS", "VDD")]),
+    ([("XMNDIO", NFET, 4, 20, 1, "NBIAS", "NBIAS", "VSS")], []),
+    ([("XMNMIR", NFET, 4, 20, 1, "NBIAS", "PBIAS", "VSS")], []),
+    ([], [("XMSET", PFET_LVT, 2, 0.35, 1, "setb", "INN", "OUT")]),
+    ([("XMSA2", PFET_LVT, 2, 0.35, 1, "setb", "AOUT", "X")], []),
 ]
 BIAS_OWN_WELLS = {"XMSET": "OUT", "XMSA2": "AOUT"}   # pfets whose body is their source, each in its own n-well
 BIAS_OWN_WELL_GAP = 1.0
@@ -335,21 +349,21 @@ def draw_clavarn_bias(library):
             cursor = x
             for device in devices:
                 instance, kind = device[0], device[1]
-                probe = mosfet(gdstk.Cell("outline"), (0.0, 0.0), kind, *device[2:5], gate_ends=("top", "bottom")[row])
-                left = cursor - probe.box[0]
+                unit = probe(mosfet, kind, *device[2:5], gate_ends=("top", "bottom")[row])
+                left = cursor - unit.box[0]
                 if instance in BIAS_OWN_WELLS:
                     left += BIAS_OWN_WELL_GAP
                     if row == 1 and well_right is not None:
                         left = max(left, well_right + NWELL_SPACING + NWELL_PDIFF_ENCLOSURE)
                 places.append((device, snap(left), row))
-                cursor = ceil_grid(left + max(bias_slots(probe)[2] + BIAS_DROP_PITCH - PAD / 2, probe.box[2] + 0.3))
-                if kind != N:
-                    well_right = left + probe.diffusion[2] + NWELL_PDIFF_ENCLOSURE
+                cursor = ceil_grid(left + max(bias_slots(unit)[2] + BIAS_DROP_PITCH - PAD / 2, unit.box[2] + 0.3))
+                if kind != NFET:
+                    well_right = left + unit.diffusion[2] + NWELL_PDIFF_ENCLOSURE
             ends.append(cursor)
         x = max(ends)
 
     # ROWS
-    boxes = [[outline(mosfet, d[1], *d[2:5], gate_ends=("top", "bottom")[r]) for d, _, r in places if r == row]
+    boxes = [[probe(mosfet, d[1], *d[2:5], gate_ends=("top", "bottom")[r]).box for d, _, r in places if r == row]
              for row in (0, 1)]
     vss_top = snap(PIN_HEIGHT + 2.0 + TAP_WIDTH)
     nfet_y = snap(vss_top + 0.3 - min(b[1] for b in boxes[0]))
@@ -369,7 +383,7 @@ def draw_clavarn_bias(library):
         junctions[instance] = {"ad": j[key[facing][0]], "pd": j[key[facing][1]],
                                "as": j[key[away][0]], "ps": j[key[away][1]]}
 
-    nfet_right = max(fet.box[2] for device, fet, row in drawn.values() if device[1] == N)
+    nfet_right = max(fet.box[2] for device, fet, row in drawn.values() if device[1] == NFET)
     vss_rail = tap(cell, (drop_x["VSS"] - 0.4, vss_top - TAP_WIDTH, nfet_right, vss_top), "p")["tap"].box
     main_right = max(fet.diffusion[2] for device, fet, row in drawn.values()
                      if row == 1 and device[0] not in BIAS_OWN_WELLS)
