@@ -300,7 +300,9 @@ BIAS_TRACKS = ["xn2", "xn1", "pulse", "xp1", "sn", "sp", "vgn", "enb", "eni", "v
 BIAS_PINS = ["VDD", "VSS", "IBIAS", "EN", "TEST", "VREF", "PBIAS", "NBIAS", "SETB", "VD", "VDR",
              "INN", "OUT", "AOUT"]
 BIAS_PIN_PITCH = 2.5
-BIAS_DROP_PITCH = 0.65                    # drops of different nets side by side, a little over TRACK + TRACK_SPACING
+# Drops of different nets side by side. Band refuses two drops exactly TRACK + TRACK_SPACING
+# apart, since the sum rounds above the gap, so the pitch keeps a little more.
+BIAS_DROP_PITCH = 0.65
 BIAS_WEST = ["eni", "timer", "testi", "delayrc", "VSS"]   # resistor and MIM nets by their ends, west to east
 
 TIMER_SEGMENTS = 128       # 16 x 480 um as 128 x 60 um
