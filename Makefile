@@ -29,7 +29,7 @@ typical: $(VENV)/.installed
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/clavarn.sim.$$bench/spec/table.md; done
 
 # TESTS AND SIGN-OFF
-test: $(VENV)/.installed
+test: $(VENV)/.installed layout
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \

@@ -7,13 +7,12 @@ XA1 IN INN OUT VD VS PBIAS VDD VSS clavarn_a1
 XA2 VS X AOUT X VDR NBIAS VDD VSS clavarn_a2
 XFB IN INN OUT VREF SETB VSS clavarn_fb
 XBIAS IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB VDD VSS clavarn_bias
-XWIRES IN INN VS OUT X VD VDR VSS clavarn_wires
 
 .ends clavarn
 
 * ESTIMATED WIRE LOADS
-* Estimates for the schematic only, removed once the core is extracted. The loop
-* testbenches place the same subcircuit.
+* Estimates for the loop testbenches, which place the blocks one by one. The core
+* itself is simulated from its extracted layout.
 .subckt clavarn_wires IN INN VS OUT X VD VDR VSS
 CWIN IN VD 30f ; input route under its V_D guard
 CWINF IN VSS 10f ; input route fringe to other nets

@@ -1178,7 +1178,7 @@ def draw_clavarn(library, blocks):
     in_pin = fb_input[1]["IN"][1]
     low, _ = fb_input[0].bounding_box()
     placed = {}
-    placed["clavarn_fb_input"] = _place(top, fb_input, 2.0, low[1] + (IN_ROUTE_Y - ROUTE_WIDTH / 2) - in_pin[0][1])
+    placed["clavarn_fb_input"] = _place(top, fb_input, 2.0, low[1] + (IN_ROUTE_Y - TRACK / 2) - in_pin[0][1])
     a1 = blocks["clavarn_a1"]
     inp = a1[1]["INP"][1]
     low, _ = a1[0].bounding_box()
