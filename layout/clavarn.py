@@ -639,6 +639,8 @@ TRACK = 0.32                      # band track and drop width, one via wide
 TRACK_PITCH = 0.7
 TRACK_SPACING = 0.3               # between device tracks inside a block
 PIN_SIZE = 1.0
+SHIELD_WIDTH = 2.0                # met1 guard under the IN route, on V_D
+GUARD_WELL_WIDTH = 3.0            # V_D n-well under the guard
 
 
 def via12(cell, at):
@@ -730,7 +732,6 @@ def _pair(cell, x0, y0):
     wiring. Returns the well's ring, the west column of INP and the east exits.
     """
     rows = []
-    dummy_width = PAIR_LENGTH + 2 * SD_LENGTH
     y = y0
     for order in ("ABBA", "BAAB"):
         names = ["D"] + list(order) + ["D"]
@@ -824,9 +825,13 @@ def _tie_dummy(cell, device, side, inner, bottom_row):
 def _mirror(cell, x0, y0):
     """MN3A/MN3B and MN4A/MN4B, each series pair crossed over two rows (3B 4B under 4A 3A).
 
-    Returns the devices, the bottom tap's y and the top of the block."""
+    The rows are 20 um tall, so a li-only p-tap between them keeps every diffusion
+    within TAP_REACH of a tap while the N3 and N4 crossings pass over it on met1.
+    Returns the devices, the top of the bottom tap, the N1 via and the top tap.
+    """
     pitch_x = 40 + 3 * SD_LENGTH + MIRROR_GAP
-    row1 = y0 + 23.2
+    row1 = y0 + 23.2                      # two tracks and the p-tap between the rows
+    gate_reach = POLY_CONTACT_DIFF_SPACING + LICON_SIZE + LICON_POLY_ENCLOSURE
     m3b = nfet_01v8_lvt(cell, (x0, y0), 40, 20, 2)
     m4b = nfet_01v8_lvt(cell, (x0 + pitch_x, y0), 40, 20, 2)
     m4a = nfet_01v8_lvt(cell, (x0, row1), 40, 20, 2)
@@ -835,7 +840,7 @@ def _mirror(cell, x0, y0):
     # channel between the rows
     t1 = m3b["d"].box[3] + TRACK_SPACING + TRACK / 2
     t2 = t1 + TRACK + TRACK_SPACING
-    tap_y = snap((t2 + row1 - 0.455) / 2 - TAP_WIDTH / 2)
+    tap_y = snap((t2 + row1 - gate_reach) / 2 - TAP_WIDTH / 2)
     tap(cell, (x0 - 0.435, tap_y, m3a.diffusion[2], tap_y + TAP_WIDTH), "p", metal=False)
     a, d = x0 + 15, x0 + 25
     c, b = x0 + pitch_x + 15, x0 + pitch_x + 25
@@ -885,8 +890,8 @@ def draw_clavarn_a1(library):
     # west entry of INP over its shield
     entry_y = pair["exits"]["INP"]
     west = snap(well[0] - 2.0)
-    rect(cell, MET1, (west, entry_y - 1.0, ring["left"].box[2], entry_y + 1.0))
-    rect(cell, NWELL, (west, entry_y - 1.5, well[0] + 0.5, entry_y + 1.5))
+    hbar(cell, MET1, entry_y, west, ring["left"].box[2], width=SHIELD_WIDTH)
+    hbar(cell, NWELL, entry_y, west, well[0] + 0.5, width=GUARD_WELL_WIDTH)
     hbar(cell, MET2, entry_y, west, pair["columns"]["INP"] + TRACK / 2)
     edge_pin(cell, pins, "INP", (west, entry_y - PIN_SIZE / 2, west + PIN_SIZE, entry_y + PIN_SIZE / 2))
 
@@ -896,7 +901,9 @@ def draw_clavarn_a1(library):
         hbar(cell, MET2, pair["exits"][net], pair["columns"][net], gap_x[net] + TRACK / 2)
 
     # TAIL AND LOAD
-    load_origin = (x0 + 2.0, snap(well[3] + NWELL_SPACING + 1.71 + 0.3))
+    depth = -pfet_01v8(gdstk.Cell("outline"), (0.0, 0.0), 64, 4, 8)["s"].box[1]
+    ring_depth = depth + 0.3 + TAP_WIDTH + NWELL_NTAP_ENCLOSURE  # supply well below the load's diffusion
+    load_origin = (x0 + 2.0, snap(well[3] + NWELL_SPACING + ring_depth + 0.3))
     load = pfet_01v8(cell, load_origin, 64, 4, 8)
     tail = pfet_01v8(cell, (load.diffusion[2] + 1.5, load_origin[1]), 32, 4, 4)
     supply_inner = (load["g"].box[0] - 0.3, load["s"].box[1] - 0.3, tail.box[2] + 0.3, load["d"].box[3] + 0.3)
@@ -905,7 +912,7 @@ def draw_clavarn_a1(library):
         rect(cell, MET1, (device["s"].box[0], supply_inner[1] - 0.01, device["s"].box[2], device["s"].box[1]))
 
     # MIRROR
-    mirror_x = snap(gap_x["N1"] + 0.16 + 0.3 + 0.435 + 0.5)
+    mirror_x = snap(gap_x["N1"] + TRACK / 2 + TRACK_SPACING + 0.435 + 0.5)  # gate column clear of the gap
     mirror = _mirror(cell, mirror_x, y0)
     hbar(cell, MET2, pair["exits"]["N2"], pair["columns"]["N2"], mirror["m3b"]["g"].box[2])
     via12(cell, (center(mirror["m3b"]["g"].box)[0], pair["exits"]["N2"]))
@@ -922,12 +929,12 @@ def draw_clavarn_a1(library):
     cc_x = snap(stage.box[2] + 3.0)
     cc = cap_mim_m3_1(cell, (cc_x, y0 + 0.2), 44.7, 44.7)
     nz_y = snap(stage["d"].box[3] + 1.2)
-    nz_tab = via_stack(cell, (center(cc["bottom"].box)[0], nz_y), MET2, MET3)
+    via_stack(cell, (center(cc["bottom"].box)[0], nz_y), MET2, MET3)
     nz_x = center(rz["b"].box)[0]
     hbar(cell, MET2, nz_y, nz_x - TRACK / 2, center(cc["bottom"].box)[0])
     vbar(cell, MET2, nz_x, nz_y - TRACK / 2, center(rz["b"].box)[1])
     via12(cell, rz["b"].center)
-    top_stack = via_stack(cell, (cc_x - 2.0, cc["top"].box[3] - 1.0), MET2, MET4)
+    via_stack(cell, (cc_x - 2.0, cc["top"].box[3] - 1.0), MET2, MET4)
     hbar(cell, MET4, cc["top"].box[3] - 1.0, cc_x - 2.0, cc["top"].box[0] + 1.0, width=1.0)
 
     # BAND
@@ -1137,11 +1144,7 @@ CHANNEL_NETS = ["VSS", "VDD", "OUT", "INN", "VREF", "SETB", "PBIAS", "VD", "VS",
 ROUTE_WIDTH = 0.5                 # met2 drops and met3 channel tracks
 CHANNEL_PITCH = 1.2
 IN_ROUTE_Y = 6.0
-SHIELD_WIDTH = 2.0                # met1 guard under the IN route, on V_D
-GUARD_WELL_WIDTH = 3.0            # V_D n-well under the guard
 PORT_COLUMN = [6.0 + 2.0 * i for i in range(len(NORTH_PORTS))]
-BIAS_WIDTH = 200.0                # place kept for clavarn_bias until it is drawn
-A2_WIDTH = 160.0
 
 
 def _place(top, block, x, y):
@@ -1169,7 +1172,9 @@ def draw_clavarn(library, blocks):
     """The core: the bottom row from IN to OUT, the channel, and the bias and A2 blocks above.
 
     blocks maps clavarn_a1, clavarn_fb_input, clavarn_fb_array, clavarn_a2 and
-    clavarn_bias to (cell, pins); a top-row block that is None keeps its place empty.
+    clavarn_bias to (cell, pins). Every net between blocks is a met3 track in the
+    channel, reached by straight met2 drops from the pins; the north ports climb from
+    their tracks in a column west of the top row.
     """
     top = library.new_cell("clavarn")
 
@@ -1206,14 +1211,11 @@ def draw_clavarn(library, blocks):
     # TOP ROW
     row_y = snap(channel_top + 1.0)
     x = PORT_COLUMN[-1] + 4.0
-    for name, width in (("clavarn_bias", BIAS_WIDTH), ("clavarn_a2", A2_WIDTH)):
-        if blocks.get(name) is None:
-            x += width + 5.0
-            continue
+    for name in ("clavarn_bias", "clavarn_a2"):
         placed[name] = _place(top, blocks[name], x, row_y)
         x = placed[name]["box"][2] + 5.0
-    north = snap(max([p["box"][3] for p in placed.values()] + [row_y + 40.0]) + 2.0)
-    east = snap(max(x - 5.0, max(p["box"][2] for p in placed.values())) + 2.0)
+    north = snap(max(p["box"][3] for p in placed.values()) + 2.0)
+    east = snap(max(p["box"][2] for p in placed.values()) + 2.0)
 
     # DROPS
     drops = []
@@ -1247,9 +1249,7 @@ def draw_clavarn(library, blocks):
     spans["OUT"].append(east - PIN_SIZE / 2)
     for net, xs in spans.items():
         if len(xs) < 2:
-            if all(blocks.get(name) is not None for name in BLOCK_NETS):
-                raise ValueError(f"{net} reaches the channel from one place only")
-            continue
+            raise ValueError(f"{net} reaches the channel from one place only")
         hbar(top, MET3, track_y[net], min(xs) - ROUTE_WIDTH / 2, max(xs) + ROUTE_WIDTH / 2, width=ROUTE_WIDTH)
     out_port = (east - PIN_SIZE, track_y["OUT"] - ROUTE_WIDTH / 2, east, track_y["OUT"] + ROUTE_WIDTH / 2)
     label(top, "OUT", Terminal(MET3, out_port, "OUT"))
