@@ -22,22 +22,22 @@ XC2I INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VS
 * One back-to-back pfet pair with gate, source and well at its midpoint, so no junction
 * on INN has DC bias. A stack of two left INN unresolved at 0 C, where the pair conducts
 * 0.26 fS, and the operating point failed there at a gmin of 1e-15 S.
-XMF1 INN FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; regular Vt, 0.13 Hz on C1 at ff_hot
-XMF2 OUT FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMF1 INN FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; regular Vt, 0.13 Hz on C1 at ff_hot
+XMF2 OUT FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
 
 * PR_IN
 * Smallest junctions on IN, because they are the one input capacitance not bootstrapped.
 * lvt elements return the 70 C leakage of IN's junctions at tt, where regular ones let IN
 * run away. At L = 20 um the stack's 0.13 nS at ff_hot about cancels the well-drive lag
 * conductance, and the 1 nF electrode puts its corner far below 1 Hz.
-XMI1 IN IA IA IA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; lvt, 6 fS to 260 pS an element over the corners
-XMI2 IB IA IA IA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI3 IB IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI4 VREF IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI1 IN IA IA IA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; lvt, 6 fS to 260 pS an element over the corners
+XMI2 IB IA IA IA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+XMI3 IB IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+XMI4 VREF IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
 
 * S_IN
 * Closes in the settle window, so IN starts each window end at VREF behind a
 * source with no DC path. Its well is at VREF, so its junction on IN has no DC bias.
-XMSIN IN SETB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; smallest lvt, under 1 fF on IN
+XMSIN IN SETB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1176 as=0.1176 pd=1.4 ps=1.4 ; smallest lvt, under 1 fF on IN
 
 .ends clavarn_fb
