@@ -1,0 +1,79 @@
+import re
+from pathlib import Path
+
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[afpnumkg])?[a-z]*$")
+
+
+class NetlistError(Exception):
+    """The netlist is missing, garbled or lacks what was asked for."""
+
+
+def spice_number(text):
+    """SPICE value with an optional scale suffix and unit: '2.5f', '1e-15', '3.1fF'."""
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    """Lines with '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation before any line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def capacitors(path, subckt):
+    """Plain capacitors (C elements) of one subcircuit: a list of (node, node, farads)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path} is missing")
+    found = None
+    elements = []
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if found is None and len(words) > 1 and words[1].lower() == subckt.lower():
+                found = True
+            elif found is True:
+                raise NetlistError(f"{path}: nested .subckt in {subckt}")
+            continue
+        if keyword == ".ends":
+            if found is True:
+                found = False
+            continue
+        if found is True and keyword.startswith("c"):
+            if len(words) < 4:
+                raise NetlistError(f"{path}: capacitor line too short: {line!r}")
+            value = words[3].split("=")[-1]
+            elements.append((words[1], words[2], spice_number(value)))
+    if found is None:
+        raise NetlistError(f"{path} has no subcircuit {subckt}")
+    if found is True:
+        raise NetlistError(f"{path}: subcircuit {subckt} has no .ends")
+    return elements
+
+
+def node_capacitance(elements, node):
+    """Capacitance from one node to each other node: {other node: farads}."""
+    totals = {}
+    for first, second, value in elements:
+        if first.lower() == node.lower() and second.lower() != node.lower():
+            other = second
+        elif second.lower() == node.lower() and first.lower() != node.lower():
+            other = first
+        else:
+            continue
+        totals[other] = totals.get(other, 0.0) + value
+    return totals
