@@ -38,7 +38,7 @@ XML7 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 XML8 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * COMPENSATION
-XCC N1 NZ sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 ; 4 pF, crossover near 100 kHz at beta 0.1
+XCC N1 NZ sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 ; 4 pF, crossover near 100 kHz at beta 0.1, top on N1, bottom on NZ behind RZ
 XRZ NZ OUT VSS sky130_fd_pr__res_high_po w=0.35 l=107 ; about 100 kOhm, zero near 0.45 MHz
 
 .ends clavarn_a1

@@ -22,23 +22,24 @@ XMP4 AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.
 
 * GAIN DIVIDER
 * k = 1 + Cb/Ca, with MN2's gate and the pseudo-resistor adding to Cb. Cb sets
-* the net input capacitance near 16 fF at tt.
-XCA X AOUT sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, top plate on X
-XCB X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; top plate on X, trims k, see the zin bench
+* the net input capacitance near 16 fF at tt. A MIM's top plate comes first, and its
+* met3 bottom plate carries the substrate and wiring parasitic. Every fF of it on X
+* would move the net input capacitance by about -0.5 fF, so both top plates face X.
+XCA X AOUT sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, top on X, bottom on the driven AOUT
+XCB X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; trims k, top on X, bottom on VSS
 
 * COMPENSATION
-XCAO AOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF, holds the A2 crossover near 2 MHz
+XCAO AOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF, holds the A2 crossover near 2 MHz, top on AOUT, bottom on VSS
 
 * PR_A2
-* Wells sit at each element's midpoint, so no junction on X has DC bias.
-XMR1 X RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; regular Vt, above 1e11 Ohm to 70 C
-XMR2 RB RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR3 RB RC RC RC sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR4 AOUT RC RC RC sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* One element with its well at its midpoint, so no junction on X has DC bias. As in
+* PR_fb, a stack of two left X unresolved at 0 C.
+XMR1 X RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; regular Vt, 0.07 Hz on Ca at ff_hot
+XMR2 AOUT RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WELL DRIVE BANDWIDTH
 * R_bw with the well, guard and CBW sets a pole near 100 kHz from passives alone.
 XRBW AOUT VDR VSS sky130_fd_pr__res_high_po w=0.35 l=690 ; about 640 kOhm
-XCBW VDR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, with about 0.5 pF of well and guard
+XCBW VDR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, with about 0.5 pF of well and guard, top on VDR, bottom on VSS
 
 .ends clavarn_a2

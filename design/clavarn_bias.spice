@@ -27,7 +27,7 @@ XMPOFF PBIAS eni VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XRDLY1 testi delay1 VSS sky130_fd_pr__res_high_po w=0.35 l=360 ; three segments of 335 kOhm
 XRDLY2 delay1 delay2 VSS sky130_fd_pr__res_high_po w=0.35 l=360
 XRDLY3 delay2 delayrc VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XCDLY delayrc VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, with 1 MOhm about 0.5 us
+XCDLY delayrc VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, with 1 MOhm about 0.5 us, top on delayrc, bottom on VSS
 XMDLBN delayb delayrc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
 XMDLBP delayb delayrc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; logic unit
 XMDLIN delayed delayb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic unit
@@ -62,7 +62,7 @@ XRTIM13 timer12 timer13 VSS sky130_fd_pr__res_high_po w=0.35 l=480
 XRTIM14 timer13 timer14 VSS sky130_fd_pr__res_high_po w=0.35 l=480
 XRTIM15 timer14 timer15 VSS sky130_fd_pr__res_high_po w=0.35 l=480
 XRTIM16 timer15 timer VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XCTIM timer VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 9.8 pF, bottom plate on VSS
+XCTIM timer VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 9.8 pF, top on timer, bottom on VSS
 XMRSTE timer enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 kOhm empties 10 pF within a 50 ns EN glitch, long against leakage
 XMRSTT timer pulse VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 kOhm, 25 time constants inside the shortest pulse
 

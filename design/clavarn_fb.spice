@@ -3,34 +3,37 @@
 .subckt clavarn_fb IN INN OUT VREF SETB VSS
 
 * C1
-* Top plates face INN, so bottom-plate parasitics land on low-impedance nodes.
-XC1 INN OUT sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF unit
+* A MIM's top plate comes first. Its met3 bottom plate carries the substrate and wiring
+* parasitic, so every bottom plate here sits on OUT or VSS and none on INN.
+XC1 INN OUT sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF unit, top on INN, bottom on the driven OUT
 
 * C2
-XC2A INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; nine units, gain 1 + C2/C1 = 10
-XC2B INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC2C INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC2D INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC2E INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC2F INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC2G INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC2H INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-XC2I INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XC2A INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; nine units, gain 1 + C2/C1 = 10, top on INN, bottom on VSS
+XC2B INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VSS
+XC2C INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VSS
+XC2D INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VSS
+XC2E INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VSS
+XC2F INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VSS
+XC2G INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VSS
+XC2H INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VSS
+XC2I INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VSS
 
 * PR_FB
-* Two stacked elements, each a back-to-back pfet pair with gate, source and
-* well at its own midpoint, so no junction on INN has DC bias.
-XMF1 INN FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMF2 FB FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMF3 FB FC FC FC sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMF4 OUT FC FC FC sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* One back-to-back pfet pair with gate, source and well at its midpoint, so no junction
+* on INN has DC bias. A stack of two left INN unresolved at 0 C, where the pair conducts
+* 0.26 fS, and the operating point failed there at a gmin of 1e-15 S.
+XMF1 INN FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; regular Vt, 0.13 Hz on C1 at ff_hot
+XMF2 OUT FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PR_IN
-* Smallest junction on IN, because it is the one input capacitance not bootstrapped.
-XMI1 IN IA IA IA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI2 IB IA IA IA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI3 IB IC IC IC sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI4 VREF IC IC IC sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Smallest junctions on IN, because they are the one input capacitance not bootstrapped.
+* lvt elements return the 70 C leakage of IN's junctions at tt, where regular ones let IN
+* run away. At L = 20 um the stack's 0.13 nS at ff_hot about cancels the well-drive lag
+* conductance, and the 1 nF electrode puts its corner far below 1 Hz.
+XMI1 IN IA IA IA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; lvt, 6 fS to 260 pS an element over the corners
+XMI2 IB IA IA IA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI3 IB IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI4 VREF IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * S_IN
 * Closes in the settle window, so IN starts each window end at VREF behind a
