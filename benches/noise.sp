@@ -18,12 +18,70 @@ Cel el in {cel}
 XDUT in out vref ibias en test vdd 0 clavarn
 Cload out 0 {cload}
 
+* PSEUDO-RESISTOR PROBES
+* Unit currents into the node at the high-impedance end of each pseudo-resistor, for
+* the transfer to OUT that shapes its 4kT G.
+Iprin 0 in dc 0 ac 0
+Iprinn 0 xdut.inn dc 0 ac 0
+Iprx 0 xdut.x dc 0 ac 0
+
 .options sparse
 .control
 noise v(out) vsrc dec 20 10 10k 1
 setplot noise2
 let vn = inoise_total*1e6
-echo "vn_uvrms = $&vn"
+echo "vn_kit_uvrms = $&vn"
 write noise.raw all
+
+* ELEMENT CONDUCTANCES
+* Each device joins its drain to its midpoint through the channel at VDS = 0 and the
+* drain junction, whose gbd also holds gmin, so G is overstated where gmin dominates.
+op
+let g_mi1 = @m.xdut.xfb.xmi1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xfb.xmi1.msky130_fd_pr__pfet_01v8_lvt[gbd]
+let g_mi2 = @m.xdut.xfb.xmi2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xfb.xmi2.msky130_fd_pr__pfet_01v8_lvt[gbd]
+let g_mi3 = @m.xdut.xfb.xmi3.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xfb.xmi3.msky130_fd_pr__pfet_01v8_lvt[gbd]
+let g_mi4 = @m.xdut.xfb.xmi4.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xfb.xmi4.msky130_fd_pr__pfet_01v8_lvt[gbd]
+let g_mf1 = @m.xdut.xfb.xmf1.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xfb.xmf1.msky130_fd_pr__pfet_01v8[gbd]
+let g_mf2 = @m.xdut.xfb.xmf2.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xfb.xmf2.msky130_fd_pr__pfet_01v8[gbd]
+let g_mr1 = @m.xdut.xa2.xmr1.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xa2.xmr1.msky130_fd_pr__pfet_01v8[gbd]
+let g_mr2 = @m.xdut.xa2.xmr2.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xa2.xmr2.msky130_fd_pr__pfet_01v8[gbd]
+let g_pr_in = 1/(1/g_mi1 + 1/g_mi2 + 1/g_mi3 + 1/g_mi4)
+let g_pr_fb = 1/(1/g_mf1 + 1/g_mf2)
+let g_pr_a2 = 1/(1/g_mr1 + 1/g_mr2)
+let g_in_ps = g_pr_in*1e12
+let g_fb_ps = g_pr_fb*1e12
+let g_a2_ps = g_pr_a2*1e12
+echo "g_pr_in_ps = $&g_in_ps"
+echo "g_pr_fb_ps = $&g_fb_ps"
+echo "g_pr_a2_ps = $&g_a2_ps"
+set g_in_value = $&g_pr_in
+set g_fb_value = $&g_pr_fb
+set g_a2_value = $&g_pr_a2
+
+* TRANSFERS TO OUT
+ac dec 50 10 10k
+let h = v(out)
+set plot_h = $curplot
+alter vsrc acmag = 0
+alter iprin acmag = 1
+ac dec 50 10 10k
+let z_in = v(out)
+set plot_in = $curplot
+alter iprin acmag = 0
+alter iprinn acmag = 1
+ac dec 50 10 10k
+let z_inn = v(out)
+set plot_inn = $curplot
+alter iprinn acmag = 0
+alter iprx acmag = 1
+ac dec 50 10 10k
+let h = {$plot_h}.h
+let z_in = {$plot_in}.z_in
+let z_inn = {$plot_inn}.z_inn
+let z_x = v(out)
+let g_in = 0*frequency + $g_in_value
+let g_inn = 0*frequency + $g_fb_value
+let g_x = 0*frequency + $g_a2_value
+write transfer.raw h z_in z_inn z_x g_in g_inn g_x
 .endc
 .end
