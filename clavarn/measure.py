@@ -62,6 +62,46 @@ def gain_db(t, vin, vout, f0):
     return 20 * math.log10(abs(tone(t, vout, f0)) / vin_tone)
 
 
+def ring_down(t, y, start, stop, settle=20e-6, floor=0.002):
+    """Overshoot (%) and successive extremum ratio of a step response in [start, stop].
+
+    The step starts at start. Its initial level is the mean over the settle time
+    before start, its final level the mean over the settle time before stop.
+    With d = sign(step) (y - final), the overshoot is max(d) / |step|, and the
+    ratio is |d| at the extremum after the first overshoot peak over that peak, so
+    a decaying ring gives a ratio below one. Extrema under floor |step| count as none.
+    """
+    t, y = _record(t, y)
+    if not (t[0] <= start - settle and stop <= t[-1] and start + 2 * settle < stop):
+        raise ValueError(f"record from {t[0]:.4g} to {t[-1]:.4g} s cannot hold {start:g} to {stop:g} s")
+    before = (t >= start - settle) & (t <= start)
+    after = (t >= stop - settle) & (t <= stop)
+    initial = np.mean(y[before])
+    final = np.mean(y[after])
+    step = final - initial
+    if step == 0:
+        raise ValueError("no step")
+
+    # EXTREMA
+    span = (t > start) & (t <= stop)
+    d = np.sign(step) * (y[span] - final)
+    overshoot = max(float(np.max(d)), 0.0) / abs(step) * 100
+    if overshoot < floor * 100:
+        return 0.0, 0.0
+    first = int(np.argmax(d))
+    rest = d[first:]
+    crossing = np.flatnonzero(rest < 0)
+    if crossing.size == 0:
+        return overshoot, 0.0
+    swing = rest[crossing[0]:]
+    ends = np.flatnonzero(swing >= 0)
+    trough = swing[: ends[0]] if ends.size else swing
+    ratio = float(-np.min(trough)) / float(np.max(d))
+    if -np.min(trough) < floor * abs(step):
+        ratio = 0.0
+    return overshoot, ratio
+
+
 def admittance(v, i, f):
     """From complex V and I (into the port) at f: Y = I/V, so
     zin = |V/I|, cin = Im(Y) / (2 pi f) and gin = Re(Y).

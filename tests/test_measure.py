@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clavarn.measure import admittance, gain_db, thd_dbc, tone, worst
+from clavarn.measure import admittance, gain_db, ring_down, thd_dbc, tone, worst
 from clavarn.raw import read_raw
 from test_raw import write_raw
 
@@ -149,6 +149,48 @@ def test_tone_refuses_nan():
     wave[50] = np.nan
     with pytest.raises(ValueError):
         tone(time, wave, F0)
+
+
+# RING-DOWN
+
+
+def second_order_step(zeta, start=50e-6, stop=250e-6, frequency=100e3, height=3e-3, offset=1.2):
+    """Unit step of a second-order loop, whose overshoot and successive extremum
+    ratio are both exp(-pi zeta / sqrt(1 - zeta^2))."""
+    time = np.linspace(0, stop, 200001)
+    omega = 2 * np.pi * frequency
+    tau = np.clip(time - start, 0, None)
+    if zeta < 1:
+        damped = omega * math.sqrt(1 - zeta**2)
+        phase = math.acos(zeta)
+        unit = 1 - np.exp(-zeta * omega * tau) * np.sin(damped * tau + phase) / math.sqrt(1 - zeta**2)
+    else:
+        unit = 1 - (1 + omega * tau) * np.exp(-omega * tau)
+    return time, offset + height * unit
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5])
+@pytest.mark.parametrize("height", [3e-3, -3e-3])
+def test_ring_down_of_known_loop(zeta, height):
+    time, response = second_order_step(zeta, height=height)
+    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+    overshoot, ratio = ring_down(time, response, 50e-6, 250e-6)
+    assert overshoot == pytest.approx(expected * 100, rel=0.01)
+    assert ratio == pytest.approx(expected, rel=0.01)
+
+
+def test_ring_down_without_ring():
+    time, response = second_order_step(1.0)
+    assert ring_down(time, response, 50e-6, 250e-6) == (0.0, 0.0)
+
+
+def test_ring_down_refuses_a_flat_record_or_a_short_one():
+    time = np.linspace(0, 250e-6, 1001)
+    with pytest.raises(ValueError):
+        ring_down(time, np.full_like(time, 1.2), 50e-6, 250e-6)
+    time, response = second_order_step(0.3)
+    with pytest.raises(ValueError):
+        ring_down(time, response, 50e-6, 300e-6)
 
 
 # WORST CASE
