@@ -19,7 +19,9 @@ Cload out 0 {cload}
 
 .control
 save v(out) v(xdut.vd) v(xdut.vs)
-tran 1u 7m 0 1u
+* The step is held to 200 ns. With 1 us the timer's Schmitt trigger ended the window
+* after a TEST edge about 20 us early.
+tran 1u 7m 0 200n
 
 * OUT after each edge, one tone period averaged, against VREF
 meas tran normal avg v(out) from=0.9m to=1m
