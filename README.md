@@ -46,23 +46,25 @@ From `signoff run signoff/clavarn.toml` at the three corners of CI (tt at 1.8 V 
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| \|Zin\| at 1 kHz | at least 1 | 7.55 | 6.93 | 7.75 | GOhm |
-| Net input capacitance at 1 kHz | at least 0 | 15.6 | 16.5 | 16.2 | fF |
-| \|Zin\|, worst of 30 mismatch samples at tt | at least 0.5 | 7.06 | | | GOhm |
-| \|Zin\| at tt (stretch) | at least 5 | 7.55 | | | GOhm |
-| Lowest gain, 10 Hz to 10 kHz | at least 19 | 20.01 | 20.01 | 20.00 | dB |
+| \|Zin\| at 1 kHz | at least 1 | 7.49 | 6.86 | 8.51 | GOhm |
+| Net input capacitance at 1 kHz | at least 0 | 15.9 | 16.8 | 16.9 | fF |
+| \|Zin\|, worst of 30 mismatch samples at tt | at least 0.5 | 7.47 | | | GOhm |
+| \|Zin\| at tt (stretch) | at least 5 | 7.49 | | | GOhm |
+| Lowest gain, 10 Hz to 10 kHz | at least 19 | 20.01 | 20.01 | 20.01 | dB |
 | Highest gain, 10 Hz to 10 kHz | at most 21 | 20.07 | 20.07 | 20.07 | dB |
-| THD, 10 mVpp at 1 kHz, transient | at most -40 | -75.0 | -75.1 | -65.5 | dBc |
-| Input-referred noise, 10 Hz to 10 kHz | at most 8 | 5.09 | 4.62 | 5.79 | uVrms |
+| THD, 10 mVpp at 1 kHz, transient | at most -40 | -102.8 | -102.5 | -80.3 | dBc |
+| Input-referred noise, 10 Hz to 10 kHz | at most 8 | 5.09 | 4.62 | 5.85 | uVrms |
 | Supply current, enabled and idle | at most 20 | 16.0 | | | uA |
-| TEST input current ratio at 1 kHz | at least 5 | 28.6 | 28.2 | 27.4 | |
+| TEST input current ratio at 1 kHz | at least 5 | 28.4 | 28.0 | 30.1 | |
 | Transient gain at 1 kHz | 19 to 21 | 20.01 | 20.01 | 20.01 | dB |
 | A1 phase margin | at least 45 | 79.1 | 84.3 | 73.4 | deg |
 | A2 phase margin | at least 45 | 66.7 | 67.1 | 67.7 | deg |
 | BCN gain margin, worst of 10 kOhm and 1 MOhm electrode | at least 6 | 12.5 | 13.1 | 11.7 | dB |
 | Model against transistors, \|Zin\| | at most 25 | not built | | | % |
 
-The project's own rows hold the settle window between 50 and 100 us after the last EN or TEST edge (56 to 90 us), the DC levels of IN, INN and X within 5 mV (0.09 mV at most), OUT within 20 mV of its later level 1 ms after EN rises (1.1 mV at most), and V_D no more than 0.3 V below VS after EN (0.09 V at most). The `.noise` figure leaves out the pseudo-resistors, whose kit model has no noise at zero bias (design review, DR5). Runs at the crossing corners outside CI are in doc/outside_ci.md.
+Every run sets gmin to 1e-15 S and abstol to 1e-16 A, and a failed operating point voids the run instead of falling back to a transient one. The noise row's total holds the thermal noise of the pseudo-resistors, computed from each element's conductance at the corner (0.80 uVrms at ff_hot), because the kit's model gives a zero-bias element almost none.
+
+The project's own rows hold the settle window between 50 and 100 us after the last EN or TEST edge (56 to 90 us), the DC levels of IN, INN and X within 5 mV (1.1 mV at most), OUT within 20 mV of its later level 1 ms after EN rises (0.19 mV at most), and V_D no more than 0.3 V below VS after EN (2.5 mV at most). The transient rows also hold from the operating point with EN high. With the source behind 1 pF and no DC path, IN is within 4.4 mV of VREF and the gain within 19.65 to 19.94 dB from 1 ms after EN rising and after a TEST pulse, and S_in steps IN by 0.36 mV at most. One pseudo-resistor element has its corner at 0.13 Hz at ff_hot. After a small kick into V_D or X each loop settles with 2.2 % overshoot at most. A fixed current of the 70 C junction leakage into IN, INN or X leaves |Zin| and the gain met, except at ss_cold for IN, and six of those rows are pending. Runs at the crossing corners outside CI are in doc/outside_ci.md.
 
 ## Use
 
@@ -81,7 +83,7 @@ Both targets set up a Python environment in build/venv first. `make sizing` writ
 |---|---|
 | design/ | one block a file: clavarn (top), clavarn_a1, clavarn_a2, clavarn_fb, clavarn_bias |
 | benches/ | ngspice testbenches, the gm/ID sweep, the configuration of the crossing corners |
-| clavarn/ | Python measurement (raw reader, tone, THD, gain, admittance, worst case, noise shares) and gm/ID sizing |
+| clavarn/ | Python measurement (raw reader, tone, THD, gain, admittance, ring-down, worst case, noise shares, junction leakage) and gm/ID sizing |
 | signoff/ | the locked limits, the configuration, the pending list |
 | tests/ | pytest, with inputs in tests/cases/ |
 | doc/ | design review, design failures, runs outside CI |

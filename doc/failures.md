@@ -65,3 +65,35 @@ The configuration now sets stricter pivoting (`pivrel=0.1`) and gives Newton 100
 The first run of the benches at the crossings outside CI (`make outside`) failed the TEST ratio at fs, 1.98 V, 70 C with high passives: 4.78 against 5. There |Zin| was 1.37 GOhm with 115 fF of net capacitance, and the gain was 20.16 dB. The fast lvt pair put VS at 0.85 V while the slow NMOS mirror held its diode at 0.72 V, so MP1 and MP2 had 0.13 V across them and their gate-to-drain capacitance was no longer bootstrapped. At sf, 1.62 V, 0 C the slow lvt mirror of A2 left its pair 0.11 V of drain headroom.
 
 A1's mirror and second stage became nfet_01v8_lvt with the mirror devices at W = 40 um, which brings the mirror to 0.55 V and the pair's headroom at fs to 0.30 V. A2's mirror grew to W/L = 32/8, which gives its pair 0.20 V at sf. The net capacitance now lies between 15.2 and 19.1 fF over the seven crossings and the three corners of CI, the TEST ratio is 21.8 or more, and the noise fell to 5.8 uVrms at ff_hot.
+
+## gmin set the DC of the pseudo-resistor nodes
+
+ngspice puts gmin (1e-12 S by default) across every MOS junction, about a hundred times the conductance of one pseudo-resistor element at 27 C. The DC rows of the first cut (within 0.09 mV) were therefore gmin's. With abstol at 1e-16 A and the fallback to a transient operating point turned off (`optran 1 1 1 0 1u 0`), the first cut converged at a gmin of 1e-14 S at the three corners (IN -2.1, INN -2.3 and X -3.3 mV at ss_cold, zin bench) and failed at 1e-15 S at ss_cold.
+
+The pr bench puts one regular element (pfet_01v8, W/L = 0.42/2) at 0.26 fS at ss_cold, 8.0 fS at tt and 0.82 pS at ff_hot. The rounding of the matrix leaves about 1e-17 A at each MOS body node (one device with all four terminals held at 0.6 V showed it in its body source), so a node held by a fraction of a fS is unresolved by tens of mV and Newton cannot settle. With abstol below 1e-18 A even a lone element fails to converge. We tried three circuits, each at the three corners in the zin bench:
+
+- PR_in and PR_a2 of lvt elements (pfet_01v8_lvt, 0.42/2). The operating point converged at 1e-15 S (INN -4.7 mV at ss_cold) and failed at 1e-16 S on INN. At ff_hot PR_in's 1.7 nS cut |Zin| to 0.61 GOhm, and PR_a2's 1.7 nS on Ca put A2's DC corner near 135 Hz.
+- PR_in of lvt elements of L = 8 um, with PR_fb and PR_a2 unchanged. |Zin| at ff_hot was 3.34 GOhm, but the operating point at ss_cold failed at 1e-15 S.
+- PR_in of lvt elements of L = 20 um, and PR_fb and PR_a2 cut to one regular element each, which doubles their conductance and halves their body nodes. This converges at 1e-15 S at the three corners and in the 30 samples with KLU (Sparse 1.3 failed the a2_loop operating point at ss_cold), and fails at 1e-16 S at ss_cold. With two-element stacks it still fails at 1e-15 S with KLU.
+
+We kept the third. The DC rows give IN -1.09 mV, INN -0.97 mV and X -0.07 mV at worst. At sf, 1.62 V, 0 C, outside CI, the operating point with EN high needed more than 1000 Newton iterations (tran_on and kick failed, and 9 of 30 zin samples), so every run now allows 5000. PR_in's 0.13 nS at ff_hot about cancels the well-drive lag conductance, so |Zin| there rose to 8.5 GOhm and the TEST ratio to 30.1, and PR_fb's corner is 0.13 Hz at ff_hot. At ss_cold the regular elements still conduct less than gmin, so the DC figures at 0 C remain gmin's, and the leakage runs below bound them.
+
+## The leakage bound moves every pseudo-resistor node
+
+The inject bench drives each of IN, INN and X in turn with a fixed current of either sign, the saturation current at 70 C of every junction on the node. It comes from the kit's diode parameters (jss times the drain area plus jsws times the whole drawn perimeter, scaled by BSIM4's temperature law with xtis = 5.2 and njs = 1.3632, about 81 times from 30 to 70 C) and `python3 -m clavarn.leakage` prints it. IN carries two lvt junctions of 17 fA (PR_in's drain and S_in's), 34 fA in all. INN and X each carry a regular pseudo-resistor drain of 93 fA and a lvt switch drain of 55 fA (S_set, S_a2), 148 fA in all. Counting the whole perimeter is an upper bound, since the kit leaves the gate edge out (a 0.3 V reverse bias at ff_hot gave 39 fA per junction where the bound gives 55 fA).
+
+| Circuit | IN, 34 fA | INN, 148 fA | X, 148 fA |
+|---|---|---|---|
+| First cut, gmin 1e-14 S | IN ran to -2.3 V at tt and ss_cold, \|Zin\| 0.05 GOhm | -0.81 to +0.32 V | -0.28 to +0.32 V, V_D - VS -0.32 V at ss_cold |
+| lvt 0.42/2 in PR_in and PR_a2 | within 4 mV at tt, ran to -15 V at ss_cold | -0.81 to +0.32 V | within 18 mV at tt and 0.09 mV at ff_hot, +0.32 V and V_D - VS -0.32 V at ss_cold |
+| Kept circuit | 52 mV at tt (\|Zin\| 7.4 GOhm), 0.26 mV at ff_hot, ran to -22.5 V at ss_cold (\|Zin\| 0.048 GOhm) | -0.81 to +0.32 V | -0.28 to +0.32 V, V_D - VS -0.321 V at ss_cold |
+
+On INN and X only gmin holds the node at tt and ss_cold. The zin and gain rows still hold under every INN and X current. An element returns at most its saturation current, which the pr bench gives at 0.3 V across it: 0.018 fA at ss_cold, 0.56 fA at tt and 66 fA at ff_hot for the regular element, and 0.3 fA, 69 fA and 14 pA for PR_in's. It spans four to five decades over the corners, while the bound stays at its 70 C value. An element that returns 34 fA at 0 C conducts 1.5 nS or more at ff_hot, which |Zin| cannot carry, and one that returns 148 fA at tt conducts 0.2 nS or more at ff_hot, which puts the corner of the gain network above 30 Hz and A2's above 15 Hz. The least conductance at ff_hot comes from a regular element scaled up, whose conduction is mostly its own junction leakage, but its drain junction on the node then leaks as much more. The rows inj_in_zin, inj_in_gain_low, inj_in_dc, inj_inn_dc, inj_x_dc and inj_x_well stand on the pending list.
+
+## The window after a TEST edge ended early with a 1 us step
+
+With a time step of 1 us in the capsource bench, the window after the TEST pulse ended 49.9 us after its falling edge at tt and 45.6 us at ff_hot, where the window bench gives 71 us and 56 us. With 500 ns it was 50.3 us at tt, with 200 ns 71.3 us and with 50 ns 71.4 us, so the whole-circuit transient, not the timer, was wrong. The capsource and TEST-toggle benches now hold the step to 200 ns.
+
+## The kit gave the pseudo-resistors almost no noise
+
+The kit's `.noise` gives a zero-bias element far less than 4kT·G, and the noise bench showed 0.0006 uVrms for all pseudo-resistors at tt. The post-processing now takes each stack's conductance from the operating point (channel and drain junction of each device, gmin included, which overstates it at ss_cold) and its transfer from a current at its high-impedance end to OUT, and integrates 4kT·G over the band. The computed share is 0.065 uVrms at tt, 0.016 at ss_cold and 0.80 at ff_hot (PR_fb 0.70, PR_a2 0.33, PR_in 0.18), and the noise row's total, which holds it, is 5.85 uVrms at ff_hot.
