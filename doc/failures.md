@@ -97,3 +97,11 @@ With a time step of 1 us in the capsource bench, the window after the TEST pulse
 ## The kit gave the pseudo-resistors almost no noise
 
 The kit's `.noise` gives a zero-bias element far less than 4kT·G, and the noise bench showed 0.0006 uVrms for all pseudo-resistors at tt. The post-processing now takes each stack's conductance from the operating point (channel and drain junction of each device, gmin included, which overstates it at ss_cold) and its transfer from a current at its high-impedance end to OUT, and integrates 4kT·G over the band. The computed share is 0.065 uVrms at tt, 0.016 at ss_cold and 0.80 at ff_hot (PR_fb 0.70, PR_a2 0.33, PR_in 0.18), and the noise row's total, which holds it, is 5.85 uVrms at ff_hot.
+
+## Misses at the crossing corners
+
+The benches ran once more at the seven crossings of `make outside` after these repairs, with every operating point converged. These rows were missed there, and none of them is mended:
+
+- The leakage-bound rows miss as at the corners of CI, and at sf, 1.62 V, 0 C with low passives IN runs away as at ss_cold. INN moves by up to -1.05 V and X by up to -0.46 V at tt, 1.98 V, 0 C, where V_D - VS stays positive. They are the pending rows of the CI corners.
+- capsource_in_test gives -5.23 mV at sf, 1.62 V, 0 C with low passives, against 5 mV. About 4.5 mV of it is the tone's value when S_in opens, which the tester procedure avoids by holding the source at its DC level until the window ends (RV3 in the design review).
+- The stretch row gives 3.43 GOhm at fs, 1.98 V, 70 C with high passives, where it is not stated, since the specification states it at typical only. The well-drive lag conductance is positive there, so PR_in's conductance adds to it instead of cancelling it, and the zin bench prints +0.27 nS. The binding 1 GOhm row holds with 3.2 GOhm in the worst sample.
