@@ -21,9 +21,9 @@ Cload out 0 {cload}
 
 .control
 save v(src) v(in) v(out) v(vref) v(xdut.setb) v(vdd)
-* The step is held to 200 ns. With 1 us the timer's Schmitt trigger ended the window
-* after a TEST edge about 20 us early.
-tran 1u 7.3m 0 200n
+* The step is held to 50 ns, as in the window bench. With 1 us the window after a TEST
+* edge ended 20 us early at tt, and with 200 ns 28 us early at sf, 1.62 V, 0 C.
+tran 1u 7.3m 0 50n
 let half = v(vdd)[0]/2
 
 * WINDOW ENDS

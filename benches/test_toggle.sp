@@ -19,9 +19,9 @@ Cload out 0 {cload}
 
 .control
 save v(out) v(xdut.vd) v(xdut.vs)
-* The step is held to 200 ns. With 1 us the timer's Schmitt trigger ended the window
-* after a TEST edge about 20 us early.
-tran 1u 7m 0 200n
+* The step is held to 50 ns, as in the window bench. With 1 us the window after a TEST
+* edge ended 20 us early at tt, and with 200 ns 28 us early at sf, 1.62 V, 0 C.
+tran 1u 7m 0 50n
 
 * OUT after each edge, one tone period averaged, against VREF
 meas tran normal avg v(out) from=0.9m to=1m

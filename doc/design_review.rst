@@ -92,7 +92,7 @@ The landed first transistor cut was read and rerun with IN behind a 1 pF series 
      - high
      - IN is driven through 1 pF with no DC path. When EN rises, V_D falls from VDD and pulls IN through MP1's gate-to-well and guard capacitance to 0.13 to 0.34 V, and PR_in takes seconds or more to return it. A TEST edge moves V_D as far.
      - S_in (pfet_01v8_lvt, W/L = 0.42/0.35, well at VREF) shorts IN to VREF in the settle window, so every window ends with IN at VREF.
-     - Rows capsource_in_en, capsource_in_test, capsource_gain_en, capsource_gain_test, capsource_injection_en and capsource_injection_test (capsource bench, 10 mVpp at 1 kHz through 1 pF, EN rising at 50 us, TEST high from 3.1 to 3.3 ms, read from 1 ms after each edge). IN sits 3.0 to 4.4 mV below VREF, most of it the tone's value when S_in opens (RV3). The gain is 19.65 to 19.94 dB, and S_in's injection steps IN by -0.24 to -0.36 mV. The tester procedure's bench is not built yet.
+     - Rows capsource_in_en, capsource_in_test, capsource_gain_en, capsource_gain_test, capsource_injection_en, capsource_injection_test, capsource_window_en and capsource_window_test (capsource bench, 10 mVpp at 1 kHz through 1 pF, EN rising at 50 us, TEST high from 3.1 to 3.3 ms, read from 1 ms after each edge). IN sits 3.0 to 4.4 mV below VREF, most of it the tone's value when S_in opens (RV3). The gain is 19.66 to 19.93 dB, and S_in's injection steps IN by -0.24 to -0.36 mV. The windows last 56 to 90 us. The tester procedure's bench is not built yet.
    * - CR2
      - high
      - ngspice's default gmin (1e-12 S) is about a hundred times one element's conductance at 27 C, so the DC rows were gmin's. At 1e-15 S the first cut's operating point failed at ss_cold and ngspice fell back to a transient one without an error. The kit's ``.noise`` gives a zero-bias element almost no noise.

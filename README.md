@@ -64,7 +64,7 @@ From `signoff run signoff/clavarn.toml` at the three corners of CI (tt at 1.8 V 
 
 Every run sets gmin to 1e-15 S and abstol to 1e-16 A, and a failed operating point voids the run instead of falling back to a transient one. The noise row's total holds the thermal noise of the pseudo-resistors, computed from each element's conductance at the corner (0.80 uVrms at ff_hot), because the kit's model gives a zero-bias element almost none.
 
-The project's own rows hold the settle window between 50 and 100 us after the last EN or TEST edge (56 to 90 us), the DC levels of IN, INN and X within 5 mV (1.1 mV at most), OUT within 20 mV of its later level 1 ms after EN rises (0.19 mV at most), and V_D no more than 0.3 V below VS after EN (2.5 mV at most). The transient rows also hold from the operating point with EN high. With the source behind 1 pF and no DC path, IN is within 4.4 mV of VREF and the gain within 19.65 to 19.94 dB from 1 ms after EN rising and after a TEST pulse, and S_in steps IN by 0.36 mV at most. One pseudo-resistor element has its corner at 0.13 Hz at ff_hot. After a small kick into V_D or X each loop settles with 2.2 % overshoot at most. A fixed current of the 70 C junction leakage into IN, INN or X leaves |Zin| and the gain met, except at ss_cold for IN, and six of those rows are pending. Runs at the crossing corners outside CI are in doc/outside_ci.md.
+The project's own rows hold the settle window between 50 and 100 us after the last EN or TEST edge (56 to 90 us), the DC levels of IN, INN and X within 5 mV (1.1 mV at most), OUT within 20 mV of its later level 1 ms after EN rises (0.19 mV at most), and V_D no more than 0.3 V below VS after EN (2.5 mV at most). The transient rows also hold from the operating point with EN high. With the source behind 1 pF and no DC path, IN is within 4.4 mV of VREF and the gain within 19.66 to 19.93 dB from 1 ms after EN rising and after a TEST pulse, and S_in steps IN by 0.36 mV at most. One pseudo-resistor element has its corner at 0.13 Hz at ff_hot. After a small kick into V_D or X each loop settles with 2.2 % overshoot at most. A fixed current of the 70 C junction leakage into IN, INN or X leaves |Zin| and the gain met, except at ss_cold for IN, and six of those rows are pending. Runs at the crossing corners outside CI are in doc/outside_ci.md.
 
 ## Use
 

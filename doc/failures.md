@@ -70,7 +70,7 @@ A1's mirror and second stage became nfet_01v8_lvt with the mirror devices at W =
 
 ngspice puts gmin (1e-12 S by default) across every MOS junction, about a hundred times the conductance of one pseudo-resistor element at 27 C. The DC rows of the first cut (within 0.09 mV) were therefore gmin's. With abstol at 1e-16 A and the fallback to a transient operating point turned off (`optran 1 1 1 0 1u 0`), the first cut converged at a gmin of 1e-14 S at the three corners (IN -2.1, INN -2.3 and X -3.3 mV at ss_cold, zin bench) and failed at 1e-15 S at ss_cold.
 
-The pr bench puts one regular element (pfet_01v8, W/L = 0.42/2) at 0.26 fS at ss_cold, 8.0 fS at tt and 0.82 pS at ff_hot. The rounding of the matrix leaves about 1e-17 A at each MOS body node (one device with all four terminals held at 0.6 V showed it in its body source), so a node held by a fraction of a fS is unresolved by tens of mV and Newton cannot settle. With abstol below 1e-18 A even a lone element fails to converge. We tried three circuits, each at the three corners in the zin bench:
+The pr bench puts one regular element (pfet_01v8, W/L = 0.42/2) at 0.26 fS at ss_cold, 8.0 fS at tt and 0.82 pS at ff_hot. The rounding of the matrix leaves about 1e-17 A at each MOS body node (one device with all four terminals held at 0.6 V showed it in its body source), so a node held by a fraction of a fS is unresolved by tens of mV and Newton cannot settle. With abstol at 1e-18 A or less even a lone element fails to converge at ss_cold. We tried three circuits, each at the three corners in the zin bench:
 
 - PR_in and PR_a2 of lvt elements (pfet_01v8_lvt, 0.42/2). The operating point converged at 1e-15 S (INN -4.7 mV at ss_cold) and failed at 1e-16 S on INN. At ff_hot PR_in's 1.7 nS cut |Zin| to 0.61 GOhm, and PR_a2's 1.7 nS on Ca put A2's DC corner near 135 Hz.
 - PR_in of lvt elements of L = 8 um, with PR_fb and PR_a2 unchanged. |Zin| at ff_hot was 3.34 GOhm, but the operating point at ss_cold failed at 1e-15 S.
@@ -92,7 +92,7 @@ On INN and X only gmin holds the node at tt and ss_cold. The zin and gain rows s
 
 ## The window after a TEST edge ended early with a 1 us step
 
-With a time step of 1 us in the capsource bench, the window after the TEST pulse ended 49.9 us after its falling edge at tt and 45.6 us at ff_hot, where the window bench gives 71 us and 56 us. With 500 ns it was 50.3 us at tt, with 200 ns 71.3 us and with 50 ns 71.4 us, so the whole-circuit transient, not the timer, was wrong. The capsource and TEST-toggle benches now hold the step to 200 ns.
+With a time step of 1 us in the capsource bench, the window after the TEST pulse ended 49.9 us after its falling edge at tt and 45.6 us at ff_hot, where the window bench, which holds its step to 50 ns, gives 71 us and 56 us. At tt it was 50.3 us with 500 ns, 71.3 us with 200 ns and 71.4 us with 50 ns, so the whole-circuit transient, not the timer, was wrong. With 200 ns the run at sf, 1.62 V, 0 C with low passives still gave 25.2 us against 53.4 us with 50 ns. The capsource and TEST-toggle benches now hold the step to 50 ns, and the capsource bench times both windows as rows.
 
 ## The kit gave the pseudo-resistors almost no noise
 
