@@ -26,7 +26,7 @@ Vprobe x inm dc 0 ac 1
 Iprobe 0 inm dc 0 ac 0
 
 * WIRE LOADS
-XWIRES in inn vs out x vd vdr 0 clavarn_wires
+XWIRES in inn vs out x aout vd vdr 0 clavarn_wires
 
 Cload out 0 {cload}
 

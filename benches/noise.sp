@@ -25,6 +25,20 @@ Iprin 0 in dc 0 ac 0
 Iprinn 0 xdut.inn dc 0 ac 0
 Iprx 0 xdut.x dc 0 ac 0
 
+* PSEUDO-RESISTOR REPLICAS
+* The extracted netlist renumbers the core's devices, so one element of each kind sits
+* beside it, its ends held at the DC level of the node it serves, for its conductance.
+* PR_in is two such elements in series, PR_fb and PR_a2 one each.
+Erin rin_end 0 in 0 1
+Xrin1 rin_end rin_mid rin_mid rin_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+Xrin2 rin_end rin_mid rin_mid rin_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+Erfb rfb_end 0 xdut.inn 0 1
+Xrfb1 rfb_end rfb_mid rfb_mid rfb_mid sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+Xrfb2 rfb_end rfb_mid rfb_mid rfb_mid sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+Era2 ra2_end 0 xdut.x 0 1
+Xra21 ra2_end ra2_mid ra2_mid ra2_mid sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+Xra22 ra2_end ra2_mid ra2_mid ra2_mid sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+
 .options sparse
 .control
 noise v(out) vsrc dec 20 10 10k 1
@@ -37,17 +51,15 @@ write noise.raw all
 * Each device joins its drain to its midpoint through the channel at VDS = 0 and the
 * drain junction, whose gbd also holds gmin, so G is overstated where gmin dominates.
 op
-let g_mi1 = @m.xdut.xfb.xmi1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xfb.xmi1.msky130_fd_pr__pfet_01v8_lvt[gbd]
-let g_mi2 = @m.xdut.xfb.xmi2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xfb.xmi2.msky130_fd_pr__pfet_01v8_lvt[gbd]
-let g_mi3 = @m.xdut.xfb.xmi3.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xfb.xmi3.msky130_fd_pr__pfet_01v8_lvt[gbd]
-let g_mi4 = @m.xdut.xfb.xmi4.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xfb.xmi4.msky130_fd_pr__pfet_01v8_lvt[gbd]
-let g_mf1 = @m.xdut.xfb.xmf1.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xfb.xmf1.msky130_fd_pr__pfet_01v8[gbd]
-let g_mf2 = @m.xdut.xfb.xmf2.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xfb.xmf2.msky130_fd_pr__pfet_01v8[gbd]
-let g_mr1 = @m.xdut.xa2.xmr1.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xa2.xmr1.msky130_fd_pr__pfet_01v8[gbd]
-let g_mr2 = @m.xdut.xa2.xmr2.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xa2.xmr2.msky130_fd_pr__pfet_01v8[gbd]
-let g_pr_in = 1/(1/g_mi1 + 1/g_mi2 + 1/g_mi3 + 1/g_mi4)
-let g_pr_fb = 1/(1/g_mf1 + 1/g_mf2)
-let g_pr_a2 = 1/(1/g_mr1 + 1/g_mr2)
+let g_rin1 = @m.xrin1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xrin1.msky130_fd_pr__pfet_01v8_lvt[gbd]
+let g_rin2 = @m.xrin2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xrin2.msky130_fd_pr__pfet_01v8_lvt[gbd]
+let g_rfb1 = @m.xrfb1.msky130_fd_pr__pfet_01v8[gds] + @m.xrfb1.msky130_fd_pr__pfet_01v8[gbd]
+let g_rfb2 = @m.xrfb2.msky130_fd_pr__pfet_01v8[gds] + @m.xrfb2.msky130_fd_pr__pfet_01v8[gbd]
+let g_ra21 = @m.xra21.msky130_fd_pr__pfet_01v8[gds] + @m.xra21.msky130_fd_pr__pfet_01v8[gbd]
+let g_ra22 = @m.xra22.msky130_fd_pr__pfet_01v8[gds] + @m.xra22.msky130_fd_pr__pfet_01v8[gbd]
+let g_pr_in = 1/(2/g_rin1 + 2/g_rin2)
+let g_pr_fb = 1/(1/g_rfb1 + 1/g_rfb2)
+let g_pr_a2 = 1/(1/g_ra21 + 1/g_ra22)
 let g_in_ps = g_pr_in*1e12
 let g_fb_ps = g_pr_fb*1e12
 let g_a2_ps = g_pr_a2*1e12

@@ -14,8 +14,8 @@ KELVIN = 273.15
 BAND = (10.0, 10e3)  # Hz, the row's band
 
 # Each noise source has one total, input-referred and integrated over the band.
-MOSFET = re.compile(r"v\(inoise_total\.m\.xdut\.(.+)\.msky130_fd_pr__\w+\)")
-RESISTOR = re.compile(r"v\(inoise_total_r\.xdut\.(.+?)\)")
+MOSFET = re.compile(r"v\(inoise_total\.m\.(?:xdut\.)?(.+)\.msky130_fd_pr__\w+\)")
+RESISTOR = re.compile(r"v\(inoise_total_r\.(?:xdut\.)?(.+?)\)")
 PART = re.compile(r"_(1overf|thermal)$")
 
 # Pseudo-resistor elements: PR_fb, PR_in and PR_a2.
@@ -80,34 +80,47 @@ def thermal_shares(vectors, temp_c):
     return result
 
 
-def main():
+def print_shares():
+    """Shares of the blocks, from a bench that places them one by one."""
+    try:
+        path, vectors = read_run("noise.raw")
+        result = shares(vectors)
+    except RawError as error:
+        return fail(str(error))
+    except (KeyError, IndexError) as error:
+        return fail(f"noise.raw: no {error}")
+    for key in ("a1", "a2", "pr", "bias"):
+        if key not in result:
+            return fail(f"{path} has no noise source in group {key}")
+    for key in ("a1", "a2", "bias"):
+        print(f"share_{key}_uvrms = {result[key] * 1e6:.4f}")
+    print(f"share_pr_kit_uvrms = {result['pr'] * 1e6:.4f}")
+    return 0
+
+
+def print_total():
+    """Total of the whole amplifier, with the computed pseudo-resistor share."""
     try:
         temp_c = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
         return fail("SIGNOFF_TEMP is not set to a temperature")
     try:
         path, vectors = read_run("noise.raw")
-        result = shares(vectors)
+        kit_total = float(np.real(vectors["v(inoise_total)"][0]))
         path, transfers = read_run("transfer.raw")
         thermal = thermal_shares(transfers, temp_c)
     except (RawError, ValueError) as error:
         return fail(str(error))
     except (KeyError, IndexError) as error:
         return fail(f"{path}: no {error}")
+    if not kit_total > 0:
+        return fail(f"{path}: total noise of {kit_total}")
 
-    for key in ("a1", "a2", "pr", "bias"):
-        if key not in result:
-            return fail(f"{path} has no noise source in group {key}")
-
-    # The kit gives a zero-bias element far less than 4kT G, so its pseudo-resistor
-    # share is replaced by the computed one in the total.
-    kit_total = float(np.real(vectors["v(inoise_total)"][0]))
+    # The kit gives a zero-bias element far less than 4kT G, and the extracted core's
+    # devices cannot be told apart by name, so the computed share is added to the whole
+    # of the kit's total, which still holds the kit's own small share for the elements.
     computed = math.sqrt(sum(value**2 for value in thermal.values()))
-    total = math.sqrt(max(kit_total**2 - result["pr"] ** 2, 0.0) + computed**2)
-
-    for key in ("a1", "a2", "bias"):
-        print(f"share_{key}_uvrms = {result[key] * 1e6:.4f}")
-    print(f"share_pr_kit_uvrms = {result['pr'] * 1e6:.4f}")
+    total = math.hypot(kit_total, computed)
     for key, value in thermal.items():
         print(f"share_pr_{key}_computed_uvrms = {value * 1e6:.4f}")
     print(f"share_pr_computed_uvrms = {computed * 1e6:.4f}")
@@ -115,9 +128,17 @@ def main():
     return 0
 
 
+def main(arguments):
+    if arguments == ["--shares"]:
+        return print_shares()
+    if not arguments:
+        return print_total()
+    return fail(f"unknown arguments {arguments}")
+
+
 def fail(message):
     return post_fail("post_noise", message)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -9,10 +9,13 @@ NODES = ("IN", "X", "INN", "VD")
 
 
 def totals(elements, node):
-    """Wiring capacitance on a node: (all of it, the part to V_D) in fF."""
+    """Wiring capacitance on a node in fF: all of it, the part to V_D, the part to VSS."""
     into = node_capacitance(elements, node)
-    guard = sum(value for other, value in into.items() if other.lower() == "vd")
-    return sum(into.values()) * 1e15, guard * 1e15
+
+    def part(net):
+        return sum(value for other, value in into.items() if other.lower() == net) * 1e15
+
+    return sum(into.values()) * 1e15, part("vd"), part("vss")
 
 
 def main():
@@ -31,11 +34,13 @@ def main():
         return 1
 
     for node in NODES:
-        total, guard = totals(extracted, node)
-        estimate, estimate_guard = totals(estimated, node)
+        total, guard, ground = totals(extracted, node)
+        estimate, estimate_guard, estimate_ground = totals(estimated, node)
         name = node.lower()
         print(f"{name}_extracted_ff = {total:.3f}")
         print(f"{name}_estimated_ff = {estimate:.3f}")
+        print(f"{name}_vss_extracted_ff = {ground:.3f}")
+        print(f"{name}_vss_estimated_ff = {estimate_ground:.3f}")
         if node == "IN":
             print(f"in_guard_extracted_ff = {guard:.3f}")
             print(f"in_guard_estimated_ff = {estimate_guard:.3f}")

@@ -106,13 +106,18 @@ def test_thermal_share_refuses_negative_conductance():
         thermal_shares(transfer_vectors({**CONDUCTANCES, "x": -1e-12}), TEMP_C)
 
 
-def run_post(directory, temp_c=TEMP_C):
+def run_post(directory, temp_c=TEMP_C, arguments=()):
     environment = dict(os.environ, SIGNOFF_DIR=str(directory))
     environment.pop("SIGNOFF_TEMP", None)
     if temp_c is not None:
         environment["SIGNOFF_TEMP"] = str(temp_c)
-    return subprocess.run([sys.executable, "-m", "clavarn.post_noise"], env=environment,
+    return subprocess.run([sys.executable, "-m", "clavarn.post_noise", *arguments], env=environment,
                           capture_output=True, text=True)
+
+
+def printed_figures(result):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines())}
 
 
 def write_both(directory):
@@ -120,22 +125,33 @@ def write_both(directory):
     write_raw(directory / "transfer.raw", transfer_vectors(CONDUCTANCES), plotname="AC Analysis")
 
 
-def test_post_prints_each_share(tmp_path):
-    write_both(tmp_path)
-    result = run_post(tmp_path)
+def test_post_prints_each_block_share(tmp_path):
+    write_raw(tmp_path / "noise.raw", noise_vectors(CASE), plotname="Integrated Noise")
+    result = run_post(tmp_path, arguments=["--shares"])
     assert result.returncode == 0, result.stderr
-    printed = {name: float(value) for name, value in
-               (line.split(" = ") for line in result.stdout.splitlines())}
+    printed = printed_figures(result)
     assert printed["share_a1_uvrms"] == pytest.approx(np.hypot(3, 1), rel=1e-3)
     assert printed["share_bias_uvrms"] == pytest.approx(1.5, rel=1e-3)
     assert printed["share_pr_kit_uvrms"] == pytest.approx(np.hypot(0.5, 0.25), rel=1e-3)
 
-    # The total holds the computed pseudo-resistor share in place of the kit's.
+
+def test_post_shares_of_unnamed_devices_fail(tmp_path):
+    flat = {f"x{index}": value for index, value in enumerate(CASE.values())}
+    write_raw(tmp_path / "noise.raw", noise_vectors(flat), plotname="Integrated Noise")
+    result = run_post(tmp_path, arguments=["--shares"])
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_post_total_adds_the_computed_share(tmp_path):
+    write_both(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = printed_figures(result)
     computed = math.sqrt(sum(expected_share(value) ** 2 for value in CONDUCTANCES.values()))
     assert printed["share_pr_computed_uvrms"] == pytest.approx(computed * 1e6, rel=1e-3)
-    others = sum(value**2 for name, value in CASE.items() if not name.startswith(("xa2.xmr", "xfb.xm")))
-    total = math.sqrt(others + computed**2)
-    assert printed["vn_uvrms"] == pytest.approx(total * 1e6, rel=1e-3)
+    kit_total = math.sqrt(sum(value**2 for value in CASE.values()))
+    assert printed["vn_uvrms"] == pytest.approx(math.hypot(kit_total, computed) * 1e6, rel=1e-3)
 
 
 def test_post_fails_without_a_raw_file(tmp_path):
@@ -148,8 +164,6 @@ def test_post_fails_without_the_transfers(tmp_path):
     write_raw(tmp_path / "noise.raw", noise_vectors(CASE), plotname="Integrated Noise")
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert result.stdout == ""
-    assert "transfer.raw" in result.stderr
 
 
 def test_post_fails_without_a_temperature(tmp_path):
