@@ -8,7 +8,7 @@ BENCHES := zin gain tran tran_on noise idd test a1_loop a2_loop bcn_loop window 
 CROSSINGS := ss_hot,ff_hot_low_vdd,ss_cold_low_rc,ff_hot_high_rc,tt_cold_high_vdd,sf_cold_low_rc,fs_hot_high_rc
 OUTSIDE_BENCHES := zin gain tran tran_on noise test a1_loop a2_loop bcn_loop window pr inject capsource kick
 
-.PHONY: all typical test pending outside layout clean
+.PHONY: all typical test pending outside layout layout-plot clean
 
 all: typical
 
@@ -59,8 +59,15 @@ outside: $(VENV)/.installed
 	@echo "doc/outside_ci.md written"
 
 # LAYOUT
+# The picture needs the klayout module, which the EDA Python of the machine has.
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+
 layout: $(VENV)/.installed
 	python3 layout/clavarn.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/clavarn.gds doc/layout.png $(PDK_ROOT)
 
 pending:
 	@echo "Pending (signoff/pending):"

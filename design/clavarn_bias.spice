@@ -46,22 +46,22 @@ XMXP4 pulse delayb xp1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=
 * SETTLE TIMER
 * The resistor is fed from the buffered EN, so it draws no current while EN is low and the reset
 * holds the capacitor empty.
-XRTIM1 eni timer1 VSS sky130_fd_pr__res_high_po w=0.35 l=480 ; 16 segments of 447 kOhm
-XRTIM2 timer1 timer2 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM3 timer2 timer3 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM4 timer3 timer4 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM5 timer4 timer5 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM6 timer5 timer6 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM7 timer6 timer7 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM8 timer7 timer8 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM9 timer8 timer9 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM10 timer9 timer10 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM11 timer10 timer11 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM12 timer11 timer12 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM13 timer12 timer13 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM14 timer13 timer14 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM15 timer14 timer15 VSS sky130_fd_pr__res_high_po w=0.35 l=480
-XRTIM16 timer15 timer VSS sky130_fd_pr__res_high_po w=0.35 l=480
+XRTIM1 eni timer1 VSS sky130_fd_pr__res_high_po w=0.35 l=465 ; 16 segments of 433 kOhm, drawn as 124 of 60 um
+XRTIM2 timer1 timer2 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM3 timer2 timer3 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM4 timer3 timer4 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM5 timer4 timer5 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM6 timer5 timer6 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM7 timer6 timer7 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM8 timer7 timer8 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM9 timer8 timer9 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM10 timer9 timer10 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM11 timer10 timer11 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM12 timer11 timer12 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM13 timer12 timer13 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM14 timer13 timer14 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM15 timer14 timer15 VSS sky130_fd_pr__res_high_po w=0.35 l=465
+XRTIM16 timer15 timer VSS sky130_fd_pr__res_high_po w=0.35 l=465
 XCTIM timer VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 9.8 pF, top on timer, bottom on VSS
 XMRSTE timer enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; 1 kOhm empties 10 pF within a 50 ns EN glitch, long against leakage
 XMRSTT timer pulse VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; 1 kOhm, 25 time constants inside the shortest pulse

@@ -1433,7 +1433,7 @@ BIAS_PIN_PITCH = 2.5
 BIAS_DROP_PITCH = 0.65
 BIAS_WEST = ["eni", "timer", "testi", "delayrc", "VSS"]   # resistor and MIM nets by their ends, west to east
 
-TIMER_SEGMENTS = 128       # 16 x 480 um as 128 x 60 um
+TIMER_SEGMENTS = 124       # 16 x 465 um as 124 x 60 um
 TIMER_LENGTH = 60.0
 DELAY_SEGMENTS = 18        # 3 x 360 um as 18 x 60 um
 DELAY_LENGTH = 60.0

@@ -19,7 +19,7 @@ def add_text_chunk(path, keyword, text):
     Path(path).write_bytes(data[:header_end] + chunk + data[header_end:])
 
 
-def main(gds, png, pdk_root, width=900, height=700):
+def main(gds, png, pdk_root, width=1400, height=560):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(str(Path(pdk_root) / LAYER_PROPERTIES))
