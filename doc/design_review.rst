@@ -49,7 +49,7 @@ First review
      - medium
      - A TEST edge while enabled gives the DR3 kick in reverse and rails OUT for seconds. The .ac test bench cannot see it.
      - The settle window restarts on every TEST edge (one timing capacitor, reset by an edge pulse). The tester procedure is to state the wait, and it is not written yet.
-     - Window rows after TEST edges and pulses met (56.4 to 90.1 us). TEST toggled at 1 ms and 4 ms at ff_hot, outside CI, with a 200 ns step: OUT moves by 0.02 mV or less from the second to the third millisecond after each edge.
+     - Window rows after TEST edges and pulses met (56.4 to 90.1 us). TEST toggled at 1 ms and 4 ms at ff_hot, outside CI, with a 50 ns step: OUT moves by 0.02 mV or less from the second to the third millisecond after each edge.
    * - DR8
      - low
      - gm/ID falls and kT rises at ff_hot, so the noise grows.

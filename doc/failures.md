@@ -100,8 +100,7 @@ The kit's `.noise` gives a zero-bias element far less than 4kT·G, and the noise
 
 ## Misses at the crossing corners
 
-The benches ran once more at the seven crossings of `make outside` after these repairs, with every operating point converged. These rows were missed there, and none of them is mended:
+The benches ran once more at the seven crossings of `make outside` after these repairs, with every operating point converged. A first run with a 200 ns step in the capsource bench missed capsource_in_test at sf, 1.62 V, 0 C with low passives (-5.23 mV after a 25 us window), which the 50 ns step mended (-4.70 mV). These rows are still missed there, and neither is mended:
 
 - The leakage-bound rows miss as at the corners of CI, and at sf, 1.62 V, 0 C with low passives IN runs away as at ss_cold. INN moves by up to -1.05 V and X by up to -0.46 V at tt, 1.98 V, 0 C, where V_D - VS stays positive. They are the pending rows of the CI corners.
-- capsource_in_test gives -5.23 mV at sf, 1.62 V, 0 C with low passives, against 5 mV. About 4.5 mV of it is the tone's value when S_in opens, which the tester procedure avoids by holding the source at its DC level until the window ends (RV3 in the design review).
 - The stretch row gives 3.43 GOhm at fs, 1.98 V, 70 C with high passives, where it is not stated, since the specification states it at typical only. The well-drive lag conductance is positive there, so PR_in's conductance adds to it instead of cancelling it, and the zin bench prints +0.27 nS. The binding 1 GOhm row holds with 3.2 GOhm in the worst sample.
