@@ -17,6 +17,15 @@ def read_run(name):
         raise RawError(f"{path} is missing") from None
 
 
+def read_vectors(name, required):
+    """read_run, failing unless every required vector is there."""
+    path, vectors = read_run(name)
+    for vector in required:
+        if vector not in vectors:
+            raise RawError(f"{path} has no vector {vector}")
+    return path, vectors
+
+
 def fail(program, message):
     print(f"{program}: {message}", file=sys.stderr)
     return 1

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from clavarn.measure import gain_db
-from clavarn.post import read_run
+from clavarn.post import read_vectors
 from clavarn.post import fail as post_fail
 from clavarn.raw import RawError
 
@@ -26,12 +26,9 @@ def window_gain(time, source, output, start, stop):
 
 def main():
     try:
-        path, vectors = read_run("capsource.raw")
+        path, vectors = read_vectors("capsource.raw", ("time", "v(src)", "v(out)"))
     except RawError as error:
         return fail(str(error))
-    for name in ("time", "v(src)", "v(out)"):
-        if name not in vectors:
-            return fail(f"{path} has no vector {name}")
 
     time = vectors["time"].real
     source = vectors["v(src)"].real

@@ -1,7 +1,7 @@
 import sys
 
 from clavarn.measure import ring_down
-from clavarn.post import read_run
+from clavarn.post import read_vectors
 from clavarn.post import fail as post_fail
 from clavarn.raw import RawError
 
@@ -10,14 +10,11 @@ KICKS = {"vd": ("v(xdut.vd)", 50e-6, 250e-6), "x": ("v(xdut.aout)", 300e-6, 480e
 
 
 def main():
+    names = ["time"] + [node for node, _, _ in KICKS.values()]
     try:
-        path, vectors = read_run("kick.raw")
+        path, vectors = read_vectors("kick.raw", names)
     except RawError as error:
         return fail(str(error))
-    names = ["time"] + [node for node, _, _ in KICKS.values()]
-    for name in names:
-        if name not in vectors:
-            return fail(f"{path} has no vector {name}")
 
     time = vectors["time"].real
     results = {}

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from clavarn.measure import gain_db, thd_dbc
-from clavarn.post import read_run
+from clavarn.post import read_vectors
 from clavarn.post import fail as post_fail
 from clavarn.raw import RawError
 
@@ -13,12 +13,9 @@ RECORD = 8e-3  # analysed tail of the transient
 
 def main():
     try:
-        path, vectors = read_run("tran.raw")
+        path, vectors = read_vectors("tran.raw", ("time", "v(src)", "v(out)"))
     except RawError as error:
         return fail(str(error))
-    for name in ("time", "v(src)", "v(out)"):
-        if name not in vectors:
-            return fail(f"{path} has no vector {name}")
 
     # TAIL
     # The tail starts at the last point at or before its nominal start, so

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each fault found in the plan before design work is kept here with its failing case, its fix and the run that covers it. The second table holds the cases of a later reading of the plan, and the third the review of the first transistor cut. Results are from ``signoff run signoff/clavarn.toml`` on the schematic (estimated wire loads, no layout yet) at tt, ss_cold and ff_hot, unless the row names another run. Runs outside CI are recorded in ``doc/outside_ci.md`` (``make outside``).
+Each fault found in the plan before design work is kept here with its failing case, its fix and the run that covers it. The second table holds the cases of a later reading of the plan, and the third the review of the first transistor cut. Results are from ``signoff run signoff/clavarn.toml`` at tt, ss_cold and ff_hot, unless the row names another run. Benches that place the whole amplifier simulate the extracted core (capacitance only), and the loop and window benches the schematic blocks. Runs outside CI are recorded in ``doc/outside_ci.md`` (``make outside``).
 
 First review
 ------------
@@ -19,42 +19,42 @@ First review
      - high
      - PR_in in the V_D well has its junctions on IN reverse-biased by the pair's VGS. The leakage exceeds what a pseudo-resistor returns, IN runs away and every row fails. PR_fb and PR_a2 can fail the same way.
      - Every junction on IN, INN and X sits at zero DC bias. Each PR element has its well at its own midpoint, nothing on these nodes sits in the V_D well, and the switches on them are PMOS with the well at the node's level (S_set's well on OUT, S_a2's on AOUT).
-     - Rows dc_in, dc_inn and dc_x (zin bench, within 5 mV), now at gmin of 1e-15 S. Met at every corner: IN -1.09 to 0.00 mV, INN -0.97 to -0.02 mV, X -0.07 to +0.04 mV. The bound from the 70 C junction leakage is in the third table (CR2, RV4).
+     - Rows dc_in, dc_inn and dc_x (zin bench, within 5 mV), now at gmin of 1e-15 S. Met at every corner on the extracted core: IN -2.9 to 0.00 mV, INN -3.7 to 0.00 mV, X -1.8 to 0.00 mV, the worst at ss_cold. The bound from the 70 C junction leakage is in the third table (CR2, RV4).
    * - DR2
      - high
      - Behind the 1 MOhm electrode IN follows V_D through Cgb above about 200 kHz, and the BCN loop gain approaches 0.8 to 0.98.
      - R_bw (640 kOhm, res_high_po) and 1.8 pF on VDR with the well capacitance band-limit the well drive to about 100 kHz. A2's feedback is taken before R_bw. The lag shows as a negative conductance.
-     - Row bcn_gain_margin at 10 kOhm and 1 MOhm: worst 11.7 dB at ff_hot with 1 MOhm, against 6 dB. The zin bench prints gin_ns: -0.100 to +0.051 nS, since PR_in's 0.13 nS at ff_hot now offsets the lag there.
+     - Row bcn_gain_margin at 10 kOhm and 1 MOhm: worst 11.6 dB at ff_hot with 1 MOhm, against 6 dB (schematic blocks with the extracted wire loads). The zin bench prints gin_ns: -0.099 nS at tt to +0.047 nS at ff_hot, since PR_in's 0.13 nS at ff_hot now offsets the lag there.
    * - DR3
      - high
      - When EN rises, V_D falls by 0.4 to 1.0 V and MP2's Cgb moves INN, so OUT moves by Cgb·ΔV_D/C1 and recovers only through PR_fb, in seconds.
      - A settle window (50 to 100 us after EN rises) shorts INN to OUT, so C1 is discharged after V_D has settled. C1 is 1 pF. A1 is stable as a follower in the window (second stage at 8 uA, Cc 4 pF, nulling resistor).
-     - Row enable_offset (tran bench, OUT 1 ms after EN against its level at 11 to 12 ms): -0.19 to -0.02 mV, against 20 mV. Rows function and thd met at every corner.
+     - Row enable_offset (tran bench, OUT 1 ms after EN against its level at 11 to 12 ms): -0.38 to -0.02 mV on the extracted core, against 20 mV. Rows function and thd met at every corner.
    * - DR4
      - high
      - A2's node X starts at VDD, so at enable A2's inputs differ by 0.4 to 1.0 V, V_D sticks low for seconds and the pair's source junction forward-biases.
      - S_a2 shorts PR_a2 in the window, so A2 is a follower and V_D settles to VS before the window ends.
-     - Row well_margin (tran bench, least V_D - VS after EN): worst -2.5 mV at ss_cold, against -0.3 V.
+     - Row well_margin (tran bench, least V_D - VS after EN): worst -2.1 mV at ss_cold on the extracted core, against -0.3 V.
    * - DR5
      - medium
      - V_D noise reaches INN through MP2's Cgb with weight Cgb/(10·C1). A small nfet pair in A2 gave 35 uVrms on V_D and 8.5 uVrms input-referred at ff_hot.
      - C1 is 1 pF, A2's pair is 200 um2 per device, and the NMOS bias units are L = 20 um, because their flicker also reaches V_D through the tails.
-     - Noise bench shares (uVrms) at ss_cold and ff_hot: A1 4.34 and 5.31, A2 1.25 and 1.72, bias 0.95 and 1.56. The kit's pfet gives a zero-bias pseudo-resistor almost no noise in ``.noise``, so their share is computed from 4kT·G of each stack and its transfer to OUT: 0.016 and 0.80, which the totals of 4.62 and 5.85 uVrms hold.
+     - Stretch rows noise_share_a1 and noise_share_a2 (noise_shares bench, blocks on the schematic) at ss_cold and ff_hot, in uVrms: A1 4.34 and 5.30, A2 1.20 and 1.63, bias 0.91 and 1.48. The kit's pfet gives a zero-bias pseudo-resistor almost no noise in ``.noise``, so the noise bench computes their share from 4kT·G of each stack and its transfer to OUT, and its totals on the extracted core hold it (4.95 and 6.15 uVrms).
    * - DR6
      - medium
      - The same IN tracking cuts A1's phase margin to 45 to 50 degrees at ff_hot.
      - The band-limited well drive of DR2. The a1_loop bench carries the electrode on IN.
-     - Row a1_phase_margin: 73.4 degrees at ff_hot, 79.1 at tt, 84.3 at ss_cold.
+     - Row a1_phase_margin: 73.0 degrees at ff_hot, 78.7 at tt, 83.9 at ss_cold.
    * - DR7
      - medium
      - A TEST edge while enabled gives the DR3 kick in reverse and rails OUT for seconds. The .ac test bench cannot see it.
      - The settle window restarts on every TEST edge (one timing capacitor, reset by an edge pulse). The tester procedure is to state the wait, and it is not written yet.
-     - Window rows after TEST edges and pulses met (56.4 to 90.1 us). TEST toggled at 1 ms and 4 ms at ff_hot, outside CI, with a 50 ns step: OUT moves by 0.02 mV or less from the second to the third millisecond after each edge.
+     - Window rows after TEST edges and pulses met (54.7 to 87.2 us on the bias block's schematic, 58.4 to 94.0 us in the whole extracted circuit). TEST toggled at 1 ms and 4 ms at ff_hot, outside CI, with a 50 ns step: OUT moves by 0.02 mV or less from the second to the third millisecond after each edge.
    * - DR8
      - low
      - gm/ID falls and kT rises at ff_hot, so the noise grows.
      - The noise budget is checked at tt and ff_hot.
-     - Row noise, with the computed pseudo-resistor share: 5.85 uVrms at ff_hot, 5.09 at tt, 4.62 at ss_cold, against 8.
+     - Row noise on the extracted core, with the computed pseudo-resistor share: 6.15 uVrms at ff_hot, 5.41 at tt, 4.95 at ss_cold, against 8.
 
 Second review
 -------------
@@ -71,13 +71,13 @@ Second review
    * - SR1
      - high
      - A window timed by an exclusive-or of TEST with a long-delayed TEST closes at the second edge of a short TEST pulse, just as V_D starts to move. An RC on EN has the same fault after a short low pulse.
-     - One timing capacitor is discharged by MOS switches while EN is low and by a short pulse after every TEST edge. The window ends only when the capacitor has recharged through 7.15 MOhm, so the last edge always starts a full window.
-     - Rows window_test_pulse30, window_test_pulse1, window_en_pulse30 and window_en_pulse1 (window bench), timed from the last edge: 56.5 to 90.1 us at the three corners, and 53.1 to 95.7 us at the seven crossings of ``make outside``.
+     - One timing capacitor is discharged by MOS switches while EN is low and by a short pulse after every TEST edge. The window ends only when the capacitor has recharged through 6.9 MOhm, so the last edge always starts a full window.
+     - Rows window_test_pulse30, window_test_pulse1, window_en_pulse30 and window_en_pulse1 (window bench, bias block on the schematic), timed from the last edge: 54.7 to 87.2 us at the three corners. The crossings of ``make outside`` are in ``doc/outside_ci.md``.
 
 Review of the first cut
 -----------------------
 
-The landed first transistor cut was read and rerun with IN behind a 1 pF series capacitor and with gmin lowered (CR1 to CR3), and the revised plan was read against the specification (RV1 to RV4). Results are from the schematic at tt, ss_cold and ff_hot with gmin of 1e-15 S and no fallback to a transient operating point.
+The landed first transistor cut was read and rerun with IN behind a 1 pF series capacitor and with gmin lowered (CR1 to CR3), and the revised plan was read against the specification (RV1 to RV4). Results are from ``signoff run signoff/clavarn.toml`` at tt, ss_cold and ff_hot with gmin of 1e-15 S and no fallback to a transient operating point. Benches that place the whole amplifier simulate the extracted core, and the loop benches the schematic blocks.
 
 .. list-table::
    :header-rows: 1
@@ -92,22 +92,22 @@ The landed first transistor cut was read and rerun with IN behind a 1 pF series 
      - high
      - IN is driven through 1 pF with no DC path. When EN rises, V_D falls from VDD and pulls IN through MP1's gate-to-well and guard capacitance to 0.13 to 0.34 V, and PR_in takes seconds or more to return it. A TEST edge moves V_D as far.
      - S_in (pfet_01v8_lvt, W/L = 0.42/0.35, well at VREF) shorts IN to VREF in the settle window, so every window ends with IN at VREF.
-     - Rows capsource_in_en, capsource_in_test, capsource_gain_en, capsource_gain_test, capsource_injection_en, capsource_injection_test, capsource_window_en and capsource_window_test (capsource bench, 10 mVpp at 1 kHz through 1 pF, EN rising at 50 us, TEST high from 3.1 to 3.3 ms, read from 1 ms after each edge). IN sits 3.0 to 4.4 mV below VREF, most of it the tone's value when S_in opens (RV3). The gain is 19.66 to 19.93 dB, and S_in's injection steps IN by -0.24 to -0.36 mV. The windows last 56 to 90 us. The tester procedure's bench is not built yet.
+     - Rows capsource_in_en, capsource_in_test, capsource_gain_en, capsource_gain_test, capsource_injection_en, capsource_injection_test, capsource_window_en and capsource_window_test (capsource bench, 10 mVpp at 1 kHz through 1 pF, EN rising at 50 us, TEST high from 3.1 to 3.3 ms, read from 1 ms after each edge). On the extracted core IN sits 2.9 to 4.3 mV below VREF, most of it the tone's value when S_in opens (RV3). The gain is 19.50 to 19.83 dB, and S_in's injection steps IN by 0.09 to 0.16 mV. The windows last 58 to 94 us. The tester procedure's bench is not built yet.
    * - CR2
      - high
      - ngspice's default gmin (1e-12 S) is about a hundred times one element's conductance at 27 C, so the DC rows were gmin's. At 1e-15 S the first cut's operating point failed at ss_cold and ngspice fell back to a transient one without an error. The kit's ``.noise`` gives a zero-bias element almost no noise.
      - Every run sets gmin to 1e-15 S and abstol to 1e-16 A, uses KLU with 5000 Newton iterations, and turns the fallback off, so a failed operating point voids the run. PR_in is two lvt elements of W/L = 0.42/20, and PR_fb and PR_a2 are one regular element each. The pr bench prints each element's conductance and corner. The noise total carries each stack's 4kT·G through its transfer to OUT. A fixed current into each node bounds its DC (inject bench).
-     - Rows dc_in, dc_inn and dc_x: IN -1.09 to 0.00, INN -0.97 to -0.02, X -0.07 to +0.04 mV, converged at the three corners and in the 30 samples, with no transient operating point in any log. Row pr_corner: 0.13 Hz at ff_hot, against 1 Hz. Row noise with the computed share of 0.80 uVrms: 5.85 uVrms at ff_hot. The inject rows hold zin and gain under every current into INN and X, but IN runs away at ss_cold, the DC rows of all three nodes miss, and V_D - VS reaches -0.321 V at ss_cold with 148 fA into X. These six rows are on the pending list, with the three attempts in the design failures.
+     - Rows dc_in, dc_inn and dc_x on the extracted core: IN -2.9 to 0.00, INN -3.7 to 0.00, X -1.8 to 0.00 mV (the worst at ss_cold, where gmin still holds the nodes), converged at the three corners and in the 30 samples, with no transient operating point in any log. Row pr_corner: 0.13 Hz at ff_hot, against 1 Hz. Row noise on the extracted core, with the computed share: 6.15 uVrms at ff_hot. The inject rows hold zin and gain under every current into INN and X, but IN runs away at ss_cold, the DC rows of all three nodes miss, and V_D - VS reaches -0.321 V at ss_cold with 148 fA into X. These six rows are on the pending list, with the three attempts in the design failures.
    * - CR3
      - medium
      - a2_loop breaks A2's loop with the BCN loop closed, so its open loop has a right-half-plane pole and the printed margin needs closed-loop evidence. With an open input the BCN loop's peak \|T\| is 0.98.
      - Each loop is kicked in a transient at every corner, and the open-input BCN figure is reported.
-     - Rows kick_vd_overshoot and kick_vd_ratio (3 nA step into V_D, read on V_D): 0 % and 0 at every corner, a monotonic settling. Rows kick_x_overshoot and kick_x_ratio (6 fC charge step into X, read on AOUT): 2.2 % at most (ff_hot), and no later extremum above 0.2 % of the step. Stretch row bcn_open_input (1e12 Ohm electrode): 0.148 to 0.163 dB.
+     - Rows kick_vd_overshoot and kick_vd_ratio (3 nA step into V_D, read on V_D): 0 % and 0 at every corner, a monotonic settling. Rows kick_x_overshoot and kick_x_ratio (6 fC charge step into X, read on AOUT): 2.0 % at most (ff_hot), and no later extremum above 0.2 % of the step, on the extracted core. Stretch row bcn_open_input (1e12 Ohm electrode, schematic blocks with the extracted wire loads): 0.22 to 0.23 dB.
    * - RV1
      - high
      - Ca written from AOUT to X puts its met3 bottom plate, about 1000 um2, on X. Extraction adds 18 to 42 fF there, each fF moves the net input capacitance by about -0.5 fF, and over the logic cin_net_1k fails while \|Zin\| still reads about 11 GOhm.
      - Ca runs from X (top) to AOUT and Cb from X (top) to VSS. The netlists note beside every MIM which plate faces which node.
-     - On the schematic cin_net_1k is 15.9 to 16.9 fF. The extracted zin at three corners, with the capacitance on X beside the schematic's, and bcn_loop with a 1e12 Ohm electrode on the extracted core are added with the drawn core.
+     - Row cin_net_1k on the extracted core: 23.6, 24.6 and 30.7 fF at tt, ss_cold and ff_hot (15.9 to 16.9 fF on the schematic), with \|Zin\| of 5.0 GOhm or more. Stretch rows wiring_in and wiring_x (wiring bench, extracted netlist): 14.1 fF from X to VSS against the schematic's 5 fF estimate, and 81.8 fF on IN against 40 fF. The net capacitance stays near the plan's centre, so Cb keeps its size. The loop benches take their wire loads, X's included, from the extracted core, and bcn_loop with a 1e12 Ohm electrode gives 0.22 to 0.23 dB.
    * - RV2
      - high
      - The series-capacitor method measures everything at IN, pad, ESD, probe and board included (s). The ratio (600 + s)/(15.6 + s) falls below 5 once s exceeds about 130 fF, so a ratio screen fails every good part.
@@ -122,4 +122,4 @@ The landed first transistor cut was read and rerun with IN behind a 1 pF series 
      - medium
      - The transient rows start from the settle window's state, never from the state that leakage leaves, and the leakage rule was stated at ff_hot, where the pseudo-resistors conduct most.
      - The transient rows also run from the operating point with EN high from the start, and a fixed current of either sign goes into IN, INN and X at every corner.
-     - Rows thd_on, function_on, enable_offset_on and well_margin_on (tran_on bench): -83.1 dBc at worst, 20.01 dB, OUT drift -0.13 mV at worst, V_D - VS 0.3 mV at worst. The injection rows are as in CR2.
+     - Rows thd_on, function_on, enable_offset_on and well_margin_on (tran_on bench, extracted core): -91.6 dBc at worst, 19.96 to 19.97 dB, OUT drift -0.05 mV at worst, V_D - VS 0.7 mV at worst. The injection rows are as in CR2.

@@ -104,3 +104,22 @@ The benches ran once more at the seven crossings of `make outside` after these r
 
 - The leakage-bound rows miss as at the corners of CI, and at sf, 1.62 V, 0 C with low passives IN runs away as at ss_cold. INN moves by up to -1.05 V and X by up to -0.46 V at tt, 1.98 V, 0 C, where V_D - VS stays positive. They are the pending rows of the CI corners.
 - The stretch row gives 3.43 GOhm at fs, 1.98 V, 70 C with high passives, where it is not stated, since the specification states it at typical only. The well-drive lag conductance is positive there, so PR_in's conductance adds to it instead of cancelling it, and the zin bench prints +0.27 nS. The binding 1 GOhm row holds with 3.2 GOhm in the worst sample.
+
+## Layout
+
+These came from the drawn checks (`signoff run signoff/clavarn_core.toml`, and block-level runs of each block against its own netlist) while the core was drawn.
+
+- A via stack was split into halves of 0.1625 um, which the 5 nm grid then shrank, and both decks refused the via (via.1a, "Via1 width < 0.26"). The stack now takes its centre and rounds each half up to the grid.
+- A stack with its own mcons placed on a contacted tap strip overlapped the strip's contacts (ct.1, ct.2, mcon.2). A stack on a strip that already has contacts starts at met1.
+- Two C2 units came out on nets of their own in LVS, because the VSS met2 line began east of the first column's bottom-plate via. The line now starts at the tab.
+- The VS and INM pins of A1 were 0.7 um apart, so their 1 um squares overlapped and shorted. The pin wires moved to a 1.2 um pitch, and the script checks pin spacing.
+- A hand-written offset of 1.37 um, where the drawn load needs 1.71 um, would have left the VDD well 1.23 um from the V_D well, under the 1.27 um rule. The offset is now taken from the drawn device.
+- The bias block's track band refused two drops exactly one track pitch apart, because the float sum rounded above the gap. The drop pitch is 0.65 um.
+- The first bias block stacked its resistors and MIMs over the logic and was 113 um tall against A2's 45 um. They now sit beside the logic, and the core is 164 um tall instead of 200 um.
+- A2's n-well and deep n-well keepouts reached 1.2 and 3.0 um beyond its south edge, into the channel. The pair was raised by 3 um.
+- With S_a2 in the pfet row, X dropped 26 um through the bias block and carried about 2.4 fF. S_a2 moved to the nfet row in its own well, and X there is 1.0 fF.
+- Magic extracts the resistors as res_high_po_0p35 segments, and each drawn segment adds its own end resistance, while Magic also puts about 4.3 % of every MIM beside it as wiring. The settle window in the whole circuit then ran 7 % longer than on the bias block's schematic, 96.7 us at ss_cold against 100 us. The timer resistor went from 16 x 480 um to 16 x 465 um (drawn as 124 segments of 60 um), which gives 58.4 to 94.0 us in the whole circuit and 54.7 to 87.1 us on the schematic.
+
+## The noise bench read device names that extraction renumbers
+
+On the extracted core the noise bench stopped with "no such device or model name m.xdut.xfb.xmi1", since it read each pseudo-resistor's conductance from the core's own devices. One element of each kind now sits beside the core in the bench, its ends held at the DC level of the node it serves, and gives the conductance. The shares of A1, A2 and the bias block come from a second bench, noise_shares, which places the blocks one by one on the schematic, so that each device keeps its block's name.
