@@ -100,10 +100,14 @@ The kit's `.noise` gives a zero-bias element far less than 4kT·G, and the noise
 
 ## Misses at the crossing corners
 
-The benches ran once more at the seven crossings of `make outside` after these repairs, with every operating point converged. A first run with a 200 ns step in the capsource bench missed capsource_in_test at sf, 1.62 V, 0 C with low passives (-5.23 mV after a 25 us window), which the 50 ns step mended (-4.70 mV). These rows are still missed there, and neither is mended:
+The benches ran once more at the seven crossings of `make outside` with the drawn core, the extracted core in every bench that places the whole amplifier, and every operating point converged. These rows were missed there, and none of them is mended:
 
-- The leakage-bound rows miss as at the corners of CI, and at sf, 1.62 V, 0 C with low passives IN runs away as at ss_cold. INN moves by up to -1.05 V and X by up to -0.46 V at tt, 1.98 V, 0 C, where V_D - VS stays positive. They are the pending rows of the CI corners.
-- The stretch row gives 3.43 GOhm at fs, 1.98 V, 70 C with high passives, where it is not stated, since the specification states it at typical only. The well-drive lag conductance is positive there, so PR_in's conductance adds to it instead of cancelling it, and the zin bench prints +0.27 nS. The binding 1 GOhm row holds with 3.2 GOhm in the worst sample.
+- In mismatch sample 16 at fs, 1.98 V, 70 C with high passives, the zin bench found IN at 0 V and 0.059 GOhm. The same deck at ngspice's default compatibility converges with IN at VREF and gives 3.18 GOhm, so both are DC states of the circuit. With IN at 0 V, PR_in passes its saturation current of 12.4 fA (the slow pfet at 70 C), and S_in's drain junction, reverse-biased by 0.6 V against its well on VREF, leaks 12.3 fA, which balances it. The window leaves IN at VREF, where S_in's junction has no bias, but an input disturbance of a few hundred mV at that corner would not be returned until the next window. It is the case of the leakage-bound rows below, met in a single sample without any injected current.
+- The leakage-bound rows miss as at the corners of CI, and at sf, 1.62 V, 0 C with low passives IN runs away as at ss_cold. INN moves by up to -1.05 V and X by up to -0.47 V at tt, 1.98 V, 0 C, where V_D - VS stays positive. They are the pending rows of the CI corners.
+- dc_x gives -5.19 mV at tt, 1.98 V, 0 C, against 5 mV. At 0 C PR_a2 conducts less than gmin, so the figure is gmin's (CR2 in the design review).
+- The stretch row gives 3.07 GOhm at fs, 1.98 V, 70 C with high passives, where it is not stated, since the specification states it at typical only. The well-drive lag conductance is positive there, so PR_in's conductance adds to it instead of cancelling it. The binding 1 GOhm row holds there with 3.07 GOhm.
+
+The whole-circuit settle window reaches 97.8 us at fs, 1.98 V, 70 C with high passives and the bias block's own 51.6 us at sf, 1.62 V, 0 C with low passives, both inside 50 to 100 us.
 
 ## Layout
 
