@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -5,6 +8,7 @@ import pytest
 from clavarn.netlist import NetlistError, capacitors, node_capacitance, spice_number
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parents[1]
 
 
 def test_spice_numbers():
@@ -17,7 +21,7 @@ def test_spice_numbers():
 
 
 def test_node_capacitance_of_one_subcircuit():
-    elements = capacitors(CASES / "extracted_caps.spice", "clavarn")
+    elements = capacitors(CASES / "netlist_caps.spice", "clavarn")
     into_in = node_capacitance(elements, "in")
     assert into_in["VD"] == pytest.approx(13e-15)
     assert into_in["VSS"] == pytest.approx(3e-15)
@@ -31,7 +35,7 @@ def test_missing_file_and_subcircuit_fail(tmp_path):
     with pytest.raises(NetlistError, match="missing"):
         capacitors(tmp_path / "none.spice", "clavarn")
     with pytest.raises(NetlistError, match="no subcircuit"):
-        capacitors(CASES / "extracted_caps.spice", "clavarn_a1")
+        capacitors(CASES / "netlist_caps.spice", "clavarn_a1")
 
 
 def test_garbled_value_fails(tmp_path):
@@ -39,3 +43,30 @@ def test_garbled_value_fails(tmp_path):
     path.write_text(".subckt clavarn A B\nC1 A B twelve\n.ends clavarn\n")
     with pytest.raises(NetlistError):
         capacitors(path, "clavarn")
+
+
+def run_wiring(netlist):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_NETLIST", None)
+    if netlist is not None:
+        environment["SIGNOFF_NETLIST"] = str(netlist)
+    return subprocess.run([sys.executable, "-m", "clavarn.wiring_caps"], env=environment, cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_wiring_prints_extracted_beside_estimated():
+    result = run_wiring(CASES / "netlist_caps.spice")
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["in_extracted_ff"]) == pytest.approx(16.0)
+    assert float(printed["in_guard_extracted_ff"]) == pytest.approx(13.0)
+    assert float(printed["x_vss_extracted_ff"]) == pytest.approx(2.2)
+    # the estimates are the clavarn_wires subcircuit of the design
+    assert float(printed["x_vss_estimated_ff"]) > 0
+
+
+def test_wiring_without_a_netlist_fails(tmp_path):
+    assert run_wiring(None).returncode != 0
+    result = run_wiring(tmp_path / "none.spice")
+    assert result.returncode != 0
+    assert result.stdout == ""
