@@ -74,6 +74,18 @@ Every run sets gmin to 1e-15 S and abstol to 1e-16 A, and a failed operating poi
 
 The project's own rows, on the extracted core unless named, hold the settle window between 50 and 100 us after the last EN or TEST edge (58 to 94 us in the whole circuit, 55 to 87 us on the bias block's schematic), the DC levels of IN, INN and X within 5 mV (3.7 mV at most, at ss_cold), OUT within 20 mV of its later level 1 ms after EN rises (0.38 mV at most), and V_D no more than 0.3 V below VS after EN (2.1 mV at most). The transient rows also hold from the operating point with EN high. With the source behind 1 pF and no DC path, IN is within 4.3 mV of VREF and the gain within 19.50 to 19.83 dB from 1 ms after EN rising and after a TEST pulse, and S_in steps IN by 0.16 mV at most. One pseudo-resistor element has its corner at 0.13 Hz at ff_hot. After a small kick into V_D or X each loop settles with 2.0 % overshoot at most. A fixed current of the 70 C junction leakage into IN, INN or X leaves \|Zin\| and the gain met, except at ss_cold for IN, and six of those rows are pending. Runs at the crossing corners outside CI are in doc/outside_ci.md.
 
+## Layout
+
+The floor plan runs from IN on the west edge to OUT on the east edge, with A1 and the gain network in the bottom row and the bias block and A2 in the top row, joined by met3 tracks in a channel between the rows.
+
+- MP1 and MP2 are four units each of four 6.25/4 um fingers, in ABBA over BAAB, with a dummy finger tied to V_D at each end of each row. They sit alone in the V_D well with its own n-tap ring.
+- IN enters on met2 and runs to MP1's gates over a 2 um met1 guard on V_D, with a 3 um V_D n-well under it. PR_in and S_in sit at the pin end, outside the well.
+- Every pseudo-resistor element sits in its own small n-well, tied to its midpoint.
+- A2's pair is drawn ABBA in a deep n-well, with the isolated p-well tapped on A2's tail node.
+- C1 and C2 are ten identical units in two rows of five, with C1 in the middle of the top row (ten units leave no centre unit) and the INN strap on the north side of every unit.
+- The poly resistors are straight res_high_po segments joined in met1: R_bw 24 x 28.75 um, Rz 4 x 26.75 um, the timer 124 x 60 um and the TEST delay 18 x 60 um.
+- The eight ports are labelled on metal of the top cell: IN (met2) on the west edge, OUT (met3) on the east edge, and the rest (met2) along the north edge.
+
 ## Use
 
 The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv (numpy, pytest and gdstk are installed from PyPI into build/venv), and `signoff`, the project's sign-off tool, which runs the drawn checks with Magic, Netgen and KLayout. Only the last line of `signoff run`, SIGNOFF PASS, counts as signed off. While a part stands in signoff/pending the verdict is SIGNOFF OPEN.
