@@ -22,7 +22,7 @@ XMP4 AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=8.96 as=8.96 pd=65.
 
 * GAIN DIVIDER
 * k = 1 + Cb/Ca, with MN2's gate and the pseudo-resistor adding to Cb. Cb sets
-* the net input capacitance near 16 fF at tt. A MIM's top plate comes first, and its
+* the net input capacitance near 24 fF at tt on the extracted core. A MIM's top plate comes first, and its
 * met3 bottom plate carries the substrate and wiring parasitic. Every fF of it on X
 * would move the net input capacitance by about -0.5 fF, so both top plates face X.
 XCA X AOUT sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, top on X, bottom on the driven AOUT
@@ -39,7 +39,7 @@ XMR2 AOUT RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4
 
 * WELL DRIVE BANDWIDTH
 * R_bw with the well, guard and CBW sets a pole near 100 kHz from passives alone.
-XRBW AOUT VDR VSS sky130_fd_pr__res_high_po w=0.35 l=690 ; about 640 kOhm
+XRBW AOUT VDR VSS sky130_fd_pr__res_high_po w=0.35 l=690 ; about 0.7 MOhm as drawn in 24 segments
 XCBW VDR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, with about 0.5 pF of well and guard, top on VDR, bottom on VSS
 
 .ends clavarn_a2

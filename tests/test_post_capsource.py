@@ -1,14 +1,9 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import posts
 from test_raw import write_raw
 
-ROOT = Path(__file__).parents[1]
 F0 = 1e3
 
 
@@ -22,17 +17,14 @@ def record(gain_en, gain_test, duration=7.3e-3):
 
 
 def run_post(directory):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, "-m", "clavarn.post_capsource"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
+    return posts.run_post("clavarn.post_capsource", directory)
 
 
 def test_gains_of_both_windows(tmp_path):
     write_raw(tmp_path / "capsource.raw", record(19.5, 20.5))
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    printed = {name: float(value) for name, value in
-               (line.split(" = ") for line in result.stdout.splitlines())}
+    printed = posts.printed_figures(result)
     assert printed["gain_en_db"] == pytest.approx(19.5, abs=0.02)
     assert printed["gain_test_db"] == pytest.approx(20.5, abs=0.02)
 

@@ -1,16 +1,11 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+import posts
 from test_measure import second_order_step
 from test_raw import write_raw
-
-ROOT = Path(__file__).parents[1]
 
 
 def kick_vectors(zeta_vd, zeta_x):
@@ -21,17 +16,14 @@ def kick_vectors(zeta_vd, zeta_x):
 
 
 def run_post(directory):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, "-m", "clavarn.post_kick"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
+    return posts.run_post("clavarn.post_kick", directory)
 
 
 def test_each_kick_is_read_from_its_node(tmp_path):
     write_raw(tmp_path / "kick.raw", kick_vectors(0.3, 0.6))
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    printed = {name: float(value) for name, value in
-               (line.split(" = ") for line in result.stdout.splitlines())}
+    printed = posts.printed_figures(result)
     for key, zeta in (("vd", 0.3), ("x", 0.6)):
         expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
         assert printed[f"overshoot_{key}_pct"] == pytest.approx(expected * 100, rel=0.01)

@@ -8,6 +8,7 @@ import pytest
 
 from clavarn.post_noise import shares, thermal_shares
 from clavarn.raw import RawError
+import posts
 from test_raw import write_raw
 
 MODEL = "msky130_fd_pr__nfet_01v8"
@@ -115,11 +116,6 @@ def run_post(directory, temp_c=TEMP_C, arguments=()):
                           capture_output=True, text=True)
 
 
-def printed_figures(result):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in result.stdout.splitlines())}
-
-
 def write_both(directory):
     write_raw(directory / "noise.raw", noise_vectors(CASE), plotname="Integrated Noise")
     write_raw(directory / "transfer.raw", transfer_vectors(CONDUCTANCES), plotname="AC Analysis")
@@ -129,7 +125,7 @@ def test_post_prints_each_block_share(tmp_path):
     write_raw(tmp_path / "noise.raw", noise_vectors(CASE), plotname="Integrated Noise")
     result = run_post(tmp_path, arguments=["--shares"])
     assert result.returncode == 0, result.stderr
-    printed = printed_figures(result)
+    printed = posts.printed_figures(result)
     assert printed["share_a1_uvrms"] == pytest.approx(np.hypot(3, 1), rel=1e-3)
     assert printed["share_bias_uvrms"] == pytest.approx(1.5, rel=1e-3)
     assert printed["share_pr_kit_uvrms"] == pytest.approx(np.hypot(0.5, 0.25), rel=1e-3)
@@ -147,7 +143,7 @@ def test_post_total_adds_the_computed_share(tmp_path):
     write_both(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    printed = printed_figures(result)
+    printed = posts.printed_figures(result)
     computed = math.sqrt(sum(expected_share(value) ** 2 for value in CONDUCTANCES.values()))
     assert printed["share_pr_computed_uvrms"] == pytest.approx(computed * 1e6, rel=1e-3)
     kit_total = math.sqrt(sum(value**2 for value in CASE.values()))
