@@ -8,7 +8,7 @@ BENCHES := zin gain tran tran_on noise idd test a1_loop a2_loop bcn_loop window 
 CROSSINGS := ss_hot,ff_hot_low_vdd,ss_cold_low_rc,ff_hot_high_rc,tt_cold_high_vdd,sf_cold_low_rc,fs_hot_high_rc
 OUTSIDE_BENCHES := zin gain tran tran_on noise test a1_loop a2_loop bcn_loop window pr inject capsource kick
 
-.PHONY: all typical test pending outside layout layout-plot clean
+.PHONY: all typical test pending outside layout layout-plot model model-parameters dynamic-range settling clean
 
 all: typical
 
@@ -29,7 +29,7 @@ typical: $(VENV)/.installed
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/clavarn.sim.$$bench/spec/table.md; done
 
 # TESTS AND SIGN-OFF
-test: $(VENV)/.installed layout
+test: $(VENV)/.installed layout model
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
@@ -68,6 +68,27 @@ layout: $(VENV)/.installed
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/clavarn.gds doc/layout.png $(PDK_ROOT)
+
+# MODEL
+# OpenVAF compiles the Verilog-A, and the model bench and every model target load it.
+model: build/model/clavarn.osdi
+
+build/model/clavarn.osdi: model/clavarn.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# The model targets fit the parameters on the extracted core at the three corners of CI,
+# then run the model alone. Each writes its table into doc/, failed corners too.
+model-parameters: $(VENV)/.installed layout model
+	@signoff sim signoff/clavarn.toml model --corner tt,ss_cold,ff_hot --samples 0 > build/model/parameters.log 2>&1 \
+		|| { cat build/model/parameters.log; exit 1; }
+	@grep '^model ' build/model/parameters.log | cut -c1-160
+
+dynamic-range: model-parameters
+	python3 -m clavarn.model_runs dynamic-range
+
+settling: model-parameters
+	python3 -m clavarn.model_runs settling
 
 pending:
 	@echo "Pending (signoff/pending):"

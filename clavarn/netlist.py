@@ -77,3 +77,58 @@ def node_capacitance(elements, node):
             continue
         totals[other] = totals.get(other, 0.0) + value
     return totals
+
+
+class Device:
+    """One instance of a kit device: its nodes in order, model name and parameters."""
+
+    def __init__(self, name, nodes, model, parameters):
+        self.name = name
+        self.nodes = tuple(nodes)
+        self.model = model
+        self.parameters = dict(parameters)
+
+    def line(self, name, nodes):
+        """The instance again under another name, on other nodes."""
+        values = " ".join(f"{key}={value}" for key, value in self.parameters.items())
+        return f"{name} {' '.join(nodes)} {self.model} {values}"
+
+
+def devices(path, subckt):
+    """Subcircuit calls (X elements) of one flat subcircuit, as Device objects."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path} is missing")
+    found = None
+    result = []
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if found is None and len(words) > 1 and words[1].lower() == subckt.lower():
+                found = True
+            elif found is True:
+                raise NetlistError(f"{path}: nested .subckt in {subckt}")
+            continue
+        if keyword == ".ends":
+            if found is True:
+                found = False
+            continue
+        if found is not True or not keyword.startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        assignments = [word for word in words[1:] if "=" in word]
+        if len(positional) < 2 or words[len(positional)] != positional[-1]:
+            raise NetlistError(f"{path}: instance line not understood: {line!r}")
+        parameters = {}
+        for word in assignments:
+            key, _, value = word.partition("=")
+            if not key or not value:
+                raise NetlistError(f"{path}: parameter not understood in {line!r}")
+            parameters[key.lower()] = value
+        result.append(Device(words[0], positional[:-1], positional[-1], parameters))
+    if found is None:
+        raise NetlistError(f"{path} has no subcircuit {subckt}")
+    if found is True:
+        raise NetlistError(f"{path}: subcircuit {subckt} has no .ends")
+    return result
