@@ -29,5 +29,6 @@ echo "gain_min_db = $&gain_min_db"
 echo "gain_max_db = $&gain_max_db"
 echo "gain_1k_db = $&gain_1k_db"
 echo "f_high_hz = $&f_high_hz"
+write gain.raw v(out) v(src)
 .endc
 .end

@@ -46,6 +46,8 @@ setplot noise2
 let vn = inoise_total*1e6
 echo "vn_kit_uvrms = $&vn"
 write noise.raw all
+setplot noise1
+write noise_density.raw inoise_spectrum
 
 * ELEMENT CONDUCTANCES
 * Each device joins its drain to its midpoint through the channel at VDS = 0 and the

@@ -33,5 +33,13 @@ let i_test_pa = i_test*1e12
 echo "i_normal_pa = $&i_normal_pa"
 echo "i_test_pa = $&i_test_pa"
 echo "current_ratio = $&ratio"
+
+* IMPEDANCE SWEEPS
+* TEST is still high from the ratio above, so that sweep comes first.
+ac dec 20 10 100k
+write zin_test.raw v(in) i(vsense)
+alter vtest dc = 0
+ac dec 20 10 100k
+write zin_normal.raw v(in) i(vsense)
 .endc
 .end
