@@ -8,14 +8,14 @@ BENCHES := zin gain tran tran_on noise idd test a1_loop a2_loop bcn_loop window 
 CROSSINGS := ss_hot,ff_hot_low_vdd,ss_cold_low_rc,ff_hot_high_rc,tt_cold_high_vdd,sf_cold_low_rc,fs_hot_high_rc
 OUTSIDE_BENCHES := zin gain tran tran_on noise test a1_loop a2_loop bcn_loop window pr inject capsource kick
 
-.PHONY: all typical test pending outside layout layout-plot clean
+.PHONY: all typical test pending outside layout layout-plot datasheet clean
 
 all: typical
 
 $(VENV)/.installed: pyproject.toml
 	rm -rf $(VENV)
 	$(SYSTEM_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test,layout]'
+	$(VENV)/bin/pip install --no-cache-dir -q -e '.[test,layout,datasheet]'
 	touch $@
 
 # BENCHES AT TYPICAL
@@ -68,6 +68,12 @@ layout: $(VENV)/.installed
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/clavarn.gds doc/layout.png $(PDK_ROOT)
+
+# DATASHEET
+# It reads the last signoff run and the model's records in build/ and simulates nothing,
+# so run `signoff run signoff/clavarn.toml` and the model's targets first.
+datasheet: $(VENV)/.installed
+	python3 -m clavarn.datasheet
 
 pending:
 	@echo "Pending (signoff/pending):"

@@ -2,7 +2,7 @@
 
 Clavarn is a neural recording front-end amplifier for SKY130, delivered as a hard analog IP block for an implantable neural-monitoring chip. It amplifies the electrode signal by 20 dB from 10 Hz to 10 kHz into a 5 pF sampling load. Its input impedance stays above 1 GOhm at 1 kHz at every corner by back-gate current neutralisation (BCN). The n-well of the PMOS input pair is driven from the pair's common source at a gain just above one, so the pair's gate-to-bulk capacitance returns a current that cancels the fixed parasitics on the input. A TEST mode ties that well to the supply, so a production tester can see the full gate capacitance return and screen the neutralisation.
 
-The core is drawn by one gdstk script (layout/clavarn.py) and passes DRC in the kit's KLayout deck and Magic's full rules, LVS against the five block netlists, and capacitance extraction. Every bench that places the whole amplifier simulates the extracted core. The Verilog-A model, the two planted circuit faults, the tester procedure and the datasheet are not built yet (see signoff/pending).
+The core is drawn by one gdstk script (layout/clavarn.py) and passes DRC in the kit's KLayout deck and Magic's full rules, LVS against the five block netlists, and capacitance extraction. Every bench that places the whole amplifier simulates the extracted core. The Verilog-A model, the two planted circuit faults and the tester procedure are not built yet, and the datasheet waits for the model's records (see signoff/pending).
 
 ![Layout of the core](doc/layout.png)
 
@@ -48,6 +48,8 @@ The subcircuit is `clavarn IN OUT VREF IBIAS EN TEST VDD VSS` in design/clavarn.
 
 From `signoff run signoff/clavarn.toml` at the three corners of CI (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high R and C, ff_hot at 1.98 V and 70 C with low R and C). The netlist column says what was simulated: the extracted core (capacitance only) or the schematic blocks, which the loop benches place one by one with wire loads taken from the extracted core.
 
+The datasheet, doc/datasheet.md, gives every row of such a run as min, typ and max over the corners, with the gain, impedance, noise, THD and settling curves. `make datasheet` writes it.
+
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | \|Zin\| at 1 kHz | at least 1 | 5.60 | 5.21 | 5.03 | GOhm | extracted |
@@ -88,14 +90,14 @@ The floor plan runs from IN on the west edge to OUT on the east edge, with A1 an
 
 ## Use
 
-The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv (numpy, pytest and gdstk are installed from PyPI into build/venv), and `signoff`, the project's sign-off tool, which runs the drawn checks with Magic, Netgen and KLayout. Only the last line of `signoff run`, SIGNOFF PASS, counts as signed off. While a part stands in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv (numpy, pytest, gdstk and matplotlib are installed from PyPI into build/venv), and `signoff`, the project's sign-off tool, which runs the drawn checks with Magic, Netgen and KLayout. Only the last line of `signoff run`, SIGNOFF PASS, counts as signed off. While a part stands in signoff/pending the verdict is SIGNOFF OPEN.
 
 ```
 make typical   # every bench at tt, then the results table
 make test      # pytest, then signoff run on each configuration in signoff/
 ```
 
-Both targets set up a Python environment in build/venv first. `make sizing` writes the gm/ID tables under build/gmid and prints the sizing table, `make outside` reruns the benches at the crossing corners and rewrites doc/outside_ci.md, `make layout` draws the core with gdstk into build/gds/clavarn.gds, and `make layout-plot` redraws doc/layout.png from it (it needs the klayout module, in `$PYTHON_EXE`).
+Both targets set up a Python environment in build/venv first. `make sizing` writes the gm/ID tables under build/gmid and prints the sizing table, `make outside` reruns the benches at the crossing corners and rewrites doc/outside_ci.md, `make layout` draws the core with gdstk into build/gds/clavarn.gds, and `make layout-plot` redraws doc/layout.png from it (it needs the klayout module, in `$PYTHON_EXE`). `make datasheet` writes doc/datasheet.md and its plots from what is already in build/, the last `signoff run signoff/clavarn.toml` and the model's records in build/model. It runs no simulation, and it stops with a message when one of those inputs is missing or does not match the run.
 
 ## Repository
 
@@ -104,7 +106,7 @@ Both targets set up a Python environment in build/venv first. `make sizing` writ
 | design/ | one block a file: clavarn (top), clavarn_a1, clavarn_a2, clavarn_fb, clavarn_bias |
 | benches/ | ngspice testbenches, the gm/ID sweep, the configuration of the crossing corners |
 | layout/ | the gdstk script that draws the core, with its device and wiring primitives |
-| clavarn/ | Python measurement (raw reader, tone, THD, gain, admittance, ring-down, worst case, noise shares, junction leakage) and gm/ID sizing |
+| clavarn/ | Python measurement (raw reader, tone, THD, gain, admittance, ring-down, worst case, noise shares, junction leakage), gm/ID sizing and the datasheet generator |
 | signoff/ | the locked limits, the configuration, the pending list |
 | tests/ | pytest, with inputs in tests/cases/ |
-| doc/ | design review, design failures, runs outside CI, the layout picture |
+| doc/ | design review, design failures, runs outside CI, the layout picture, and the datasheet with its plots once `make datasheet` has written them |
