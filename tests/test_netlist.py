@@ -70,3 +70,27 @@ def test_wiring_without_a_netlist_fails(tmp_path):
     result = run_wiring(tmp_path / "none.spice")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_devices_keep_nodes_model_and_parameters():
+    from clavarn.netlist import devices
+
+    parts = devices(CASES / "netlist_stacks.spice", "clavarn")
+    by_name = {device.name: device for device in parts}
+    assert by_name["X1"].nodes == ("vs", "IN", "n1", "vd")
+    assert by_name["X1"].model == "sky130_fd_pr__pfet_01v8_lvt"
+    assert by_name["X6"].nodes == ("ic", "ic", "VREF", "ic")  # continued line
+    assert by_name["X9"].nodes == ("inn", "VSS")
+    assert by_name["X1"].parameters["w"] == "6.25"
+    line = by_name["X3"].line("XR3", ["a", "b", "c", "d"])
+    assert line.startswith("XR3 a b c d sky130_fd_pr__pfet_01v8_lvt ")
+    assert "l=20" in line
+
+
+def test_device_line_without_a_model_fails(tmp_path):
+    from clavarn.netlist import devices
+
+    path = tmp_path / "bad.spice"
+    path.write_text(".subckt clavarn A B\nX1 A w=2\n.ends clavarn\n")
+    with pytest.raises(NetlistError):
+        devices(path, "clavarn")
