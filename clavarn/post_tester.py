@@ -127,7 +127,7 @@ def figures(vectors):
     results["c_normal_cal_ff"] = c_normal_cal * 1e15
     results["ratio_cal"] = (c_test - c_open) / c_normal_cal
 
-    # DC AFTER THE RELAY CHANGE
+    # DC AFTER EACH SERIES RESET
     # OUT is held against its level in the direct reading, where IN sits at VREF.
     for name, key in (("series_normal", "relay"), ("series_test", "test")):
         start, stop = READINGS[name]

@@ -48,7 +48,7 @@ First review
    * - DR7
      - medium
      - A TEST edge while enabled gives the DR3 kick in reverse and rails OUT for seconds. The .ac test bench cannot see it.
-     - The settle window restarts on every TEST edge (one timing capacitor, reset by an edge pulse). The tester procedure is to state the wait, and it is not written yet.
+     - The settle window restarts on every TEST edge (one timing capacitor, reset by an edge pulse). The tester procedure holds the tone at its DC level for 150 us after each TEST edge and reads from 1 ms after that.
      - Window rows after TEST edges and pulses met (54.7 to 87.2 us on the bias block's schematic, 58.4 to 94.0 us in the whole extracted circuit). TEST toggled at 1 ms and 4 ms at ff_hot, outside CI, with a 50 ns step: OUT moves by 0.02 mV or less from the second to the third millisecond after each edge.
    * - DR8
      - low
@@ -92,7 +92,7 @@ The landed first transistor cut was read and rerun with IN behind a 1 pF series 
      - high
      - IN is driven through 1 pF with no DC path. When EN rises, V_D falls from VDD and pulls IN through MP1's gate-to-well and guard capacitance to 0.13 to 0.34 V, and PR_in takes seconds or more to return it. A TEST edge moves V_D as far.
      - S_in (pfet_01v8_lvt, W/L = 0.42/0.35, well at VREF) shorts IN to VREF in the settle window, so every window ends with IN at VREF.
-     - Rows capsource_in_en, capsource_in_test, capsource_gain_en, capsource_gain_test, capsource_injection_en, capsource_injection_test, capsource_window_en and capsource_window_test (capsource bench, 10 mVpp at 1 kHz through 1 pF, EN rising at 50 us, TEST high from 3.1 to 3.3 ms, read from 1 ms after each edge). On the extracted core IN sits 2.9 to 4.3 mV below VREF, most of it the tone's value when S_in opens (RV3). The gain is 19.50 to 19.83 dB, and S_in's injection steps IN by 0.09 to 0.16 mV. The windows last 58 to 94 us. The tester procedure's bench is not built yet.
+     - Rows capsource_in_en, capsource_in_test, capsource_gain_en, capsource_gain_test, capsource_injection_en, capsource_injection_test, capsource_window_en and capsource_window_test (capsource bench, 10 mVpp at 1 kHz through 1 pF, EN rising at 50 us, TEST high from 3.1 to 3.3 ms, read from 1 ms after each edge). On the extracted core IN sits 2.9 to 4.3 mV below VREF, most of it the tone's value when S_in opens (RV3). The gain is 19.50 to 19.83 dB, and S_in's injection steps IN by 0.09 to 0.16 mV. The windows last 58 to 94 us. Rows tester_in_dc and tester_out_dc (tester bench, extracted core, a relay opened onto a discharged 1 pF with the tone running, then the EN reset with the tone held): IN within 0.65 mV of VREF and OUT within 6.4 mV of its direct level at every corner and stray capacitance.
    * - CR2
      - high
      - ngspice's default gmin (1e-12 S) is about a hundred times one element's conductance at 27 C, so the DC rows were gmin's. At 1e-15 S the first cut's operating point failed at ss_cold and ngspice fell back to a transient one without an error. The kit's ``.noise`` gives a zero-bias element almost no noise.
@@ -112,12 +112,12 @@ The landed first transistor cut was read and rerun with IN behind a 1 pF series 
      - high
      - The series-capacitor method measures everything at IN, pad, ESD, probe and board included (s). The ratio (600 + s)/(15.6 + s) falls below 5 once s exceeds about 130 fF, so a ratio screen fails every good part.
      - The screen passes on C_test - C_normal, in which s cancels, with its limit from the procedure's bench. The ratio and C_normal are reported only after an open-socket calibration.
-     - The tester procedure's bench, with s of 0, 0.5 and 2 pF, is not built yet.
+     - Rows tester_difference, tester_ratio_cal and tester_normal_cal (tester bench, extracted core, s of 0, 0.5 and 2 pF): C_test - C_normal is 556 to 640 fF against the screen's 300 fF, the calibrated ratio 19.0 to 26.9 and the calibrated C_normal 23.9 to 31.0 fF. A copy of the bench with V_D tied to VDD gives a difference within 0.03 fF of zero.
    * - RV3
      - medium
      - A relay change from the direct path to the series capacitor is neither an EN nor a TEST edge, so no window resets IN, and IN lands 0.01 to 0.2 V off. A tone running through a window end leaves its instantaneous value on the capacitor.
      - After every relay change the tester takes EN low for at least 1 us, holds the source at its DC level until the window ends, and waits 1 ms before reading.
-     - The tester procedure's bench is not built yet. The capsource bench shows the second effect with the tone running: 3.0 to 4.4 mV at IN after each window.
+     - Rows tester_in_dc, tester_out_dc, tester_in_dc_test and tester_out_dc_test (tester bench, extracted core, the relay opened with the tone running, the tone held for 150 us after each edge): IN within 0.65 mV of VREF and OUT within 6.4 mV of its direct level from 1 ms after the hold. The capsource bench, whose tone runs through each window end, leaves 3.0 to 4.4 mV at IN.
    * - RV4
      - medium
      - The transient rows start from the settle window's state, never from the state that leakage leaves, and the leakage rule was stated at ff_hot, where the pseudo-resistors conduct most.
