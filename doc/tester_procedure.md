@@ -1,0 +1,87 @@
+# Tester procedure for TEST
+
+In normal operation the back-gate drive cancels most of the input pair's gate-to-well capacitance, and the net capacitance at IN is 24 to 31 fF on the extracted core. TEST disconnects V_D and ties the wells to the supply, so the whole gate capacitance returns and the 1 kHz input current grows about 20 times, to a net capacitance of 590 to 670 fF. A production tester screens the neutralisation by measuring the capacitance at IN in both modes and passing the part on the difference.
+
+The tester cannot reach IN's current directly. It reads the 1 kHz amplitude at OUT, once with the source connected straight to IN and once through a small series capacitor Cs, with TEST low and with TEST high. The gain from IN to OUT is the same in both readings of a pair, so the ratio of the two amplitudes is the divider that Cs forms with everything at IN:
+
+    C = Cs * (A_direct / A_series - 1)
+
+The conductance at IN (|Zin| above 1 GOhm) is small against that of Cs (159 MOhm at 1 kHz), so the amplitude ratio alone is enough. C holds every capacitance at IN, including the pad, its ESD devices, the socket and the board (together s, 0.5 to 2 pF).
+
+## Screen and calibration
+
+With s of 0.5 pF the ratio (C_test + s)/(C_normal + s) of a good part is about 2.1, and with 2 pF about 1.3, so a screen on the ratio would fail every part. We screen on the difference instead, in which s cancels:
+
+- C_test - C_normal is the pass/fail figure. It needs no calibration.
+- C_normal and C_test/C_normal are reported only after an open-socket calibration has removed s. The specification's TEST row (a current ratio of at least five) is judged on this calibrated ratio.
+
+The open-socket calibration runs the same relay sequence with no part inserted and reads the 1 kHz amplitude at the socket's IN contact through a high-impedance channel. That gives C_open = Cs * (A_direct / A_series - 1) of the fixture alone, and then
+
+    C_normal,cal = C_normal - C_open
+    ratio,cal = (C_test - C_open) / (C_normal - C_open)
+
+Note that an open socket holds neither the die's pad nor its ESD devices. Their capacitance stays in the calibrated figures unless it is taken from the pad ring's extraction and subtracted as a constant. The bench below places all of s at the socket, so it calibrates it away whole.
+
+The difference screen rejects a dead or weak well drive. A part whose C_normal has grown above a fifth of C_test but stays below C_test - 300 fF still passes it while its calibrated ratio falls below five, so the calibrated ratio is logged for every part.
+
+## Load board
+
+| Pin | Connection |
+|---|---|
+| IN | relay contact and Cs of 1 pF in parallel, from the tone source |
+| OUT | digitizer, 5 pF in all |
+| VREF | 0.6 V |
+| IBIAS | 1 uA into the pin |
+| EN, TEST | tester logic through 1 kOhm |
+| VDD, VSS | 1.62 to 1.98 V |
+
+The relay contact closed gives the direct path and keeps Cs discharged. Opened, it leaves Cs in series with IN. The tone source gives 5 mV peak at 1 kHz on a DC level equal to VREF, from 50 Ohm, and can be held at its DC level without the tone. Cs's tolerance scales every capacitance figure by the same factor, so a 5 % part moves the difference by about 30 fF.
+
+## Sequence
+
+IN has no DC path but PR_in, which needs seconds to days to move it. A relay change is neither an EN nor a TEST edge, so no settle window follows it, and IN keeps whatever charge the change left on it. After every relay change the tester therefore takes EN low for at least 1 us, which starts a settle window when EN rises again. In the window S_in shorts IN to VREF, so every window ends with IN at VREF. A TEST edge while enabled starts a window as well.
+
+Cs keeps whatever the source holds at the instant the window ends. A tone running through a window end would leave up to 4.9 mV on IN and 49 mV at OUT, for minutes. The source is therefore held at its DC level from each EN or TEST edge until 150 us after it. That is half as long again as the longest window the specification allows (100 us), and on the extracted core the windows end 58 to 94 us after their edge. Each reading starts 1 ms after the hold ends, and lasts two whole tone periods.
+
+| Step | Relay | TEST | EN | Tone | Reading |
+|---|---|---|---|---|---|
+| 1 | direct | low | raised | off until 150 us after EN rises, then on | A_direct,normal from 1.15 ms after EN rises |
+| 2 | direct | raised | high | off from just before TEST rises until 150 us after | A_direct,test from 1.15 ms after TEST rises |
+| 3 | opened onto Cs | lowered while EN is low | low for at least 1 us, then raised | off before EN falls until 150 us after EN rises | A_series,normal from 1.15 ms after EN rises |
+| 4 | series | raised | high | off from just before TEST rises until 150 us after | A_series,test from 1.15 ms after TEST rises |
+
+The relay may change with the tone running, and its operate and bounce time must end before EN is taken low. The sequence takes about 13 ms and the relay's own time. The amplitude is fitted over whole periods with a constant and a linear drift. OUT still drifts by up to 1.4 mV over a reading after a window, and a ramp of D over two periods that is not fitted reads as D/2pi of amplitude.
+
+## Limits
+
+| Figure | Limit | Use |
+|---|---|---|
+| C_test - C_normal | at least 300 fF | pass/fail |
+| C_test / C_normal after the open-socket calibration | at least 5 | reported, the specification's TEST row |
+| C_normal after the open-socket calibration | above 0 fF | reported |
+| DC of OUT in step 3 against step 1 | within 20 mV | bench row, and readable by the tester |
+| DC of IN against VREF in step 3 | within 5 mV | bench only |
+
+The least difference of a working part at any corner and stray capacitance is 556 fF (ff_hot). A dead well drive gives near zero: a copy of the tester bench with V_D tied to VDD through 1 Ohm gave -0.003 fF at tt and -0.03 fF at ff_hot, with s of 0.5 pF. We set the screen at 300 fF, about midway, so each side keeps about 250 fF. A reading error moves C by (Cs + C + s) times the relative error of the amplitude ratio. At s = 2 pF and ff_hot that is about 3.6 pF with TEST high and 3.0 pF with TEST low, so the 256 fF to the least good part allows an error of about 3.9 % in each ratio even when the two errors have opposite signs.
+
+## Bench
+
+The tester bench runs the whole sequence as one transient of 12.9 ms on the extracted core, with s at IN of 0, 0.5 and 2 pF. A bench switch with 1 Ohm on and 1e15 Ohm off stands for the relay contact, so IN keeps no DC path but PR_in once it opens. The relay opens 50 us after the last direct reading, with the tone at full amplitude. The open socket is a second fixture in the same deck (the same source, relay, Cs and s, with no part) read at its socket node. The post-processing also checks that every window ends inside its hold and fails the run otherwise.
+
+The figures below come from `signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot --samples 0`, which simulates the extracted core (build/gds/clavarn.gds from `make layout`) at each stray capacitance of the rows. C_normal and C_test include s. The DC figures are means over the step 3 reading, from 1 ms after the hold.
+
+| Corner | s (pF) | C_normal (fF) | C_test (fF) | C_test - C_normal (fF) | C_normal,cal (fF) | ratio,cal | DC of IN (mV) | DC of OUT (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 23.9 | 618.9 | 595.0 | 23.9 | 25.9 | -0.65 | -6.42 |
+| tt | 0.5 | 524.0 | 1118.9 | 594.8 | 24.0 | 25.7 | -0.43 | -4.31 |
+| tt | 2 | 2024.5 | 2618.8 | 594.4 | 24.5 | 25.3 | -0.22 | -2.19 |
+| ss_cold | 0 | 24.8 | 665.0 | 640.2 | 24.8 | 26.8 | -0.35 | -3.55 |
+| ss_cold | 0.5 | 524.8 | 1165.0 | 640.3 | 24.8 | 26.8 | -0.24 | -2.44 |
+| ss_cold | 2 | 2024.7 | 2665.0 | 640.3 | 24.7 | 26.9 | -0.13 | -1.30 |
+| ff_hot | 0 | 30.9 | 587.3 | 556.3 | 30.9 | 19.0 | -0.41 | -4.06 |
+| ff_hot | 0.5 | 531.0 | 1087.2 | 556.2 | 31.0 | 19.0 | -0.30 | -2.99 |
+| ff_hot | 2 | 2031.0 | 2587.1 | 556.1 | 31.0 | 19.0 | -0.17 | -1.66 |
+
+The calibrated C_normal agrees with the net input capacitance of the zin bench's .ac run on the extracted core (23.6, 24.6 and 30.7 fF) within 0.9 fF. The DC of IN is S_in's charge injection behind Cs and s, and OUT carries it ten times. After TEST rises in step 4, IN sits within 0.46 mV of VREF and OUT within 3.7 mV of its step 1 level. The windows last 73.5 to 73.7 us at tt, 93.5 to 93.7 us at ss_cold and 58.4 us at ff_hot.
+
+The bench holds the step to about 50 ns for 160 us after each edge by breakpoints, and to 1 us elsewhere, since longer steps inside a window end it early. A rerun at tt with s = 2 pF and a 50 ns step throughout moved the capacitances by 0.002 fF or less, the DC figures by 0.01 mV at most and the windows by 0.01 us at most, and took 200 s. With the breakpoints one run takes about 50 s at tt and ff_hot and 57 s at ss_cold on one thread.
