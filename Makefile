@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := zin gain tran tran_on noise idd test a1_loop a2_loop bcn_loop window pr inject capsource kick
+BENCHES := zin gain tran tran_on noise idd test a1_loop a2_loop bcn_loop window pr inject capsource kick tester model
 
 CROSSINGS := ss_hot,ff_hot_low_vdd,ss_cold_low_rc,ff_hot_high_rc,tt_cold_high_vdd,sf_cold_low_rc,fs_hot_high_rc
 OUTSIDE_BENCHES := zin gain tran tran_on noise test a1_loop a2_loop bcn_loop window pr inject capsource kick
