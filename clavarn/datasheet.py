@@ -616,10 +616,10 @@ def plot_all(directory, gain, impedance, noise, thd, settle, run_inputs, model_i
     for axis, case in zip(axes[:, 0], SETTLING_CASES):
         for corner in CORNERS:
             time, baseline = settle[case, corner]
-            axis.plot(time, baseline, color=COLOURS[corner], label=corner)
+            axis.semilogx(time, baseline, color=COLOURS[corner], label=corner)
         axis.set_ylabel("OUT - VREF (mV)")
         axis.legend(title=SETTLING_TITLES[case])
-    axes[-1][0].set_xlabel("time (s)")
+    axes[-1][0].set_xlabel("time from EN rising or from the step (s)")
     written.append(("datasheet_settling.png", figure, model_inputs))
 
     for name, figure, inputs in written:

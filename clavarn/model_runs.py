@@ -24,6 +24,7 @@ STEP = 10e-3  # input step, V
 SETTLED = 1e-3  # V at OUT
 ENABLE_STOP = 10.0  # s
 STEP_AT = 0.5  # s after the start, long after the window
+EN_AT = 1e-3  # s, as the settling deck raises EN
 
 
 class RunError(Exception):
@@ -193,7 +194,7 @@ def write_settling(root, osdi):
             parameters = fitted(corner)[0]
             tau, tau_in, results = settle(corner, osdi, root)
             time, baseline = results["enable"]
-            window_end = 1e-3 + parameters["window"]
+            window_end = EN_AT + parameters["window"]
             after_window = at(time, baseline, window_end + 1e-3)
             enable_1s = at(time, baseline, 1.0)
             enable_10s = at(time, baseline, ENABLE_STOP)
@@ -205,9 +206,11 @@ def write_settling(root, osdi):
         except (RunError, BenchError, RawError, ValueError, KeyError) as error:
             failures.append((corner, str(error)))
             continue
-        for case, (t, b) in results.items():
-            keep = np.unique(np.linspace(0, t.size - 1, 400).astype(int))
-            rows += [(corner, case, t[i], b[i] * 1e3) for i in keep]
+        # The records are kept on a log grid of time from EN rising or from the step.
+        for case, event in (("enable", EN_AT), ("step", STEP_AT)):
+            t, b = results[case]
+            grid = np.logspace(-5, math.log10(t[-1] - event), 300)
+            rows += [(corner, case, g, b * 1e3) for g, b in zip(grid, np.interp(grid + event, t, b))]
         table.append((corner, parameters["f_low"], tau, tau_in, after_window, enable_1s, enable_10s, peak, step_1s,
                       recovered))
     with open(root / "build/model/settling.csv", "w", newline="") as file:

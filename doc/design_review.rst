@@ -112,7 +112,7 @@ The landed first transistor cut was read and rerun with IN behind a 1 pF series 
      - high
      - The series-capacitor method measures everything at IN, pad, ESD, probe and board included (s). The ratio (600 + s)/(15.6 + s) falls below 5 once s exceeds about 130 fF, so a ratio screen fails every good part.
      - The screen passes on C_test - C_normal, in which s cancels, with its limit from the procedure's bench. The ratio and C_normal are reported only after an open-socket calibration.
-     - Rows tester_difference, tester_ratio_cal and tester_normal_cal (tester bench, extracted core, s of 0, 0.5 and 2 pF): C_test - C_normal is 556 to 640 fF against the screen's 300 fF, the calibrated ratio 19.0 to 26.9 and the calibrated C_normal 23.9 to 31.0 fF. A copy of the bench with V_D tied to VDD gives a difference within 0.03 fF of zero.
+     - Rows tester_difference, tester_ratio_cal and tester_normal_cal (tester bench, extracted core, s of 0, 0.5 and 2 pF): C_test - C_normal is 556 to 640 fF against the screen's 300 fF, the calibrated ratio 19.0 to 26.9 and the calibrated C_normal 23.9 to 31.0 fF. A scratch copy of the bench with V_D tied to VDD, not kept in the project, gave a difference within 0.03 fF of zero at tt and ff_hot.
    * - RV3
      - medium
      - A relay change from the direct path to the series capacitor is neither an EN nor a TEST edge, so no window resets IN, and IN lands 0.01 to 0.2 V off. A tone running through a window end leaves its instantaneous value on the capacitor.

@@ -2,7 +2,7 @@
 
 Clavarn is a neural recording front-end amplifier for SKY130, delivered as a hard analog IP block for an implantable neural-monitoring chip. It amplifies the electrode signal by 20 dB from 10 Hz to 10 kHz into a 5 pF sampling load. Its input impedance stays above 1 GOhm at 1 kHz at every corner by back-gate current neutralisation (BCN). The n-well of the PMOS input pair is driven from the pair's common source at a gain just above one, so the pair's gate-to-bulk capacitance returns a current that cancels the fixed parasitics on the input. A TEST mode ties that well to the supply, so a production tester can see the full gate capacitance return and screen the neutralisation.
 
-The core is drawn by one gdstk script (layout/clavarn.py) and passes DRC in the kit's KLayout deck and Magic's full rules, LVS against the five block netlists, and capacitance extraction. Every bench that places the whole amplifier simulates the extracted core. The Verilog-A model, the two planted circuit faults and the tester procedure are not built yet, and the datasheet waits for the model's records (see signoff/pending).
+The core is drawn by one gdstk script (layout/clavarn.py) and passes DRC in the kit's KLayout deck and Magic's full rules, LVS against the five block netlists, and capacitance extraction. Every bench that places the whole amplifier simulates the extracted core. A Verilog-A model (doc/model.md) takes its parameters from block runs of the extracted core at each corner and agrees with it on \|Zin\| at 1 kHz within 2.2 %. The datasheet is doc/datasheet.md, and doc/tester_procedure.md tells a production tester how to screen the neutralisation with TEST.
 
 ![Layout of the core](doc/layout.png)
 
@@ -48,7 +48,7 @@ The subcircuit is `clavarn IN OUT VREF IBIAS EN TEST VDD VSS` in design/clavarn.
 
 From `signoff run signoff/clavarn.toml` at the three corners of CI (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high R and C, ff_hot at 1.98 V and 70 C with low R and C). The netlist column says what was simulated: the extracted core (capacitance only) or the schematic blocks, which the loop benches place one by one with wire loads taken from the extracted core.
 
-The datasheet, doc/datasheet.md, gives every row of such a run as min, typ and max over the corners, with the gain, impedance, noise, THD and settling curves. `make datasheet` writes it.
+The datasheet, doc/datasheet.md, gives every row of such a run as min, typ and max over the corners, with the gain, impedance, noise, THD and settling curves. `make datasheet` writes it. The table below holds the rows of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
@@ -66,15 +66,18 @@ The datasheet, doc/datasheet.md, gives every row of such a run as min, typ and m
 | A1 phase margin | at least 45 | 78.7 | 83.9 | 73.0 | deg | schematic |
 | A2 phase margin | at least 45 | 66.6 | 67.0 | 67.6 | deg | schematic |
 | BCN gain margin, worst of 10 kOhm and 1 MOhm electrode | at least 6 | 12.4 | 13.1 | 11.6 | dB | schematic |
-| Model against transistors, \|Zin\| | at most 25 | not built | | | % | |
+| Model against transistors, \|Zin\| | at most 25 | 1.7 | 2.2 | 0.5 | % | model and extracted |
+| Tester screen, C_test - C_normal, s of 0 to 2 pF | at least 300 | 594 | 640 | 556 | fF | extracted |
 
-`signoff run signoff/clavarn_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match of 120 devices and 8 ports, and \|Zin\| at 1 kHz of 5.60, 5.21 and 5.03 GOhm on the extracted core. Its planted layout fault (the second row of the input pair typed BABB) is caught by LVS.
+`signoff run signoff/clavarn_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match of 120 devices and 8 ports, and \|Zin\| at 1 kHz of 5.60, 5.21 and 5.03 GOhm on the extracted core. Its planted layout fault (the second row of the input pair typed BABB) is caught by LVS. `signoff run signoff/clavarn.toml` ends SIGNOFF OPEN, with every failing item on signoff/pending. Its two planted circuit faults change a netlist and its drawing alike, so LVS still matches, and a row catches each: Cb typed 2 x 20 um turns the net input capacitance negative (cin_net_1k, -11.9 to -2.9 fF, while the model's k moves from 1.008 to 1.046), and the timer MIM typed 35 x 35 um shortens the settle window to 15 to 24 us (window_en).
 
 Extraction puts 81.8 fF of wiring on IN, where the schematic estimated 40 fF. Of it 29.3 fF goes to the V_D guard and 31.4 fF to VS and INN, which follow IN, and about 21 fF (MP1's gate-to-drain fringe, 12.7 fF, and 4.8 fF to VSS) is unbootstrapped. X carries 14.1 fF to VSS against the estimate of 5 fF, and 90 fF to AOUT beside Ca. The net input capacitance moved from 15.9 fF on the schematic to 23.6 fF at tt, which is within the plan's 10 to 80 fF and near its centre, so Cb stays at its schematic size.
 
 Every run sets gmin to 1e-15 S and abstol to 1e-16 A, and a failed operating point voids the run instead of falling back to a transient one. The noise row's total holds the thermal noise of the pseudo-resistors, computed from each element's conductance at the corner, because the kit's model gives a zero-bias element almost none.
 
 The project's own rows, on the extracted core unless named, hold the settle window between 50 and 100 us after the last EN or TEST edge (58 to 94 us in the whole circuit, 55 to 87 us on the bias block's schematic), the DC levels of IN, INN and X within 5 mV (3.7 mV at most, at ss_cold), OUT within 20 mV of its later level 1 ms after EN rises (0.38 mV at most), and V_D no more than 0.3 V below VS after EN (2.1 mV at most). The transient rows also hold from the operating point with EN high. With the source behind 1 pF and no DC path, IN is within 4.3 mV of VREF and the gain within 19.50 to 19.83 dB from 1 ms after EN rising and after a TEST pulse, and S_in steps IN by 0.16 mV at most. One pseudo-resistor element has its corner at 0.13 Hz at ff_hot. After a small kick into V_D or X each loop settles with 2.0 % overshoot at most. A fixed current of the 70 C junction leakage into IN, INN or X leaves \|Zin\| and the gain met, except at ss_cold for IN, and six of those rows are pending. Runs at the crossing corners outside CI are in doc/outside_ci.md.
+
+The tester procedure's bench runs its whole sequence on the extracted core with 0, 0.5 and 2 pF of stray capacitance at IN. C_test - C_normal is 556 to 640 fF against the screen's 300 fF, the ratio after an open-socket calibration 19.0 to 26.9, and after each relay change IN is within 0.65 mV of VREF.
 
 ## Layout
 
@@ -90,23 +93,24 @@ The floor plan runs from IN on the west edge to OUT on the east edge, with A1 an
 
 ## Use
 
-The project needs ngspice, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv (numpy, pytest, gdstk and matplotlib are installed from PyPI into build/venv), and `signoff`, the project's sign-off tool, which runs the drawn checks with Magic, Netgen and KLayout. Only the last line of `signoff run`, SIGNOFF PASS, counts as signed off. While a part stands in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs ngspice, OpenVAF, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with venv (numpy, pytest, gdstk and matplotlib are installed from PyPI into build/venv), and `signoff`, the project's sign-off tool, which runs the drawn checks with Magic, Netgen and KLayout. Only the last line of `signoff run`, SIGNOFF PASS, counts as signed off. While a part stands in signoff/pending the verdict is SIGNOFF OPEN.
 
 ```
 make typical   # every bench at tt, then the results table
 make test      # pytest, then signoff run on each configuration in signoff/
 ```
 
-Both targets set up a Python environment in build/venv first. `make sizing` writes the gm/ID tables under build/gmid and prints the sizing table, `make outside` reruns the benches at the crossing corners and rewrites doc/outside_ci.md, `make layout` draws the core with gdstk into build/gds/clavarn.gds, and `make layout-plot` redraws doc/layout.png from it (it needs the klayout module, in `$PYTHON_EXE`). `make datasheet` writes doc/datasheet.md and its plots from what is already in build/, the last `signoff run signoff/clavarn.toml` and the model's records in build/model. It runs no simulation, and it stops with a message when one of those inputs is missing or does not match the run.
+Both targets set up a Python environment in build/venv first. `make sizing` writes the gm/ID tables under build/gmid and prints the sizing table, `make outside` reruns the benches at the crossing corners and rewrites doc/outside_ci.md, `make layout` draws the core with gdstk into build/gds/clavarn.gds, and `make layout-plot` redraws doc/layout.png from it (it needs the klayout module, in `$PYTHON_EXE`). `make model` compiles the Verilog-A model into build/model/clavarn.osdi. `make dynamic-range` and `make settling` fit the model at the three corners (`signoff sim signoff/clavarn.toml model`) and run it alone, writing doc/dynamic_range.md and doc/settling.md. `make datasheet` then writes doc/datasheet.md and its plots from what is already in build/, the last `signoff run signoff/clavarn.toml` and the model's records in build/model. It runs no simulation, and it stops with a message when one of those inputs is missing or does not match the run.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one block a file: clavarn (top), clavarn_a1, clavarn_a2, clavarn_fb, clavarn_bias |
-| benches/ | ngspice testbenches, the gm/ID sweep, the configuration of the crossing corners |
+| benches/ | ngspice testbenches, the gm/ID sweep, the configuration of the crossing corners, the model's decks in benches/model/ |
+| model/ | the Verilog-A model |
 | layout/ | the gdstk script that draws the core, with its device and wiring primitives |
-| clavarn/ | Python measurement (raw reader, tone, THD, gain, admittance, ring-down, worst case, noise shares, junction leakage), gm/ID sizing and the datasheet generator |
+| clavarn/ | Python measurement (raw reader, tone, THD, gain, admittance, ring-down, worst case, noise shares, junction leakage), gm/ID sizing, the model's fits and runs, and the datasheet generator |
 | signoff/ | the locked limits, the configuration, the pending list |
-| tests/ | pytest, with inputs in tests/cases/ |
-| doc/ | design review, design failures, runs outside CI, the layout picture, and the datasheet with its plots once `make datasheet` has written them |
+| tests/ | pytest, with inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet with its plots, tester procedure, model, design review, design failures, runs outside CI, the model's dynamic range and settling, the layout picture |

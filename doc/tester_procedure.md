@@ -62,7 +62,7 @@ The relay may change with the tone running, and its operate and bounce time must
 | DC of OUT in step 3 against step 1 | within 20 mV | bench row, and readable by the tester |
 | DC of IN against VREF in step 3 | within 5 mV | bench only |
 
-The least difference of a working part at any corner and stray capacitance is 556 fF (ff_hot). A dead well drive gives near zero: a copy of the tester bench with V_D tied to VDD through 1 Ohm gave -0.003 fF at tt and -0.03 fF at ff_hot, with s of 0.5 pF. We set the screen at 300 fF, about midway, so each side keeps about 250 fF. A reading error moves C by (Cs + C + s) times the relative error of the amplitude ratio. At s = 2 pF and ff_hot that is about 3.6 pF with TEST high and 3.0 pF with TEST low, so the 256 fF to the least good part allows an error of about 3.9 % in each ratio even when the two errors have opposite signs.
+The least difference of a working part at any corner and stray capacitance is 556 fF (ff_hot). A dead well drive gives near zero. A scratch copy of the tester bench with V_D tied to VDD through 1 Ohm, which the project does not keep, gave -0.003 fF at tt and -0.03 fF at ff_hot with s of 0.5 pF. We set the screen at 300 fF, about midway, so each side keeps about 250 fF. A reading error moves C by (Cs + C + s) times the relative error of the amplitude ratio. At s = 2 pF and ff_hot that is about 3.6 pF with TEST high and 3.0 pF with TEST low, so the 256 fF to the least good part allows an error of about 3.9 % in each ratio even when the two errors have opposite signs.
 
 ## Bench
 
