@@ -10,12 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from clavarn.measure import thd_dbc
-from clavarn.model_bench import OSDI, BenchError, run
+from clavarn.model_bench import OSDI, BenchError, run, template
 from clavarn.raw import RawError, read_raw
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FITS = Path("build/signoff/clavarn.sim.model/spec/model")  # signoff sim signoff/clavarn.toml model
-DECKS = Path("benches/model")
 RUNS = Path("build/model/runs")
 F0 = 1e3
 THD_LIMIT = -40.0  # dBc
@@ -47,16 +46,6 @@ def fitted(corner):
     return parameters, "\n".join(lines), {key: float(value) for key, value in params.items()}
 
 
-def deck(name, **fields):
-    text = (DECKS / f"{name}.sp").read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = sorted(set(re.findall(r"@\w+@", text)))
-    if left:
-        raise RunError(f"deck {name} keeps {', '.join(left)}")
-    return text
-
-
 def model_line(parameters):
     return " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
 
@@ -81,7 +70,7 @@ def dynamic_range(corner, osdi, root):
         f"alter @vsrc[sin] = [ {corner_params['vref']:g} {peak:.6g} 1k ]\ntran 1u 4m 0 1u\n"
         f"linearize v(src) v(out)\nwrite tone_{index}.raw v(src) v(out)"
         for index, peak in enumerate(PEAKS))
-    text = deck("sweep", parameters=params, model=model_line(parameters), osdi=osdi, tones=tones)
+    text = template("sweep", parameters=params, model=model_line(parameters), osdi=osdi, tones=tones)
     values = run("sweep", text, folder)
     if "noise_vrms" not in values:
         raise RunError(f"{folder / 'sweep.log'} has no noise figure")
@@ -109,7 +98,7 @@ def settle(corner, osdi, root):
     results = {}
     for case, stop in (("enable", ENABLE_STOP), ("step", STEP_AT + max(ENABLE_STOP, 8 * tau, 8 * tau_in))):
         level = vref + (STEP if case == "step" else 0.0)
-        text = deck("settle", parameters=params, model=model_line(parameters), osdi=osdi,
+        text = template("settle", parameters=params, model=model_line(parameters), osdi=osdi,
                     step_at=f"{STEP_AT:g}", step_end=f"{STEP_AT + 1e-6:.9g}", step_level=f"{level:.9g}",
                     step=f"{stop / 20000:.6g}", stop=f"{stop:.6g}")
         case_folder = folder / case

@@ -33,13 +33,13 @@ def logical_lines(text):
     return lines
 
 
-def capacitors(path, subckt):
-    """Plain capacitors (C elements) of one subcircuit: a list of (node, node, farads)."""
+def subcircuit_lines(path, subckt):
+    """Logical lines inside one flat subcircuit, each split into words."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path} is missing")
     found = None
-    elements = []
+    lines = []
     for line in logical_lines(path.read_text()):
         words = line.split()
         keyword = words[0].lower()
@@ -53,15 +53,24 @@ def capacitors(path, subckt):
             if found is True:
                 found = False
             continue
-        if found is True and keyword.startswith("c"):
-            if len(words) < 4:
-                raise NetlistError(f"{path}: capacitor line too short: {line!r}")
-            value = words[3].split("=")[-1]
-            elements.append((words[1], words[2], spice_number(value)))
+        if found is True:
+            lines.append(words)
     if found is None:
         raise NetlistError(f"{path} has no subcircuit {subckt}")
     if found is True:
         raise NetlistError(f"{path}: subcircuit {subckt} has no .ends")
+    return lines
+
+
+def capacitors(path, subckt):
+    """Plain capacitors (C elements) of one subcircuit: a list of (node, node, farads)."""
+    elements = []
+    for words in subcircuit_lines(path, subckt):
+        if words[0].lower().startswith("c"):
+            if len(words) < 4:
+                raise NetlistError(f"{path}: capacitor line too short: {' '.join(words)!r}")
+            value = words[3].split("=")[-1]
+            elements.append((words[1], words[2], spice_number(value)))
     return elements
 
 
@@ -96,26 +105,11 @@ class Device:
 
 def devices(path, subckt):
     """Subcircuit calls (X elements) of one flat subcircuit, as Device objects."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path} is missing")
-    found = None
     result = []
-    for line in logical_lines(path.read_text()):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if found is None and len(words) > 1 and words[1].lower() == subckt.lower():
-                found = True
-            elif found is True:
-                raise NetlistError(f"{path}: nested .subckt in {subckt}")
+    for words in subcircuit_lines(path, subckt):
+        if not words[0].lower().startswith("x"):
             continue
-        if keyword == ".ends":
-            if found is True:
-                found = False
-            continue
-        if found is not True or not keyword.startswith("x"):
-            continue
+        line = " ".join(words)
         positional = [word for word in words[1:] if "=" not in word]
         assignments = [word for word in words[1:] if "=" in word]
         if len(positional) < 2 or words[len(positional)] != positional[-1]:
@@ -127,8 +121,4 @@ def devices(path, subckt):
                 raise NetlistError(f"{path}: parameter not understood in {line!r}")
             parameters[key.lower()] = value
         result.append(Device(words[0], positional[:-1], positional[-1], parameters))
-    if found is None:
-        raise NetlistError(f"{path} has no subcircuit {subckt}")
-    if found is True:
-        raise NetlistError(f"{path}: subcircuit {subckt} has no .ends")
     return result
