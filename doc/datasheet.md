@@ -106,16 +106,16 @@ The project's own rows, from the same run of `signoff run signoff/clavarn.toml` 
 | DC of IN against VREF |  | -2.894 | 0.002354 | 0.002354 | mV | at least -5, at most 5 | met | extracted |
 | DC of INN against OUT |  | -3.721 | -0.4415 | -0.002038 | mV | at least -5, at most 5 | met | extracted |
 | DC of A2's feedback node X against V_D |  | -1.801 | -0.3289 | 0.002305 | mV | at least -5, at most 5 | met | extracted |
-| \|Zin\| at 1 kHz with 3.4e-14 A into IN | inj_in = -3.4e-14 | 0.04766 | 5.595 | 5.595 | GOhm | at least 1 | missed, pending | extracted |
-| \|Zin\| at 1 kHz with 3.4e-14 A into IN | inj_in = 3.4e-14 | 0.6322 | 5.66 | 5.66 | GOhm | at least 1 | missed, pending | extracted |
+| \|Zin\| at 1 kHz with 3.4e-14 A into IN | inj_in = -3.4e-14 | 0.04766 | 5.595 | 5.595 | GOhm | at least 1 | error, pending | extracted |
+| \|Zin\| at 1 kHz with 3.4e-14 A into IN | inj_in = 3.4e-14 | 0.6322 | 5.66 | 5.66 | GOhm | at least 1 | error, pending | extracted |
 | Net input capacitance at 1 kHz with 3.4e-14 A into IN | inj_in = -3.4e-14 | 23.55 | 23.55 | 3340 | fF | at least 0 | met | extracted |
 | Net input capacitance at 1 kHz with 3.4e-14 A into IN | inj_in = 3.4e-14 | 23.38 | 23.38 | 251.5 | fF | at least 0 | met | extracted |
-| Lowest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = -3.4e-14 | -68.01 | 19.96 | 19.96 | dB | at least 19 | missed, pending | extracted |
-| Lowest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = 3.4e-14 | 19.96 | 19.96 | 20.13 | dB | at least 19 | missed, pending | extracted |
+| Lowest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = -3.4e-14 | -68.01 | 19.96 | 19.96 | dB | at least 19 | error, pending | extracted |
+| Lowest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = 3.4e-14 | 19.96 | 19.96 | 20.13 | dB | at least 19 | error, pending | extracted |
 | Highest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = -3.4e-14 | -54.33 | 20.02 | 20.02 | dB | at most 21 | met | extracted |
 | Highest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = 3.4e-14 | 20.01 | 20.02 | 20.14 | dB | at most 21 | met | extracted |
-| DC of IN against VREF with 3.4e-14 A into IN | inj_in = -3.4e-14 | -22483 | -52.4 | -0.2611 | mV | at least -5, at most 5 | missed, pending | extracted |
-| DC of IN against VREF with 3.4e-14 A into IN | inj_in = 3.4e-14 | 0.2609 | 51.92 | 305.4 | mV | at least -5, at most 5 | missed, pending | extracted |
+| DC of IN against VREF with 3.4e-14 A into IN | inj_in = -3.4e-14 | -22483 | -52.4 | -0.2611 | mV | at least -5, at most 5 | error, pending | extracted |
+| DC of IN against VREF with 3.4e-14 A into IN | inj_in = 3.4e-14 | 0.2609 | 51.92 | 305.4 | mV | at least -5, at most 5 | error, pending | extracted |
 | V_D - VS at the operating point with 3.4e-14 A into IN | inj_in = -3.4e-14 | 0.001642 | 0.001642 | 0.005434 | V | at least -0.3 | met | extracted |
 | V_D - VS at the operating point with 3.4e-14 A into IN | inj_in = 3.4e-14 | -0.009402 | 0.001011 | 0.002932 | V | at least -0.3 | met | extracted |
 | \|Zin\| at 1 kHz with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 4.985 | 5.578 | 5.578 | GOhm | at least 1 | met | extracted |
@@ -126,8 +126,8 @@ The project's own rows, from the same run of `signoff run signoff/clavarn.toml` 
 | Lowest gain, 10 Hz to 10 kHz, with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 19.94 | 19.94 | 19.95 | dB | at least 19 | met | extracted |
 | Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 20.02 | 20.02 | 20.03 | dB | at most 21 | met | extracted |
 | Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 20.01 | 20.02 | 20.02 | dB | at most 21 | met | extracted |
-| DC of INN against OUT with 1.5e-13 A into INN | inj_inn = -1.5e-13 | -816.5 | -776.2 | -633.4 | mV | at least -5, at most 5 | missed, pending | extracted |
-| DC of INN against OUT with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 60.54 | 223.6 | 322.3 | mV | at least -5, at most 5 | missed, pending | extracted |
+| DC of INN against OUT with 1.5e-13 A into INN | inj_inn = -1.5e-13 | -816.5 | -776.2 | -633.4 | mV | at least -5, at most 5 | error, pending | extracted |
+| DC of INN against OUT with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 60.54 | 223.6 | 322.3 | mV | at least -5, at most 5 | error, pending | extracted |
 | V_D - VS at the operating point with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 0.001144 | 0.001144 | 0.002933 | V | at least -0.3 | met | extracted |
 | V_D - VS at the operating point with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 0.001278 | 0.001278 | 0.004558 | V | at least -0.3 | met | extracted |
 | \|Zin\| at 1 kHz with 1.5e-13 A into X | inj_x = -1.5e-13 | 3.829 | 5.692 | 5.692 | GOhm | at least 1 | met | extracted |
@@ -138,10 +138,10 @@ The project's own rows, from the same run of `signoff run signoff/clavarn.toml` 
 | Lowest gain, 10 Hz to 10 kHz, with 1.5e-13 A into X | inj_x = 1.5e-13 | 19.96 | 19.96 | 19.97 | dB | at least 19 | met | extracted |
 | Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into X | inj_x = -1.5e-13 | 20 | 20.01 | 20.03 | dB | at most 21 | met | extracted |
 | Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into X | inj_x = 1.5e-13 | 20.02 | 20.04 | 20.05 | dB | at most 21 | met | extracted |
-| DC of X against V_D with 1.5e-13 A into X | inj_x = -1.5e-13 | -294.5 | -285.7 | -217.7 | mV | at least -5, at most 5 | missed, pending | extracted |
-| DC of X against V_D with 1.5e-13 A into X | inj_x = 1.5e-13 | 60.56 | 223.5 | 322.2 | mV | at least -5, at most 5 | missed, pending | extracted |
-| V_D - VS at the operating point with 1.5e-13 A into X | inj_x = -1.5e-13 | 0.2146 | 0.285 | 0.296 | V | at least -0.3 | missed, pending | extracted |
-| V_D - VS at the operating point with 1.5e-13 A into X | inj_x = 1.5e-13 | -0.3213 | -0.2214 | -0.0573 | V | at least -0.3 | missed, pending | extracted |
+| DC of X against V_D with 1.5e-13 A into X | inj_x = -1.5e-13 | -294.5 | -285.7 | -217.7 | mV | at least -5, at most 5 | error, pending | extracted |
+| DC of X against V_D with 1.5e-13 A into X | inj_x = 1.5e-13 | 60.56 | 223.5 | 322.2 | mV | at least -5, at most 5 | error, pending | extracted |
+| V_D - VS at the operating point with 1.5e-13 A into X | inj_x = -1.5e-13 | 0.2146 | 0.285 | 0.296 | V | at least -0.3 | error, pending | extracted |
+| V_D - VS at the operating point with 1.5e-13 A into X | inj_x = 1.5e-13 | -0.3213 | -0.2214 | -0.0573 | V | at least -0.3 | error, pending | extracted |
 | Corner of one PR_fb and PR_a2 element alone with 1 pF |  | 3.872e-05 | 0.001246 | 0.1308 | Hz | at most 1 | met | schematic |
 | Mean of OUT over 1.05 to 2.05 ms against its mean over the last 1 ms, EN raised at 50 us |  | -0.383 | -0.0174 | -0.0153 | mV | at least -20, at most 20 | met | extracted |
 | Least V_D - VS from EN rising to the end of the transient |  | -0.002122 | -0.0003286 | 0.001564 | V | at least -0.3 | met | extracted |
@@ -242,4 +242,4 @@ What is not met or not built stands in the project's pending list, and is printe
 | clavarn:spec:inj_inn_dc | INN moves from -0.82 to +0.32 V against OUT at every corner with 148 fA, extracted core, held only by gmin, because PR_fb returns 0.6 fA at tt and 66 fA at ff_hot; an element that returns 148 fA at tt conducts 0.2 nS or more at ff_hot, which puts the gain network's corner above 30 Hz; zin and gain still met; three attempts in the design failures |
 | clavarn:spec:inj_x_dc | X moves from -0.29 to +0.32 V against V_D at every corner with 148 fA, extracted core, held only by gmin, because PR_a2 returns 0.6 fA at tt and 66 fA at ff_hot; an element that returns 148 fA at tt puts A2's corner above 15 Hz at ff_hot; zin and gain still met; three attempts in the design failures |
 | clavarn:spec:inj_x_well | V_D - VS reaches -0.321 V at ss_cold with +148 fA into X, extracted core (-0.3 V allowed, met at tt and ff_hot); same cause as inj_x_dc |
-| crossings | missed at the crossings outside CI (make outside, doc/outside_ci.md), extracted core: zin_mismatch 0.059 GOhm in sample 16 at fs, 1.98 V, 70 C, high passives, where IN sits in a second DC state at 0 V; dc_x -5.19 mV at tt, 1.98 V, 0 C (gmin's); the leakage-bound rows as at the CI corners; the cause of each is in the design failures |
+| crossings | missed at the crossings outside CI (make outside, doc/outside_ci.md), extracted core, each the case of a leakage row above with its three attempts: in mismatch sample 16 at fs, 1.98 V, 70 C with high passives IN settles in a second DC state at 0 V (0.059 GOhm, 3.18 GOhm with IN at VREF), where S_in's junction leakage balances PR_in's saturation current, as in inj_in_zin; dc_x -5.19 mV at tt, 1.98 V, 0 C, where PR_a2 conducts less than gmin, as in inj_x_dc; the leakage rows as at the CI corners |
