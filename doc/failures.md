@@ -134,7 +134,7 @@ These came from the model bench (`signoff sim signoff/clavarn.toml model --corne
 
 - The first fit took the well pole where VD/AOUT is 3 dB down (65 kHz at tt) and PR_in as its conductance at 1 mHz, with its junction on IN counted as held. |Zin| was off by 4.2, 5.6 and 19.3 %. VD/AOUT falls faster than one pole above 100 kHz, so the pole that gives its phase at 1 kHz is 96 kHz at tt, and the first fit put 20 % too much negative conductance on IN. At ff_hot PR_in's inner nets follow IN through its channels (its midpoint moves by 0.74 of IN at 1 kHz), so PR_in is no plain conductance there and the model's net capacitance was 4.5 fF short. PR_in is now copied with the wiring of its inner nets and taken at 1 kHz for its capacitance, and the well pole comes from the phase at 1 kHz. The error is 1.7, 2.2 and 0.5 %.
 - The integrated noise came out empty, because the deck selected the noise plot by the name noise2, and earlier analyses in the same run had moved the numbering. The deck now reads the plot that is current after the analysis.
-- A cubic fitted at 50 mVpp, where THD is -88 dBc at tt, put THD of -40 dBc beyond 10 Vpp at the input. The fit now uses 100 mVpp, where OUT swings 1 Vpp, and the model bends OUT into the levels that the core reaches at 300 mVpp.
+- A cubic fitted at 50 mVpp, where THD is -88 dBc at tt, would by its square law put THD of -40 dBc beyond 10 Vpp at the input. The fit now uses 100 mVpp, where OUT swings 1 Vpp, and the model bends OUT into the levels that the core reaches at 300 mVpp.
 - A 10 mV input step rang by about 15 % over the first 20 us in the model, where its one-pole fits at 1 kHz no longer hold. The settling table starts 1 ms after the step. The transistors were not run through that step.
 
 ## Planted faults
