@@ -166,29 +166,36 @@ def check_corners(corners):
 
 # VALUES OF THE RUN
 
-def read_values(path):
+def read_csv(path, header, missing):
+    """Fields of each line of a CSV file under the header, with where each line stands."""
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise DatasheetError(f"{path} is missing; run `{RUN_COMMAND}` first") from None
+        raise DatasheetError(f"{path} is missing; {missing}") from None
     reader = csv.reader(text.splitlines())
-    header = next(reader, None)
-    if header != VALUES_HEADER:
-        raise DatasheetError(f"{path}: header {header}, expected {VALUES_HEADER}")
-
-    values = []
+    found = next(reader, None)
+    if found != header:
+        raise DatasheetError(f"{path}: header {found}, expected {header}")
+    lines = []
     for line, fields in enumerate(reader, start=2):
         where = f"{path} line {line}"
-        if len(fields) != len(VALUES_HEADER):
+        if len(fields) != len(header):
             raise DatasheetError(f"{where}: {len(fields)} fields")
+        lines.append((where, fields))
+    if not lines:
+        raise DatasheetError(f"{path}: no rows")
+    return lines
+
+
+def read_values(path):
+    values = []
+    for where, fields in read_csv(path, VALUES_HEADER, f"run `{RUN_COMMAND}` first"):
         row, place, value, unit, netlist = fields
         corner, _, condition = place.partition(" ")
         if corner not in CORNERS:
             raise DatasheetError(f"{where}: unknown corner {corner!r}")
         values.append(Value(row, corner, condition.strip(), finite(value, where), unit, netlist))
-    if not values:
-        raise DatasheetError(f"{path}: no values")
     return values
 
 
@@ -442,20 +449,8 @@ def noise_curves(run, values, corners):
 
 def read_table(path, header):
     """Rows of a model record as dictionaries, every field but the first two numeric."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path} is missing; the model's make targets write it") from None
-    reader = csv.reader(text.splitlines())
-    found = next(reader, None)
-    if found != header:
-        raise DatasheetError(f"{path}: header {found}, expected {header}")
     rows = []
-    for line, fields in enumerate(reader, start=2):
-        where = f"{path} line {line}"
-        if len(fields) != len(header):
-            raise DatasheetError(f"{where}: {len(fields)} fields")
+    for where, fields in read_csv(path, header, "the model's make targets write it"):
         entry = dict(zip(header, fields))
         if entry["corner"] not in CORNERS:
             raise DatasheetError(f"{where}: unknown corner {entry['corner']!r}")
@@ -463,8 +458,6 @@ def read_table(path, header):
             if key != "case":
                 entry[key] = finite(entry[key], where)
         rows.append(entry)
-    if not rows:
-        raise DatasheetError(f"{path}: no rows")
     return rows
 
 

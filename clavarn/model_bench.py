@@ -139,7 +139,8 @@ def bench():
     on_input = [device for device in parts if "in" in (n.lower() for n in device.nodes)]
     if not any(device.nodes[1].lower() == "in" for device in on_input):
         raise NetlistError(f"{netlist}: no device has its gate on IN")
-    wiring = node_capacitance(capacitors(netlist, CELL), "IN")
+    wires = capacitors(netlist, CELL)
+    wiring = node_capacitance(wires, "IN")
     nets = sorted({n.lower() for device in on_input for n in device.nodes} | {"out"})
     probes = "\n".join(f'let op_{net} = v({node(net)})\necho "op_{net} = $&op_{net}"'
                        for net in nets if node(net) != "0")
@@ -164,7 +165,6 @@ def bench():
     # Each stack is copied with the wiring on its inner nets. PR_fb's conductance on 1 pF
     # gives the low pole. PR_in's conductance is taken at 1 mHz, and its capacitance at
     # 1 kHz joins the input, since at ff_hot its inner nets follow IN through the channels.
-    wires = capacitors(netlist, CELL)
     element, stacks = [], {}
     for label, first, last, end in (("fb", "inn", "out", "fb"), ("in", "in", "vref", "pin")):
         stack = chain(parts, first, last)
@@ -230,10 +230,12 @@ def bench():
     # MODEL
     parameters = {
         "c_fixed": groups["fixed"], "c_well": groups["well"], "c_source": groups["source"],
-        "c_inn": groups["inn"], "c_out": groups["out"], "g_in": g_in, "vs_tracking": tracking,
-        "f_source": f_source, "k": k, "f_a2": f_a2, "f_well": f_well, "gain": gain, "f_low": f_low, "f_high": f_high, "cubic": cubic,
-        "step_window": step, "swing_low": out_low, "swing_high": max(vdd - out_high, 0.0), "noise_white": white, "noise_flicker": flicker, "window": window,
-        "idd": idd,
+        "c_inn": groups["inn"], "c_out": groups["out"], "g_in": g_in,
+        "vs_tracking": tracking, "f_source": f_source, "k": k, "f_a2": f_a2, "f_well": f_well,
+        "gain": gain, "f_low": f_low, "f_high": f_high,
+        "cubic": cubic, "step_window": step, "swing_low": out_low, "swing_high": max(vdd - out_high, 0.0),
+        "noise_white": white, "noise_flicker": flicker,
+        "window": window, "idd": idd,
     }
     for name in ("c_fixed", "c_well", "c_source", "c_inn", "c_out"):
         if parameters[name] < 0:

@@ -17,3 +17,10 @@ def printed_figures(result):
     """The 'name = number' lines of a post's output."""
     return {name: float(value) for name, value in
             (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def assert_refused(result, mentioning):
+    """A post that fails prints no figure and names what it missed."""
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert mentioning in result.stderr

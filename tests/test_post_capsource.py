@@ -45,6 +45,4 @@ def test_short_record_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "capsource.raw" in result.stderr
+    posts.assert_refused(result, "capsource.raw")

@@ -41,5 +41,4 @@ def test_missing_node_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "kick.raw" in result.stderr
+    posts.assert_refused(result, "kick.raw")

@@ -166,6 +166,4 @@ def test_garbled_file_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "tester.raw" in result.stderr
+    posts.assert_refused(result, "tester.raw")

@@ -140,3 +140,15 @@ These came from the model bench (`signoff sim signoff/clavarn.toml model --corne
 ## Planted faults
 
 A quarter of R_bw (6 of its 24 segments, in the netlist and the layout) moved the well pole four times higher, but the BCN gain margin was still 7.3 dB at ff_hot with 1 MOhm (row at 6 dB), so the slip was not caught and was not planted. The faults planted are Cb typed 2 x 20 um (caught by cin_net_1k, -11.9 to -2.9 fF) and the timer MIM typed 35 x 35 um (caught by window_en, 14.5 to 23.8 us).
+
+## Tester bench
+
+These came from the tester bench (`signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot`) on the extracted core.
+
+- With a 50 ns step throughout, one run took about 200 s. A 1 us step ends the settle window early, as in the capsource bench. Breakpoint sources now hold the step near 50 ns for 160 us after each edge and leave 1 us elsewhere, and a rerun with 50 ns throughout at tt with 2 pF moved the capacitances by less than 0.002 fF. A run takes 50 to 61 s.
+- OUT drifts by up to 1.4 mV over a reading after a window, and a fit of the tone alone read about 0.5 % of that drift as amplitude. The fit now carries a constant and a linear term beside the tone.
+
+## Datasheet generator
+
+- values.csv holds some rows twice under one corner, once from a measure and once from an echo at another precision. The generator keeps the first.
+- noise.raw held only the integrated totals. The noise bench now also writes the density, and the generator adds the computed pseudo-resistor share to it, as the noise row does, so the curve integrates to within 2 % of the row.
