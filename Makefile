@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := zin gain tran tran_on noise idd test a1_loop a2_loop bcn_loop window pr inject capsource kick tester model
+BENCHES := $(shell $(SYSTEM_PYTHON) -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('signoff/clavarn.toml', 'rb'))['bench']))")
 
 CROSSINGS := ss_hot,ff_hot_low_vdd,ss_cold_low_rc,ff_hot_high_rc,tt_cold_high_vdd,sf_cold_low_rc,fs_hot_high_rc
 OUTSIDE_BENCHES := zin gain tran tran_on noise test a1_loop a2_loop bcn_loop window pr inject capsource kick
@@ -19,14 +19,19 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # BENCHES AT TYPICAL
-typical: $(VENV)/.installed
+# signoff sim exits non-zero where a row misses, and a pending row may miss, so each bench's
+# table decides instead: typical fails only where a bench left no table or a row unmeasured.
+typical: $(VENV)/.installed layout model
+	@mkdir -p build
 	@for bench in $(BENCHES); do \
-		signoff sim signoff/clavarn.toml $$bench --corner tt > build/typical_$$bench.log 2>&1 \
-			|| { cat build/typical_$$bench.log; exit 1; }; \
+		rm -f build/signoff/clavarn.sim.$$bench/spec/table.md; \
+		echo "signoff sim signoff/clavarn.toml $$bench --corner tt"; \
+		signoff sim signoff/clavarn.toml $$bench --corner tt > build/typical_$$bench.log 2>&1; \
+		test -s build/signoff/clavarn.sim.$$bench/spec/table.md || { cat build/typical_$$bench.log; exit 1; }; \
 	done
-	@echo "Results at tt, extracted core and schematic blocks (signoff sim signoff/clavarn.toml BENCH --corner tt)"
-	@head -2 build/signoff/clavarn.sim.zin/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/clavarn.sim.$$bench/spec/table.md; done
+	@echo
+	@echo "Results at tt, extracted core and schematic blocks; logs in build/typical_BENCH.log"
+	@python3 -m clavarn.typical build/signoff $(BENCHES)
 
 # TESTS AND SIGN-OFF
 test: $(VENV)/.installed layout model
