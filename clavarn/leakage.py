@@ -1,10 +1,21 @@
+import argparse
 import math
+import os
+import re
 import sys
+from pathlib import Path
 
 K_BOLTZMANN = 1.380649e-23
 Q_ELECTRON = 1.602176634e-19
 KELVIN = 273.15
 HOT = 70.0  # C, top of the temperature range
+TEMPERATURES = (0.0, 27.0, 70.0)  # C, ss_cold, tt and ff_hot
+
+# Injected current in units of the node's saturation current. IN takes ten times, since
+# the pad's own leakage adds to it there. INN and X take it once, because their largest
+# junctions (S_set's and S_a2's drains) sit at zero bias across their pseudo-resistors,
+# and ten times would hold those near Vt ln 11.
+MULTIPLES = {"IN": 10, "INN": 1, "X": 1}
 
 # DIODE PARAMETERS
 # Source and drain junctions of the kit's BSIM4 cards (dioMod 1, tempMod 0), the same in
@@ -15,9 +26,11 @@ DIODES = {
 }
 
 # JUNCTIONS ON THE PSEUDO-RESISTOR NODES
-# Every p+ diffusion on the node, with its drawn area (um2) and perimeter (um). Each
-# well sits at the node's own level or at an element's midpoint, so none of these
-# junctions has DC bias in normal operation.
+# Every p+ diffusion on the node, with its area (um2) and perimeter (um) at or just above
+# the drawn ones (0.1176 and 1.4 for the small drains, 0.56 and 4.56 for S_set's and
+# S_a2's), so the currents bound the kit's from above. Each well sits at the node's own
+# level or at an element's midpoint, so none of these junctions has DC bias in normal
+# operation.
 NODES = {
     "IN": [
         ("XFB.XMI1 drain", "pfet_01v8_lvt", 0.12, 1.42),
@@ -73,13 +86,118 @@ def node_leakage(node, temp_c=HOT):
                for _, device, area, perimeter in NODES[node])
 
 
-def main():
+def injection(node, temp_c):
+    """Current injected into the node at temp_c (A): its multiple of the node's saturation current."""
+    if node not in MULTIPLES:
+        raise ValueError(f"no injection multiple for {node}")
+    return MULTIPLES[node] * node_leakage(node, temp_c)
+
+
+def temperature_law():
+    """The (njs, xtis, tnom) that every card shares, which lets a deck scale a node's sum at once."""
+    laws = {(card["njs"], card["xtis"], card["tnom"]) for card in DIODES.values()}
+    if len(laws) != 1:
+        raise ValueError("the diode cards differ in njs, xtis or tnom")
+    return laws.pop()
+
+
+def spice_lines():
+    """Parameters and functions that give each node's saturation current at the circuit temperature."""
+    njs, xtis, tnom = temperature_law()
+    lines = [
+        "* SATURATION CURRENT AT THE CIRCUIT TEMPERATURE",
+        "* Written by python3 -m clavarn.leakage --spice from the kit's diode parameters. Regenerate",
+        "* these lines, never edit them, because the leakage tests compare them with that output.",
+        f".param leak_kq = {K_BOLTZMANN / Q_ELECTRON:.10e} leak_tnom = {tnom + KELVIN:.2f}"
+        f" leak_xtis = {xtis:g} leak_njs = {njs:g}",
+    ]
+    for node in NODES:
+        lines.append(f".param saturation_{node.lower()} = {node_leakage(node, tnom):.6e}")
+    lines += [
+        ".func leak_gap(kelvin) {1.16 - 7.02e-4*kelvin*kelvin/(kelvin + 1108)}",
+        ".func leak_scale(kelvin) {exp((leak_gap(leak_tnom)/(leak_kq*leak_tnom)"
+        " - leak_gap(kelvin)/(leak_kq*kelvin) + leak_xtis*ln(kelvin/leak_tnom))/leak_njs)}",
+    ]
+    return lines
+
+
+def deck_lines(path):
+    """The generated block of a deck, from its first line to its last .func."""
+    lines = Path(path).read_text().splitlines()
+    first = spice_lines()[0]
+    if first not in lines:
+        raise ValueError(f"{path} has no block '{first}'")
+    start = lines.index(first)
+    block = lines[start:start + len(spice_lines())]
+    return block
+
+
+# FIGURES OF A RUN
+# The inject_own bench prints the current that each B source injects, and this compares
+# it with the node's multiple of the saturation current at the corner's temperature.
+PRINTED = re.compile(r"^(injected_(in|inn|x)_a) = (\S+)$")
+
+
+def check_run(log_text, temp_c, multiples):
+    """Largest error (%) of the printed injected currents against injection() at temp_c."""
+    printed = {}
+    for line in log_text.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            printed[match.group(2).upper()] = float(match.group(3))
+    errors = []
+    for node, multiple in multiples.items():
+        if node not in printed:
+            raise ValueError(f"the run printed no injected current for {node}")
+        expected = multiple * node_leakage(node, temp_c)
+        if expected == 0:
+            if printed[node] != 0:
+                raise ValueError(f"{node} took {printed[node]:.3e} A where no current was asked")
+            continue
+        errors.append(abs(printed[node] / expected - 1) * 100)
+    if not errors:
+        raise ValueError("no node took a current")
+    return max(errors)
+
+
+def post():
+    """Post-processing of the inject_own bench: reads run.log in SIGNOFF_DIR."""
+    try:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        multiples = {node: float(os.environ[f"SIGNOFF_MULTIPLE_{node}"]) for node in NODES}
+        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+        error = check_run(log.read_text(), temp_c, multiples)
+    except (KeyError, ValueError, OSError) as problem:
+        print(f"leakage: {problem}", file=sys.stderr)
+        return 1
+    print(f"current_error_pct = {error:.4f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m clavarn.leakage")
+    parser.add_argument("--temp", type=float, action="append", help="temperature in C, repeatable")
+    parser.add_argument("--spice", action="store_true", help="print the lines of the inject_own deck")
+    parser.add_argument("--post", action="store_true", help="check an inject_own run in SIGNOFF_DIR")
+    arguments = parser.parse_args(argv)
+    if arguments.post:
+        return post()
+    if arguments.spice:
+        print("\n".join(spice_lines()))
+        return 0
+
     for node, junctions in NODES.items():
         for name, device, area, perimeter in junctions:
             current = saturation_current(device, area, perimeter, HOT)
-            print(f"{node:<4} {name:<18} {device:<14} {area:5.2f} um2 {perimeter:5.2f} um"
-                  f" {current:.3e} A")
-        print(f"{node:<4} total at {HOT:g} C {node_leakage(node):.3e} A")
+            print(f"{node:<4} {name:<18} {device:<14} {area:6.4f} um2 {perimeter:5.2f} um"
+                  f" {current:.3e} A at {HOT:g} C")
+    print()
+    temperatures = arguments.temp or TEMPERATURES
+    print(f"{'node':<4} {'temp':>6} {'saturation':>12} {'multiple':>8} {'injected':>12}")
+    for node in NODES:
+        for temp_c in temperatures:
+            print(f"{node:<4} {temp_c:5g} C {node_leakage(node, temp_c):.3e} A {MULTIPLES[node]:8d}"
+                  f" {injection(node, temp_c):.3e} A")
     return 0
 
 
