@@ -88,7 +88,21 @@ The inject bench drives each of IN, INN and X in turn with a fixed current of ei
 | lvt 0.42/2 in PR_in and PR_a2 | within 4 mV at tt, ran to -15 V at ss_cold | -0.81 to +0.32 V | within 18 mV at tt and 0.09 mV at ff_hot, +0.32 V and V_D - VS -0.32 V at ss_cold |
 | Kept circuit | 52 mV at tt (\|Zin\| 7.4 GOhm), 0.26 mV at ff_hot, ran to -22.5 V at ss_cold (\|Zin\| 0.048 GOhm) | -0.81 to +0.32 V | -0.28 to +0.32 V, V_D - VS -0.321 V at ss_cold |
 
-On INN and X only gmin holds the node at tt and ss_cold. The zin and gain rows still hold under every INN and X current. An element returns at most its saturation current, which the pr bench gives at 0.3 V across it: 0.018 fA at ss_cold, 0.56 fA at tt and 66 fA at ff_hot for the regular element, and 0.3 fA, 69 fA and 14 pA for PR_in's. It spans four to five decades over the corners, while the bound stays at its 70 C value. An element that returns 34 fA at 0 C conducts 1.5 nS or more at ff_hot, which |Zin| cannot carry, and one that returns 148 fA at tt conducts 0.2 nS or more at ff_hot, which puts the corner of the gain network above 30 Hz and A2's above 15 Hz. The least conductance at ff_hot comes from a regular element scaled up, whose conduction is mostly its own junction leakage, but its drain junction on the node then leaks as much more. The rows inj_in_zin, inj_in_gain_low, inj_in_dc, inj_inn_dc, inj_x_dc and inj_x_well stand on the pending list.
+On INN and X only gmin holds the node at tt and ss_cold. The zin and gain rows still hold under every INN and X current. An element returns at most its saturation current, which the pr bench gives at 0.3 V across it: 0.018 fA at ss_cold, 0.56 fA at tt and 66 fA at ff_hot for the regular element, and 0.3 fA, 69 fA and 14 pA for PR_in's. It spans four to five decades over the corners, while the bound stays at its 70 C value. An element that returns 34 fA at 0 C conducts 1.5 nS or more at ff_hot, which |Zin| cannot carry, and one that returns 148 fA at tt conducts 0.2 nS or more at ff_hot, which puts the corner of the gain network above 30 Hz and A2's above 15 Hz. The least conductance at ff_hot comes from a regular element scaled up, whose conduction is mostly its own junction leakage, but its drain junction on the node then leaks as much more. The rows inj_in_zin, inj_in_gain_low, inj_in_dc, inj_inn_dc, inj_x_dc and inj_x_well stand on the pending list. Each carries a record of the three attempts, rerun with the inject bench: the first cut at b45042e, the lvt elements rebuilt on b45042e from their description (they were never committed, and the rebuilt circuit gives the figures above), and the kept circuit on the extracted core.
+
+## Leakage at each corner's own temperature held IN but not INN or X
+
+The inject_own bench injects, at the corner's own temperature and of either sign, ten times the saturation current of IN's junctions into IN and once that of INN's and X's into them (`python3 -m clavarn.leakage` gives 7.1 aA, 0.29 fA and 34 fA on IN at 0, 27 and 70 C, and 31 aA, 1.25 fA and 148 fA on INN and X). Each B source computes its current from the kit's temperature law at `temper`, and every run compares it with clavarn.leakage (within 0.0003 %). Each DC figure is the change from an operating point without injection in the same deck. On the extracted core at the three corners of CI (`signoff sim signoff/clavarn.toml inject_own --corner tt,ss_cold,ff_hot -j 2`):
+
+| Node | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IN, ten times | -4.16 to +4.13 mV | -14.5 to +14.5 mV | -2.60 to +2.60 mV |
+| INN, once | -236.5 to +50.6 mV | -16.2 to +12.6 mV | -631.8 to +60.1 mV |
+| X, once | -103.6 to +50.3 mV | -7.9 to +10.3 mV | -293.3 to +60.0 mV |
+
+|Zin| (4.90 GOhm or more), the net capacitance, the gain and V_D - VS held in every case. INN and X miss their 50 mV at tt and ff_hot. Pulled down by their own saturation current, the reverse-biased junctions on the node supply at most that current, and the regular device of PR_fb or PR_a2 at zero gate drive adds little, so the node falls until the element saturates. Pushed up, the forward junctions hold it at 50 to 60 mV. Shortening both devices of each element to L = 0.5 um changed little (-618 mV at ff_hot on the schematic), because at 70 C a regular element conducts mostly through its own junction. Making only the device on the node lvt (XMF1 and XMR1) held INN and X within 32 mV at the three corners and the seven crossings on the schematic, and halved their saturation current, but moved the ss_cold DC rows of the zin bench to -5.38 mV (INN) and -6.10 mV (X), which are gmin's at 0 C. The circuit is unchanged, and own_inn_dc and own_x_dc carry the three attempts.
+
+At the crossings (`signoff sim benches/crossings.toml inject_own --corner ss_hot,ff_hot_low_vdd,ss_cold_low_rc,ff_hot_high_rc,tt_cold_high_vdd,sf_cold_low_rc,fs_hot_high_rc -j 2`) IN ran away to -142 V with -339 fA at ss_hot (0.048 GOhm, -50.1 dB) and rose by 125 mV with +339 fA there, since the slow lvt PR_in cannot return ten times IN's saturation current at 70 C. It held within 38 mV at the other crossings. No circuit was tried for it. INN and X missed as at ff_hot at each hot crossing.
 
 ## The window after a TEST edge ended early with a 1 us step
 
