@@ -139,7 +139,7 @@ PRINTED = re.compile(r"^(injected_(in|inn|x)_a) = (\S+)$")
 
 
 def check_run(log_text, temp_c, multiples):
-    """Largest error (%) of the printed injected currents against injection() at temp_c."""
+    """Largest error (%) of the printed injected currents against each multiple of node_leakage at temp_c."""
     printed = {}
     for line in log_text.splitlines():
         match = PRINTED.match(line.strip())
