@@ -33,6 +33,7 @@ DYNAMIC_RANGE_HEADER = ["corner", "amplitude_vpp", "thd_dbc"]
 SUMMARY_HEADER = ["corner", "noise_uvrms", "max_amplitude_mvpp", "dynamic_range_db"]
 SETTLING_HEADER = ["corner", "case", "time_s", "baseline_mv"]
 SETTLING_CASES = ("enable", "step")
+SETTLING_SUMMARY_HEADER = ["corner", "low_pole_hz", "recovery_s"]
 SETTLING_TITLES = {"enable": "after EN rising", "step": "after an input step"}
 
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
@@ -396,6 +397,21 @@ def gain_curves(run, values):
     return curves
 
 
+def psrr_curves(run, values):
+    """OUT's response to VDD against its response to the source, as the psrr rows take it."""
+    curves = {}
+    for corner in CORNERS:
+        vectors = run_vectors(run, "psrr", corner, "psrr.raw", ("frequency", "out_source", "out_supply"))
+        frequency = np.real(vectors["frequency"])
+        rejection = 20 * np.log10(np.abs(vectors["out_supply"]) / np.abs(vectors["out_source"]))
+        picked = np.interp(3.0, np.log10(frequency), rejection)
+        expected = figure_at(values, "psrr_1k", corner)
+        if abs(picked - expected) > 0.05:
+            raise DatasheetError(f"psrr.raw at {corner} gives {picked:.3f} dB at 1 kHz, the run {expected:.3f} dB")
+        curves[corner] = (frequency, rejection)
+    return curves
+
+
 def impedance_curves(run, values):
     curves = {}
     for corner in CORNERS:
@@ -496,6 +512,24 @@ def dynamic_range_summary(path):
     return summary
 
 
+def settling_summary(path):
+    """High-pass corner and recovery from a 10 mV step at each corner; no recovery within the run is None."""
+    summary = {}
+    for where, (corner, pole, recovery) in read_csv(path, SETTLING_SUMMARY_HEADER, "make settling writes it"):
+        if corner not in CORNERS:
+            raise DatasheetError(f"{where}: unknown corner {corner!r}")
+        if corner in summary:
+            raise DatasheetError(f"{path}: corner {corner} twice")
+        pole = finite(pole, where)
+        if pole <= 0:
+            raise DatasheetError(f"{where}: low pole not positive")
+        summary[corner] = (pole, finite(recovery, where) if recovery else None)
+    missing = [corner for corner in CORNERS if corner not in summary]
+    if missing:
+        raise DatasheetError(f"{path}: no row for {', '.join(missing)}")
+    return summary
+
+
 def settling(path):
     rows = read_table(path, SETTLING_HEADER)
     for row in rows:
@@ -547,7 +581,7 @@ def save(figure, path, note):
     figure.savefig(path, dpi=100, metadata={"Comment": note, "Software": None})
 
 
-def plot_all(directory, gain, impedance, noise, thd, settle, run_inputs, model_inputs):
+def plot_all(directory, gain, impedance, noise, psrr, thd, settle, run_inputs, model_inputs):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -593,6 +627,16 @@ def plot_all(directory, gain, impedance, noise, thd, settle, run_inputs, model_i
     axis.set_ylabel("input-referred noise (nV/rtHz)")
     axis.legend()
     written.append(("datasheet_noise.png", figure, run_inputs))
+
+    # SUPPLY REJECTION
+    figure, axes = new()
+    axis = axes[0][0]
+    for corner, (frequency, rejection) in psrr.items():
+        axis.semilogx(frequency, rejection, color=COLOURS[corner], label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|OUT/VDD| over |OUT/source| (dB)")
+    axis.legend()
+    written.append(("datasheet_psrr.png", figure, run_inputs))
 
     # THD
     figure, axes = new()
@@ -754,6 +798,17 @@ def document(context):
         lines.append(f"| {corner} | {number(row['noise_uvrms'])} | {number(row['max_amplitude_mvpp'])} | "
                      f"{number(row['dynamic_range_db'])} |")
 
+    lines += ["", "## Baseline", "",
+              "The gain network's high-pass corner is one PR_fb element on C1, so it moves by decades with "
+              "temperature and process. After a step at the source OUT returns to VREF first with that corner and "
+              "then as PR_in returns IN behind the electrode's capacitor. From the Verilog-A model's settling run, "
+              f"read from {context['model']} (`make settling`), with a 10 mV step behind the 1 MOhm and 1 nF electrode.", "",
+              "| Corner | High-pass corner (mHz) | Recovery to within 1 mV of VREF (s) |", "|---|---|---|"]
+    for corner in CORNERS:
+        pole, recovery = context["baseline"][corner]
+        lines.append(f"| {corner} | {number(pole * 1e3)} | "
+                     f"{'not within the run' if recovery is None else number(recovery)} |")
+
     lines += ["", "## Curves", "",
               f"The gain, impedance and noise curves come from the raw files of the same run of `{RUN_COMMAND}` "
               f"(commit {commit}) on the extracted layout. Each is checked against its rows before it is drawn.", "",
@@ -761,6 +816,9 @@ def document(context):
               "Gain from the electrode source to OUT, 1 Hz to 1 MHz.", "",
               "![Input impedance against frequency](datasheet_zin.png)", "",
               "|Zin| = |V(IN)/I(IN)| with TEST low (normal operation) and TEST high (wells tied to VDD).", "",
+              "![Supply rejection against frequency](datasheet_psrr.png)", "",
+              "OUT's response to a tone on VDD against its response to the same tone at the electrode source. "
+              "At 0 dB a supply tone would read as an input signal of the same size.", "",
               "![Input-referred noise density](datasheet_noise.png)", "",
               "Input-referred noise density with the electrode resistor noiseless. It holds the kit's .noise "
               "and the thermal noise of the pseudo-resistors from their conductance at the corner, as the noise "
@@ -800,18 +858,20 @@ def build(run, model, out, root=ROOT):
     thd = dynamic_range(model / "dynamic_range.csv")
     summary = dynamic_range_summary(model / "dynamic_range_summary.csv")
     settle = settling(model / "settling.csv")
+    baseline = settling_summary(model / "settling_summary.csv")
+    psrr = psrr_curves(run, values)
 
     readme = (root / "README.md").read_text()
     if not (out / "layout.png").is_file():
         raise DatasheetError(f"{out / 'layout.png'} is missing; run `make layout-plot`")
     context = {"run": run.as_posix(), "model": model.as_posix(), "commit": commit[:12],
                "verdict": report["verdict"], "corners": corners, "characteristics": table, "status": status,
-               "pending": pending, "summary": summary, "diagram": block_diagram(readme),
+               "pending": pending, "summary": summary, "baseline": baseline, "diagram": block_diagram(readme),
                "ports": port_table(readme)}
     text = document(context)
 
     out.mkdir(parents=True, exist_ok=True)
-    plots = plot_all(out, gain, impedance, noise, thd, settle,
+    plots = plot_all(out, gain, impedance, noise, psrr, thd, settle,
                      f"{run.as_posix()} of `{RUN_COMMAND}` at commit {commit[:12]}", f"{model.as_posix()}")
     (out / "datasheet.md").write_text(text)
     return ["datasheet.md", *plots]

@@ -206,6 +206,11 @@ def write_settling(root, osdi):
         writer = csv.writer(file)
         writer.writerow(("corner", "case", "time_s", "baseline_mv"))
         writer.writerows((c, k, f"{t:.6g}", f"{b:.5f}") for c, k, t, b in rows)
+    with open(root / "build/model/settling_summary.csv", "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(("corner", "low_pole_hz", "recovery_s"))
+        writer.writerows((entry[0], f"{entry[1]:.6g}", "" if entry[-1] is None else f"{entry[-1]:.6g}")
+                         for entry in table)
 
     lines = [
         "# Baseline settling of the model",

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from clavarn.datasheet import (DatasheetError, Row, characteristics, dynamic_range, dynamic_range_summary,
-                               number, read_pending, read_values, run_commit, settling)
+                               number, read_pending, read_values, run_commit, settling, settling_summary)
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -183,3 +183,24 @@ def test_generator_without_a_run_fails(tmp_path):
     assert result.returncode == 1
     assert "values.csv is missing" in result.stderr
     assert not (tmp_path / "doc").exists()
+
+
+# BASELINE
+
+def test_settling_summary_keeps_a_recovery_beyond_the_run_as_none():
+    summary = settling_summary(CASES / "settling_summary.csv")
+    assert summary["tt"] == (pytest.approx(1.24e-3), pytest.approx(782))
+    assert summary["ss_cold"] == (pytest.approx(3.79e-5), None)
+    assert summary["ff_hot"][1] == pytest.approx(15.2)
+
+
+@pytest.mark.parametrize("lines, mentioning", [
+    (["tt,0.00124,782", "ss_cold,3.79e-05,"], "no row for ff_hot"),
+    (["tt,0.00124,782", "ss_cold,0,", "ff_hot,0.128,15.2"], "not positive"),
+    (["tt,0.00124,782", "ss_cold,3.79e-05,", "ff_hot,fast,15.2"], "not a number"),
+])
+def test_settling_summary_refuses_incomplete_records(tmp_path, lines, mentioning):
+    path = tmp_path / "settling_summary.csv"
+    path.write_text("\n".join(["corner,low_pole_hz,recovery_s", *lines]) + "\n")
+    with pytest.raises(DatasheetError, match=mentioning):
+        settling_summary(path)
