@@ -17,6 +17,12 @@ Cel el in {cel}
 XDUT in out vref ibias en test vdd 0 clavarn
 Cload out 0 {cload}
 
+* STEERING
+* The pseudo-resistor nodes and their stacks' inner nets start at their own levels, so
+* that Newton does not settle at a point that is no solution.
+.nodeset v(in)={vref} v(xdut.xfb.ia)={vref} v(xdut.xfb.ib)={vref} v(xdut.xfb.ic)={vref}
+.nodeset v(xdut.inn)={vref} v(xdut.xfb.fa)={vref}
+
 * KICKS
 * A 3 nA step into V_D moves it by about 3 mV through R_bw, so the well-to-source loop
 * rings down on V_D. X takes a charge step of 6 fC (6 nA for 1 us), because a current

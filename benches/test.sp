@@ -18,6 +18,12 @@ Vsense pad in 0
 XDUT in out vref ibias en test vdd 0 clavarn
 Cload out 0 {cload}
 
+* STEERING
+* The pseudo-resistor nodes and their stacks' inner nets start at their own levels, so
+* that Newton does not settle at a point that is no solution.
+.nodeset v(in)={vref} v(xdut.xfb.ia)={vref} v(xdut.xfb.ib)={vref} v(xdut.xfb.ic)={vref}
+.nodeset v(xdut.inn)={vref} v(xdut.xfb.fa)={vref}
+
 .control
 op
 let supply = v(vdd)

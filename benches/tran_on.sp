@@ -19,6 +19,12 @@ Cel el in {cel}
 XDUT in out vref ibias en test vdd 0 clavarn
 Cload out 0 {cload}
 
+* STEERING
+* The pseudo-resistor nodes and their stacks' inner nets start at their own levels, so
+* that Newton does not settle at a point that is no solution.
+.nodeset v(in)={vref} v(xdut.xfb.ia)={vref} v(xdut.xfb.ib)={vref} v(xdut.xfb.ic)={vref}
+.nodeset v(xdut.inn)={vref} v(xdut.xfb.fa)={vref}
+
 .control
 save v(src) v(out) v(xdut.vd) v(xdut.vs)
 tran 1u 12m 0 1u

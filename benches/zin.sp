@@ -18,6 +18,13 @@ Vsense pad in 0
 XDUT in out vref ibias en test vdd 0 clavarn
 Cload out 0 {cload}
 
+* STEERING
+* Newton can accept a point that is no solution at a node held near gmin, and in one
+* mismatch sample at fs, 1.98 V, 70 C it left IN at 0 V. The pseudo-resistor nodes and
+* their stacks' inner nets start at their own levels, and the DC rows check the result.
+.nodeset v(in)={vref} v(xdut.xfb.ia)={vref} v(xdut.xfb.ib)={vref} v(xdut.xfb.ic)={vref}
+.nodeset v(xdut.inn)={vref} v(xdut.xfb.fa)={vref}
+
 .control
 op
 let e_in = (v(in) - v(vref))*1e3
