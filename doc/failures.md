@@ -100,11 +100,12 @@ The kit's `.noise` gives a zero-bias element far less than 4kT·G, and the noise
 
 ## Misses at the crossing corners
 
-The benches ran once more at the seven crossings of `make outside` with the drawn core, the extracted core in every bench that places the whole amplifier, and every operating point converged. These rows were missed there, and none of them is mended:
+The benches ran once more at the seven crossings of `make outside` with the drawn core, the extracted core in every bench that places the whole amplifier, and every operating point converged. These rows were missed there, and only the first is mended:
 
-- In mismatch sample 16 at fs, 1.98 V, 70 C with high passives, the zin bench found IN at 0 V and 0.059 GOhm. The same deck at ngspice's default compatibility converges with IN at VREF and gives 3.18 GOhm, so both are DC states of the circuit. With IN at 0 V, PR_in passes its saturation current of 12.4 fA (the slow pfet at 70 C), and S_in's drain junction, reverse-biased by 0.6 V against its well on VREF, leaks 12.3 fA, which balances it. The window leaves IN at VREF, where S_in's junction has no bias, but an input disturbance of a few hundred mV at that corner would not be returned until the next window. It is the case of the leakage-bound rows below, met in a single sample without any injected current.
+- In mismatch sample 16 at fs, 1.98 V, 70 C with high passives, the zin bench found IN at 0 V and 0.059 GOhm, and a rerun at the same commit found it in sample 28 as well (`signoff sim benches/crossings.toml zin --corner fs_hot_high_rc`, extracted core). We first explained it as a second DC state, with S_in's junction leakage balancing PR_in's saturation current. That was wrong. Newton had accepted a point that is no solution at a node held near gmin, and no convergence message showed it. The dc_sweep bench at that corner (`signoff sim benches/crossings.toml dc_sweep --corner fs_hot_high_rc`, extracted core) forces IN from VSS to VDD and finds one sign change of the returned current in the nominal run and in all 30 samples, with 37.8 to 47.2 pA returned into IN 300 mV below VREF. IN at 0 V is therefore no DC state. The benches that start from the operating point with EN high now start IN, INN and the inner nets of PR_in and PR_fb at VREF (.nodeset), and the DC rows, read in every sample, check where they end. The zin bench then gives 2.84 to 3.28 GOhm in the 30 samples (3.03 GOhm in sample 16, 3.15 GOhm in sample 28), with IN within 0.04 uV, INN within 0.47 mV and X within 0.07 mV of their levels.
 - The leakage-bound rows miss as at the corners of CI, and at sf, 1.62 V, 0 C with low passives IN runs away as at ss_cold. INN moves by up to -1.05 V and X by up to -0.47 V at tt, 1.98 V, 0 C, where V_D - VS stays positive. They are the pending rows of the CI corners.
 - dc_x gives -5.19 mV at tt, 1.98 V, 0 C, against 5 mV. At 0 C PR_a2 conducts less than gmin, so the figure is gmin's (CR2 in the design review).
+- dc_state_x_mismatch counts three sign changes on X in sample 23 at fs, 1.98 V, 70 C with high passives (dc_sweep, extracted core). One point of the sweep, with X 0.50 V below AOUT, returns -309 pA where its neighbours return +2.8 and +40 pA, while X and V_D pass smoothly through it. It looks like a point that Newton accepted without its being a solution, this time inside the sweep, but we have not shown that, and the row stays missed there.
 - The stretch row gives 3.07 GOhm at fs, 1.98 V, 70 C with high passives, where it is not stated, since the specification states it at typical only. The well-drive lag conductance is positive there, so PR_in's conductance adds to it instead of cancelling it. The binding 1 GOhm row holds there with 3.07 GOhm.
 
 The whole-circuit settle window reaches 97.8 us at fs, 1.98 V, 70 C with high passives and the bias block's own 51.6 us at sf, 1.62 V, 0 C with low passives, both inside 50 to 100 us.
@@ -152,3 +153,13 @@ These came from the tester bench (`signoff sim signoff/clavarn.toml tester --cor
 
 - values.csv holds some rows twice under one corner, once from a measure and once from an echo at another precision. The generator keeps the first.
 - noise.raw held only the integrated totals. The noise bench now also writes the density, and the generator adds the computed pseudo-resistor share to it, as the noise row does, so the curve integrates to within 2 % of the row.
+
+## DC-sweep bench
+
+These came from the dc_sweep bench (`signoff sim signoff/clavarn.toml dc_sweep --corner tt,ss_cold,ff_hot`) on the extracted core.
+
+- The forcing source first reached its node through 1 Ohm. The drop across it rounds the source current to about 1e-16 A, as coarse as abstol, so Newton stalled at most points, fell back to gmin stepping and took minutes a sweep, and at ss_cold the sweep of IN from 0 V stopped at its first point. Through 1 kOhm the current is resolved to about 1e-19 A, and the drop stays below 1 mV except where a switch junction conducts near a rail.
+- With the default vntol of 1 uV the sweep of IN from VREF downwards stopped near 0.14 V at ss_cold, and the sweep from 0 V upwards near 0.12 V. Nothing in the circuit changes there (OUT, V_D and X follow IN on either side). With vntol at 100 uV for this deck alone both directions converge, and nodes away from 0 V keep reltol's tolerance.
+- X forced against VSS broke A2's own loop, and the well-to-source loop that was left has a gain far above one, so V_D latched at either rail and the current into X changed sign from one step to the next (at 1.15 V at ss_cold, and from 0.8 to 1.05 V at ff_hot). X is now forced against AOUT, across PR_a2 and S_a2, from -VDD to VDD, which keeps A2's loop closed.
+- A sweep in steps of 20 mV took 60 to 85 s a run. Steps of about 50 mV, chosen so that each half ends on its rail, give 31 to 63 s a run at the corners of CI, and one sample at fs, 1.98 V, 70 C took about 4 minutes. The currents 300 mV from the level are interpolated in log magnitude between points of one sign.
+- The .nodeset lines first named the extracted nets (xdut.xfb_ia). A run with --schematic then stopped with a .nodeset syntax error, because those nets exist only in the flat netlist. They now name the schematic's nets (xdut.xfb.ia), which signoff maps onto the extracted ones.
