@@ -28,10 +28,10 @@ Vdr vdr_model 0 1.2
 Rbw vdr_model vdr 640k
 Cvd vd 0 2p
 
-Xbias ibias en test vref inn out x aout vdr vd pbias nbias setb vdd 0 clavarn_bias
+Xbias ibias en test vref inn out x aout vdr vd pbias nbias setb setb_in vdd 0 clavarn_bias
 
 .control
-save v(xbias.window) v(vdd) v(vd) v(ibias)
+save v(xbias.window) v(xbias.hold) v(vdd) v(vd) v(ibias)
 * The step is held to 50 ns because with longer steps the Schmitt trigger switches up to 1 us
 * early on the slow timer ramp.
 tran 100n 2600u 0 50n
@@ -39,23 +39,41 @@ tran 100n 2600u 0 50n
 let half = v(vdd)[0] / 2
 
 * WINDOW LENGTHS
-* Each window is timed from the last edge of its case. A measure that fails keeps its old value,
-* so both results are preset to -1 and a case that fails either check prints no figure.
-set cases = ( en_us test_rise_us test_fall_us test_pulse30_us test_pulse1_us en_pulse30_us en_pulse1_us )
+* Each case is timed from its last edge: the first phase to the fall of hold, which opens S_in,
+* and the window to the fall of window, which opens S_set and S_a2. A measure that fails keeps
+* its old value, so every result is preset to -1, and a case that fails a check prints no figure.
+set windows = ( en_us test_rise_us test_fall_us test_pulse30_us test_pulse1_us en_pulse30_us en_pulse1_us )
+set firsts = ( en_first_us test_rise_first_us test_fall_first_us test_pulse30_first_us test_pulse1_first_us
++ en_pulse30_first_us en_pulse1_first_us )
+set gaps = ( en_gap_us test_rise_gap_us test_fall_gap_us test_pulse30_gap_us test_pulse1_gap_us en_pulse30_gap_us
++ en_pulse1_gap_us )
 compose last_edges values 50u 400u 750u 1130u 1501u 1930u 2301u
 let index = 0
-foreach case $cases
+foreach case $windows
+  let position = index + 1
   let edge = last_edges[index]
   let probe_time = edge + 2u
   let window_end = -1
   let window_high = -1
+  let hold_end = -1
+  let hold_high = -1
   meas tran window_end when v(xbias.window)=$&half fall=1 from=$&edge
   meas tran window_high find v(xbias.window) at=$&probe_time
+  meas tran hold_end when v(xbias.hold)=$&half fall=1 from=$&edge
+  meas tran hold_high find v(xbias.hold) at=$&probe_time
   if window_end > edge and window_high > half
     let length = (window_end - edge) * 1e6
     echo "$case = $&length"
   else
     echo "$case missing"
+  end
+  if hold_end > edge and hold_high > half and window_end > hold_end
+    let first = (hold_end - edge) * 1e6
+    let gap = (window_end - hold_end) * 1e6
+    echo "$firsts[$&position] = $&first"
+    echo "$gaps[$&position] = $&gap"
+  else
+    echo "$firsts[$&position] missing"
   end
   let index = index + 1
 end

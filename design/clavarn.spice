@@ -5,8 +5,8 @@
 * BLOCKS
 XA1 IN INN OUT VD VS PBIAS VDD VSS clavarn_a1
 XA2 VS X AOUT X VDR NBIAS VDD VSS clavarn_a2
-XFB IN INN OUT VREF SETB VSS clavarn_fb
-XBIAS IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB VDD VSS clavarn_bias
+XFB IN INN OUT VREF SETB_IN VSS clavarn_fb
+XBIAS IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB SETB_IN VDD VSS clavarn_bias
 
 .ends clavarn
 

@@ -1,5 +1,5 @@
 * clavarn bias and switches
-.subckt clavarn_bias IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB VDD VSS
+.subckt clavarn_bias IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB SETB_IN VDD VSS
 
 * INPUT BUFFERS
 * Logic devices are 0.5 um long because minimum-length ones leak about 0.3 uA in total at ff_hot.
@@ -45,23 +45,23 @@ XMXP4 pulse delayb xp1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=
 
 * SETTLE TIMER
 * The resistor is fed from the buffered EN, so it draws no current while EN is low and the reset
-* holds the capacitor empty.
-XRTIM1 eni timer1 VSS sky130_fd_pr__res_high_po w=0.35 l=465 ; 16 segments of 433 kOhm, drawn as 124 of 60 um
-XRTIM2 timer1 timer2 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM3 timer2 timer3 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM4 timer3 timer4 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM5 timer4 timer5 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM6 timer5 timer6 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM7 timer6 timer7 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM8 timer7 timer8 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM9 timer8 timer9 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM10 timer9 timer10 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM11 timer10 timer11 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM12 timer11 timer12 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM13 timer12 timer13 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM14 timer13 timer14 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM15 timer14 timer15 VSS sky130_fd_pr__res_high_po w=0.35 l=465
-XRTIM16 timer15 timer VSS sky130_fd_pr__res_high_po w=0.35 l=465
+* holds the capacitor empty. It is tapped after 98 of its 124 drawn segments for the release of S_in.
+XRTIM1 eni timer1 VSS sky130_fd_pr__res_high_po w=0.35 l=490 ; 12 segments of 456 kOhm to the tap, drawn as 98 of 60 um
+XRTIM2 timer1 timer2 VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM3 timer2 timer3 VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM4 timer3 timer4 VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM5 timer4 timer5 VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM6 timer5 timer6 VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM7 timer6 timer7 VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM8 timer7 timer8 VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM9 timer8 timer9 VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM10 timer9 timer10 VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM11 timer10 timer11 VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM12 timer11 tap VSS sky130_fd_pr__res_high_po w=0.35 l=490
+XRTIM13 tap timer13 VSS sky130_fd_pr__res_high_po w=0.35 l=390 ; 4 segments of 363 kOhm to the capacitor, drawn as 26 of 60 um
+XRTIM14 timer13 timer14 VSS sky130_fd_pr__res_high_po w=0.35 l=390
+XRTIM15 timer14 timer15 VSS sky130_fd_pr__res_high_po w=0.35 l=390
+XRTIM16 timer15 timer VSS sky130_fd_pr__res_high_po w=0.35 l=390
 XCTIM timer VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 9.8 pF, top on timer, bottom on VSS
 XMRSTE timer enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; 1 kOhm empties 10 pF within a 50 ns EN glitch, long against leakage
 XMRSTT timer pulse VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; 1 kOhm, 25 time constants inside the shortest pulse
@@ -77,6 +77,20 @@ XMSP2 sp timer VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.56 as=0.56 pd=4.56 p
 XMSP3 VSS window sp VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; sets the lower threshold
 XMWBN setb window VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
 XMWBP setb window VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
+
+* RELEASE DETECTOR
+* A copy of the window detector on the tap, so hold falls where the tap crosses the same
+* threshold. The tap lies between EN and the timer, and it crosses first, by tau ln(124/98),
+* about 0.24 of the timer's time constant. The gap then follows the RC alone and no
+* threshold enters it, so S_in opens 13 to 25 us before S_set and S_a2 at every corner.
+XMHN1 hold tap hn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; equal to XMSN1
+XMHN2 hn tap VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; equal to XMSN2
+XMHN3 VDD hold hn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; equal to XMSN3
+XMHP1 hold tap hp VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; equal to XMSP1
+XMHP2 hp tap VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; equal to XMSP2
+XMHP3 VSS hold hp VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; equal to XMSP3
+XMHBN SETB_IN hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; logic unit
+XMHBP SETB_IN hold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
 
 * SETTLE SWITCHES
 * Each well sits at the DC level of the pseudo-resistor node it touches. S_set's

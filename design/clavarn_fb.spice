@@ -1,6 +1,6 @@
 * Clavarn gain network, 9:1 MIM feedback with pseudo-resistors for DC
 
-.subckt clavarn_fb IN INN OUT VREF SETB VSS
+.subckt clavarn_fb IN INN OUT VREF SETB_IN VSS
 
 * C1
 * A MIM's top plate comes first. Its met3 bottom plate carries the substrate and wiring
@@ -38,6 +38,6 @@ XMI4 VREF IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 p
 * S_IN
 * Closes in the settle window, so IN starts each window end at VREF behind a
 * source with no DC path. Its well is at VREF, so its junction on IN has no DC bias.
-XMSIN IN SETB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1176 as=0.1176 pd=1.4 ps=1.4 ; smallest lvt, under 1 fF on IN
+XMSIN IN SETB_IN VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1176 as=0.1176 pd=1.4 ps=1.4 ; smallest lvt, under 1 fF on IN
 
 .ends clavarn_fb

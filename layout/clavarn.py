@@ -568,12 +568,12 @@ def res_high_po(cell, origin, l):
     return res_high_po_series(cell, origin, l, 1)
 
 
-def res_high_po_series(cell, origin, l, segments):
+def res_high_po_series(cell, origin, l, segments, tap=None):
     """res_high_po of w = 0.35: straight segments side by side, joined in series by met1 jumpers.
 
     origin is the lower left corner of the first segment's 66/13 marker, which is
     exactly l long in every segment. Terminal a is the first segment's lower head,
-    b the last segment's free head.
+    b the last segment's free head, and tap the jumper after the first tap segments.
     """
     x0, y0 = origin
     pitch = RES_WIDTH + RES_SPACING
@@ -602,11 +602,14 @@ def res_high_po_series(cell, origin, l, segments):
     pen.rect(RPM, (rpm_x[0], rpm[1], rpm_x[1], rpm[3]))
 
     # series jumpers
+    jumpers = []
     for i in range(segments - 1):
         end = 1 if i % 2 == 0 else 0
-        pen.rect(MET1, union(heads[i][end], heads[i + 1][end]))
+        jumpers.append(pen.rect(MET1, union(heads[i][end], heads[i + 1][end])))
     last = 1 if segments % 2 == 1 else 0
     terminals = {"a": Terminal(MET1, heads[0][0], "a"), "b": Terminal(MET1, heads[-1][last], "b")}
+    if tap is not None:
+        terminals["tap"] = Terminal(MET1, jumpers[tap - 1], "tap")
     keepout = {POLY: grow(body, RES_POLY_SPACING), DIFF: grow(body, RES_POLY_SPACING),
                NSDM: grow(body, RES_NDIFF_SPACING)}
     return Drawn(terminals, pen.box, keepout=keepout)
@@ -999,7 +1002,7 @@ def _fb_input(library):
     """PR_in (two lvt elements) and S_in, beside the IN route at the pin end.
 
     IN is the pin on the south edge, which the route touches from below; VREF and
-    SETB face north. Each element and S_in has an n-well of its own.
+    SETB_IN face north. Each element and S_in has an n-well of its own.
     """
     cell = library.new_cell("clavarn_fb_input")
     pins = {}
@@ -1031,7 +1034,7 @@ def _fb_input(library):
     edge_pin(cell, pins, "IN", (pin_x - PIN_SIZE / 2, in_y - TRACK / 2, pin_x + PIN_SIZE / 2, in_y - TRACK / 2 + PIN_SIZE))
 
     # BAND
-    band = Band(cell, ["VREF", "SETB"], snap(second.box[3] + 1.0))
+    band = Band(cell, ["VREF", "SETB_IN"], snap(second.box[3] + 1.0))
     vref = (center(body.diffusion)[0], switch.diffusion[3])
     via12(cell, vref)
     band.drop("VREF", *vref)
@@ -1039,7 +1042,7 @@ def _fb_input(library):
     band.drop("VREF", *second["a"].center)
     band.pin("VREF", "VREF", vref[0])
     via12(cell, switch["g"].center)
-    band.pin("SETB", "SETB", switch["g"].center[0], switch["g"].center[1])
+    band.pin("SETB_IN", "SETB_IN", switch["g"].center[0], switch["g"].center[1])
     pins.update(band.draw(snap(band.top + 2.0)))
     return cell, pins
 
@@ -1384,7 +1387,8 @@ def draw_clavarn_a2(library):
 # The nfets sit in a row under a band of met1 tracks and the pfets in a row over it, each
 # device as (instance, kind, w, l, nf, gate, drain, source). A group starts its nfets and
 # pfets at one x, so that an inverter's gates and drains share their drops. Drains face the
-# band; sources face the VSS rail below or the VDD rail above. S_a2 sits in the nfet row in
+# band; sources face the VSS rail below or the VDD rail above. The release detector follows the
+# bias mirror, so that the block's pins keep their places. S_a2 sits in the nfet row in
 # its own well with drain and source exchanged, so that X leaves its lower bus straight down
 # to its pin.
 NFET, PFET, PFET_LVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
@@ -1415,6 +1419,11 @@ BIAS_GROUPS = [
      [("XMPDIO", PFET, 8, 4, 2, "PBIAS", "PBIAS", "VDD")]),
     ([("XMNDIO", NFET, 4, 20, 1, "NBIAS", "NBIAS", "VSS")], []),
     ([("XMNMIR", NFET, 4, 20, 1, "NBIAS", "PBIAS", "VSS")], []),
+    ([("XMHN1", NFET, 1, 1, 1, "tap", "hold", "hn")], [("XMHP1", PFET, 2, 1, 1, "tap", "hold", "hp")]),
+    ([("XMHN2", NFET, 1, 1, 1, "tap", "hn", "VSS")], [("XMHP2", PFET, 2, 1, 1, "tap", "hp", "VDD")]),
+    ([("XMHN3", NFET, 1, 1, 1, "hold", "VDD", "hn")], [("XMHP3", PFET, 2, 1, 1, "hold", "VSS", "hp")]),
+    ([("XMHBN", NFET, 1, 0.5, 1, "hold", "setb_in", "VSS")],
+     [("XMHBP", PFET, 2, 0.5, 1, "hold", "setb_in", "VDD")]),
     ([], [("XMSET", PFET_LVT, 2, 0.35, 1, "setb", "INN", "OUT")]),
     ([("XMSA2", PFET_LVT, 2, 0.35, 1, "setb", "AOUT", "X")], []),
 ]
@@ -1422,18 +1431,21 @@ BIAS_OWN_WELLS = {"XMSET": "OUT", "XMSA2": "AOUT"}   # pfets whose body is their
 BIAS_OWN_WELL_GAP = 1.0
 
 # Band tracks from the nfet side up; every pair of drops that share a column keeps the nfet's track lower
-BIAS_TRACKS = ["xn2", "xn1", "pulse", "xp1", "sn", "sp", "vgn", "enb", "eni", "vdgate", "testb", "timer",
-               "OUT", "VD", "VREF", "VDR", "IBIAS", "NBIAS", "PBIAS", "VDD", "VSS", "EN", "TEST",
-               "testi", "delayrc", "delayb", "delayed", "window", "setb", "INN", "AOUT"]
-BIAS_PINS = ["VDD", "VSS", "IBIAS", "EN", "TEST", "VREF", "PBIAS", "NBIAS", "SETB", "VD", "VDR",
+BIAS_TRACKS = ["xn2", "xn1", "pulse", "xp1", "sn", "sp", "hn", "hp", "vgn", "enb", "eni", "vdgate", "testb",
+               "timer", "tap", "OUT", "VD", "VREF", "VDR", "IBIAS", "NBIAS", "PBIAS", "VDD", "VSS", "EN", "TEST",
+               "testi", "delayrc", "delayb", "delayed", "window", "hold", "setb", "setb_in", "INN", "AOUT"]
+# SETB stays inside the block, where S_set and S_a2 sit; SETB_IN leaves it for S_in.
+BIAS_PINS = ["VDD", "VSS", "IBIAS", "EN", "TEST", "VREF", "PBIAS", "NBIAS", "SETB_IN", "VD", "VDR",
              "INN", "OUT", "AOUT"]
+PIN_TRACKS = {"SETB_IN": "setb_in"}
 BIAS_PIN_PITCH = 2.5
 # Drops of different nets side by side. Band refuses two drops exactly TRACK + TRACK_SPACING
 # apart, since the sum rounds above the gap, so the pitch keeps a little more.
 BIAS_DROP_PITCH = 0.65
-BIAS_WEST = ["eni", "timer", "testi", "delayrc", "VSS"]   # resistor and MIM nets by their ends, west to east
+BIAS_WEST = ["eni", "tap", "timer", "testi", "delayrc", "VSS"]   # resistor and MIM nets by their ends, west to east
 
-TIMER_SEGMENTS = 124       # 16 x 465 um as 124 x 60 um
+TIMER_SEGMENTS = 124       # 12 x 490 um and 4 x 390 um as 124 x 60 um
+TIMER_TAP = 98             # 12 x 490 um as 98 x 60 um
 TIMER_LENGTH = 60.0
 DELAY_SEGMENTS = 18        # 3 x 360 um as 18 x 60 um
 DELAY_LENGTH = 60.0
@@ -1459,7 +1471,7 @@ def draw_clavarn_bias(library):
     # jog and the easternmost drop, so that no jog crosses another net's drop.
     res_y = 6.5
     timer_x = 1.5
-    timer = res_high_po_series(cell, (timer_x, res_y), TIMER_LENGTH, TIMER_SEGMENTS)
+    timer = res_high_po_series(cell, (timer_x, res_y), TIMER_LENGTH, TIMER_SEGMENTS, tap=TIMER_TAP)
     delay_x = snap(timer.box[2] + 2.0)
     delay = res_high_po_series(cell, (delay_x, res_y), DELAY_LENGTH, DELAY_SEGMENTS)
     timer_cap = cap_mim_m3_1(cell, (timer_x - 1.0, res_y), 70, 70)
@@ -1570,9 +1582,9 @@ def draw_clavarn_bias(library):
         plate = cap["top"].box
         into = min(center(head)[0], plate[2] - 1.0)
         wire(cell, MET4, [(center(head)[0], stack_y), (into, stack_y), (into, plate[1] + 1.0)], 0.6)
-    ends = {"eni": timer["a"].center, "timer": (timer["b"].center[0], stack_y),
+    ends = {"eni": timer["a"].center, "tap": timer["tap"].center, "timer": (timer["b"].center[0], stack_y),
             "testi": delay["a"].center, "delayrc": (delay["b"].center[0], stack_y)}
-    for net in ("eni", "testi"):
+    for net in ("eni", "tap", "testi"):
         via_stack(cell, ends[net], MET1, MET2)
     join_y = res_y + 10.0
     timer_tab = center(timer_cap["bottom"].box)[0]
@@ -1596,7 +1608,7 @@ def draw_clavarn_bias(library):
     for name in BIAS_PINS:
         while any(abs(candidate - b) < PIN_WIDTH / 2 + TRACK_SPACING + TRACK / 2 for b in busy):
             candidate = snap(candidate + 0.5)
-        band.drop(name if name != "SETB" else "setb", candidate, PIN_HEIGHT - TRACK / 2)
+        band.drop(PIN_TRACKS.get(name, name), candidate, PIN_HEIGHT - TRACK / 2)
         south_pin(cell, pins, name, candidate)
         candidate = snap(candidate + BIAS_PIN_PITCH)
     x_at = direct["X"]
@@ -1614,17 +1626,18 @@ BLOCK_NETS = {
                    "VDD": "VDD", "VSS": "VSS"},
     "clavarn_a2": {"INP": "VS", "INM": "X", "AOUT": "AOUT", "X": "X", "VDR": "VDR", "NBIAS": "NBIAS",
                    "VDD": "VDD", "VSS": "VSS"},
-    "clavarn_fb_input": {"IN": "IN", "VREF": "VREF", "SETB": "SETB"},
+    "clavarn_fb_input": {"IN": "IN", "VREF": "VREF", "SETB_IN": "SETB_IN"},
     "clavarn_fb_array": {"INN": "INN", "OUT": "OUT", "VSS": "VSS"},
     "clavarn_bias": {name: name for name in
-                     "IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB VDD VSS".split()},
+                     "IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB_IN VDD VSS".split()},
 }
 NORTH_PORTS = ["VREF", "IBIAS", "EN", "TEST", "VDD", "VSS"]
-CHANNEL_NETS = ["VSS", "VDD", "OUT", "INN", "VREF", "SETB", "PBIAS", "VD", "VS", "NBIAS", "AOUT", "VDR", "X",
+CHANNEL_NETS = ["VSS", "VDD", "OUT", "INN", "VREF", "SETB_IN", "PBIAS", "VD", "VS", "NBIAS", "AOUT", "VDR", "X",
                 "IBIAS", "EN", "TEST"]
 ROUTE_WIDTH = 0.5                 # met2 drops and met3 channel tracks
 CHANNEL_PITCH = 1.2
 IN_ROUTE_Y = 6.0
+TOP_GAP = 7.0
 PORT_COLUMN = [6.0 + 2.0 * i for i in range(len(NORTH_PORTS))]
 
 
@@ -1690,11 +1703,13 @@ def draw_clavarn(library, blocks):
     channel_top = channel_bottom + len(CHANNEL_NETS) * CHANNEL_PITCH
 
     # TOP ROW
+    # A2 keeps TOP_GAP from the bias block, so that its VDD drop clears the INN riser of the
+    # gain network below it; with 5 um the two met2 drops overlapped in the channel.
     row_y = snap(channel_top + 1.0)
     x = PORT_COLUMN[-1] + 4.0
     for name in ("clavarn_bias", "clavarn_a2"):
         placed[name] = _place(top, blocks[name], x, row_y)
-        x = placed[name]["box"][2] + 5.0
+        x = placed[name]["box"][2] + TOP_GAP
     north = snap(max(p["box"][3] for p in placed.values()) + 2.0)
     east = snap(max(p["box"][2] for p in placed.values()) + 2.0)
 
