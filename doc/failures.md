@@ -177,3 +177,16 @@ These came from the dc_sweep bench (`signoff sim signoff/clavarn.toml dc_sweep -
 - X forced against VSS broke A2's own loop, and the well-to-source loop that was left has a gain far above one, so V_D latched at either rail and the current into X changed sign from one step to the next (at 1.15 V at ss_cold, and from 0.8 to 1.05 V at ff_hot). X is now forced against AOUT, across PR_a2 and S_a2, from -VDD to VDD, which keeps A2's loop closed.
 - A sweep in steps of 20 mV took 60 to 85 s a run. Steps of about 50 mV, chosen so that each half ends on its rail, give 31 to 63 s a run at the corners of CI, and one sample at fs, 1.98 V, 70 C took about 4 minutes. The currents 300 mV from the level are interpolated in log magnitude between points of one sign.
 - The .nodeset lines first named the extracted nets (xdut.xfb_ia). A run with --schematic then stopped with a .nodeset syntax error, because those nets exist only in the flat netlist. They now name the schematic's nets (xdut.xfb.ia), which signoff maps onto the extracted ones.
+
+## Staggered release
+
+These came from the window and reset benches (`signoff sim signoff/clavarn.toml window reset --corner tt,ss_cold,ff_hot`) and from the same benches at the crossings of `make outside`.
+
+- With S_in, S_set and S_a2 released together, a 50 mV step at the source behind the electrode followed by an EN pulse left OUT 434 mV above its level before the step at tt, since S_in held IN at VREF against the electrode's 1 MOhm while C1 was reset, and IN stepped back by about 46 mV when the window ended. S_in now opens from a second detector on a tap of the timer resistor, 98 of its 124 drawn segments from EN, so the tap crosses the window detector's threshold about 0.24 of the timer's time constant earlier. Both detectors are the same Schmitt trigger, so the gap follows the RC alone.
+- The first cut held the first phase to at least 30 us, from V_D's settling to 2 mV after EN rising (21.6 to 25.7 us at the three corners). The reset bench's row reset_vd_settle now times V_D at every corner, and the first-phase rows hold 36 us.
+- The reset bench's start-up cases failed their operating point at sf, 1.62 V, 0 C with low passives, at PR_in's inner node, when they ran after the step case in the same deck. They now run first, with IN started at VREF by .nodeset.
+- The new port of the bias block and the moved timer lines shifted the context of all three planted-fault patches, so they were regenerated from the same slips.
+
+## make typical
+
+In a fresh clone `make typical` stopped at the first bench, because the layout and the model had not been built, and once they were it stopped after the inject bench, because `signoff sim` exits non-zero wherever a row misses, pending rows included. It now builds both first, runs every bench of the configuration at tt, and prints one table with the pending reason of each missed row (clavarn/typical.py). It fails only where a bench leaves no table or a row unmeasured. Two locked rows, function_typical and function, print the same words, so the table takes such rows in the configuration's order.
