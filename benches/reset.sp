@@ -5,10 +5,10 @@ Clavarn baseline reset through the electrode, after a source step and at start-u
 * for 1 us at 4 ms. offset: the source falls by 50 mV over the first microsecond, so the
 * electrode's capacitor starts with 50 mV on it while S_in holds IN at VREF, and EN rises at
 * 5 us. level: the same start-up without the offset.
-.param en_high_at_start = 1
-.param en_pulse_low = 1
-.param start_offset = 0
-.param step = 0.05
+.param en_high_at_start = 0
+.param en_pulse_low = 0
+.param start_offset = 0.05
+.param step = 0
 
 * SUPPLY AND PINS
 Vdd vdd 0 {vdd}
@@ -28,6 +28,10 @@ Cel el in {cel}
 XDUT in out vref ibias en test vdd 0 clavarn
 Cload out 0 {cload}
 
+* IN starts its Newton iterations at VREF. Without it the operating point of the start-up
+* cases failed at sf, 1.62 V, 0 C with low passives, at PR_in's inner node.
+.nodeset v(in)={vref}
+
 * STEP CONTROL
 * Breakpoints every 50 ns for 160 us after each EN rising edge hold the step small while the
 * timer runs, because longer steps end both phases early. Elsewhere 1 us is enough.
@@ -38,14 +42,6 @@ Rstep_pulse step_pulse 0 1meg
 
 .control
 save v(vdd) v(vref) v(in) v(out) v(xdut.setb) v(xdut.setb_in) v(xdut.vd)
-tran 1u 5.4m 0 1u
-write reset_step.raw v(vdd) v(vref) v(in) v(out) v(xdut.setb) v(xdut.setb_in) v(xdut.vd)
-
-alterparam en_high_at_start = 0
-alterparam en_pulse_low = 0
-alterparam start_offset = 0.05
-alterparam step = 0
-reset
 tran 1u 1.4m 0 1u
 write reset_offset.raw v(vdd) v(vref) v(in) v(out) v(xdut.setb) v(xdut.setb_in) v(xdut.vd)
 
@@ -53,5 +49,12 @@ alterparam start_offset = 0
 reset
 tran 1u 1.4m 0 1u
 write reset_level.raw v(vdd) v(vref) v(in) v(out) v(xdut.setb) v(xdut.setb_in) v(xdut.vd)
+
+alterparam en_high_at_start = 1
+alterparam en_pulse_low = 1
+alterparam step = 0.05
+reset
+tran 1u 5.4m 0 1u
+write reset_step.raw v(vdd) v(vref) v(in) v(out) v(xdut.setb) v(xdut.setb_in) v(xdut.vd)
 .endc
 .end

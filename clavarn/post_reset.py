@@ -97,6 +97,7 @@ def measure(runs):
     results["vd_release_mv"] = (float(np.interp(release_in - VD_LEAD, level["time"], level["v(xdut.vd)"])) - later) * 1e3
     settle = settling_time(level["time"], level["v(xdut.vd)"], later, VD_BAND, START_EDGE, release_in - VD_LEAD)
     results["vd_settle_us"] = settle * 1e6
+    results["vd_margin_us"] = (release_in - START_EDGE - settle) * 1e6
     return results
 
 

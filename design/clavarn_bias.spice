@@ -80,9 +80,9 @@ XMWBP setb window VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4
 
 * RELEASE DETECTOR
 * A copy of the window detector on the tap, so hold falls where the tap crosses the same
-* threshold. The tap lies between EN and the timer, and it crosses first, by tau ln(124/98),
-* about 0.24 of the timer's time constant. The gap then follows the RC alone and no
-* threshold enters it, so S_in opens 13 to 25 us before S_set and S_a2 at every corner.
+* threshold. The tap lies between EN and the timer and crosses first, by tau ln(124/98),
+* about 0.24 of the timer's time constant. No threshold enters the gap, only the RC, and
+* S_in opens 12 to 25 us before S_set and S_a2 over the corners and crossings.
 XMHN1 hold tap hn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; equal to XMSN1
 XMHN2 hn tap VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; equal to XMSN2
 XMHN3 VDD hold hn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; equal to XMSN3

@@ -36,8 +36,10 @@ XMI3 IB IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=
 XMI4 VREF IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
 
 * S_IN
-* Closes in the settle window, so IN starts each window end at VREF behind a
-* source with no DC path. Its well is at VREF, so its junction on IN has no DC bias.
+* Closes in the settle window, so IN is released at VREF behind a source with no DC
+* path. It opens on SETB_IN, before S_set and S_a2, so that C1 is reset with IN at its
+* released level behind an electrode that holds an offset. Its well is at VREF, so its
+* junction on IN has no DC bias.
 XMSIN IN SETB_IN VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1176 as=0.1176 pd=1.4 ps=1.4 ; smallest lvt, under 1 fF on IN
 
 .ends clavarn_fb

@@ -71,6 +71,7 @@ def test_known_answers(tmp_path):
     assert printed["vd_release_mv"] == pytest.approx(1.0, abs=0.05)
     # 0.7 V falls to the 1 mV above the band's edge: 1 mV residual plus 2 mV band
     assert printed["vd_settle_us"] == pytest.approx(5.0 * np.log(0.7 / 1e-3), abs=0.1)
+    assert printed["vd_margin_us"] == pytest.approx(50.0 - 5.0 * np.log(0.7 / 1e-3), abs=0.1)
 
 
 def test_signs_follow_the_circuit(tmp_path):
@@ -96,6 +97,7 @@ def test_unsettled_vd_counts_to_the_release(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = posts.printed_figures(result)
     assert printed["vd_settle_us"] == pytest.approx(29.5, abs=0.1)
+    assert printed["vd_margin_us"] == pytest.approx(0.5, abs=0.1)
 
 
 def test_swapped_releases_fail(tmp_path):

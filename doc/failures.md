@@ -152,3 +152,14 @@ These came from the tester bench (`signoff sim signoff/clavarn.toml tester --cor
 
 - values.csv holds some rows twice under one corner, once from a measure and once from an echo at another precision. The generator keeps the first.
 - noise.raw held only the integrated totals. The noise bench now also writes the density, and the generator adds the computed pseudo-resistor share to it, as the noise row does, so the curve integrates to within 2 % of the row.
+
+## Staggered release
+
+These came from the reset bench (`signoff sim signoff/clavarn.toml reset`), the window bench and the drawn checks, while S_in was given its own, earlier release.
+
+- Behind the electrode (1 MOhm, 1 nF) an EN pulse left OUT off IN's level by 386 mV at tt, and a start-up with 50 mV on the electrode's capacitor left OUT - IN 373 mV away from a start-up without it (reset bench on the core before the change, extracted). S_in held IN at VREF while S_set reset C1, so IN's step back at the window's end reached OUT ten times. S_in now opens at a tap of the timer resistor, read by a copy of the window detector, and S_set and S_a2 open 12 to 25 us later. The same bench gives -3.8 to -0.9 mV and 0.2 to 0.7 mV at the three corners.
+- The release detector was first placed before the bias mirror in the bias block's row, which moved the block's pins, and A2, pushed east by the wider block, brought its VDD drop onto the gain network's INN riser in the channel. The detector now follows the mirror, so the bias pins keep their places, and A2 sits 7 um east of the bias block.
+- The reset bench first held its three cases as three amplifiers in one deck, and the operating point failed at ss_cold, where gmin stepping and source stepping both gave up. The cases now run one after another with alterparam.
+- With the release detector drawn, the operating point with EN low failed at sf, 1.62 V, 0 C with low passives, with Newton stuck at PR_in's inner node. The core before the change converged with the same deck. The extracted netlists differ only by the new devices, and taking those devices out of the new netlist did not restore convergence, so the ordering of the matrix decides, not the circuit. The reset bench starts IN at VREF with a .nodeset and converges at every corner. A deck with the tran bench's circuit fails the same way at that crossing, and the tran, capsource and tester benches, which also start with EN low, were not rerun there.
+- The step case reads OUT - IN before the step from the operating point with EN high. At ss_cold that point holds INN on gmin, and the reset row gave -5.15 mV there, against a reset that itself leaves OUT - IN within 0.5 mV of A1's offset. With IN started at VREF, the operating point lands 1.3 mV elsewhere (OUT - IN 3.4 mV instead of 4.7 mV) and the row gives -3.8 mV. Both are solutions that Newton accepted at nodes near gmin, so the figure at ss_cold carries about 1.4 mV of that uncertainty.
+- The first phase's floor was first set at 30 us from V_D's settling at the three corners (21.8 to 25.7 us). At the crossings V_D takes up to 35.2 us (ff, 1.98 V, 70 C with high passives), where the timer's high passives also stretch the first phase to 73 us. The floor is 36 us, and a row holds the first phase at least 10 us longer than V_D's settling at each corner (18.4 us at least).
