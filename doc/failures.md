@@ -180,12 +180,14 @@ These came from the dc_sweep bench (`signoff sim signoff/clavarn.toml dc_sweep -
 
 ## Staggered release
 
-These came from the window and reset benches (`signoff sim signoff/clavarn.toml window reset --corner tt,ss_cold,ff_hot`) and from the same benches at the crossings of `make outside`.
+These came from the reset bench (`signoff sim signoff/clavarn.toml reset`), the window bench and the drawn checks, while S_in was given its own, earlier release.
 
-- With S_in, S_set and S_a2 released together, a 50 mV step at the source behind the electrode followed by an EN pulse left OUT 434 mV above its level before the step at tt, since S_in held IN at VREF against the electrode's 1 MOhm while C1 was reset, and IN stepped back by about 46 mV when the window ended. S_in now opens from a second detector on a tap of the timer resistor, 98 of its 124 drawn segments from EN, so the tap crosses the window detector's threshold about 0.24 of the timer's time constant earlier. Both detectors are the same Schmitt trigger, so the gap follows the RC alone.
-- The first cut held the first phase to at least 30 us, from V_D's settling to 2 mV after EN rising (21.6 to 25.7 us at the three corners). The reset bench's row reset_vd_settle now times V_D at every corner, and the first-phase rows hold 36 us.
-- The reset bench's start-up cases failed their operating point at sf, 1.62 V, 0 C with low passives, at PR_in's inner node, when they ran after the step case in the same deck. They now run first, with IN started at VREF by .nodeset.
-- The new port of the bias block and the moved timer lines shifted the context of all three planted-fault patches, so they were regenerated from the same slips.
+- Behind the electrode (1 MOhm, 1 nF) an EN pulse left OUT off IN's level by 386 mV at tt, and a start-up with 50 mV on the electrode's capacitor left OUT - IN 373 mV away from a start-up without it (reset bench on the core before the change, extracted). S_in held IN at VREF while S_set reset C1, so IN's step back at the window's end reached OUT ten times. S_in now opens at a tap of the timer resistor, read by a copy of the window detector, and S_set and S_a2 open 12 to 25 us later. The same bench gives -3.8 to -0.9 mV and 0.2 to 0.7 mV at the three corners.
+- The release detector was first placed before the bias mirror in the bias block's row, which moved the block's pins, and A2, pushed east by the wider block, brought its VDD drop onto the gain network's INN riser in the channel. The detector now follows the mirror, so the bias pins keep their places, and A2 sits 7 um east of the bias block.
+- The reset bench first held its three cases as three amplifiers in one deck, and the operating point failed at ss_cold, where gmin stepping and source stepping both gave up. The cases now run one after another with alterparam.
+- With the release detector drawn, the operating point with EN low failed at sf, 1.62 V, 0 C with low passives, with Newton stuck at PR_in's inner node. The core before the change converged with the same deck. The extracted netlists differ only by the new devices, and taking those devices out of the new netlist did not restore convergence, so the ordering of the matrix decides, not the circuit. The reset bench starts IN at VREF with a .nodeset and converges at every corner. A deck with the tran bench's circuit fails the same way at that crossing, and the tran, capsource and tester benches, which also start with EN low, were not rerun there.
+- The step case reads OUT - IN before the step from the operating point with EN high. At ss_cold that point holds INN on gmin, and the reset row gave -5.15 mV there, against a reset that itself leaves OUT - IN within 0.5 mV of A1's offset. With IN started at VREF, the operating point lands 1.3 mV elsewhere (OUT - IN 3.4 mV instead of 4.7 mV) and the row gives -3.8 mV. Both are solutions that Newton accepted at nodes near gmin, so the figure at ss_cold carries about 1.4 mV of that uncertainty.
+- The first phase's floor was first set at 30 us from V_D's settling at the three corners (21.8 to 25.7 us). At the crossings V_D takes up to 35.2 us (ff, 1.98 V, 70 C with high passives), where the timer's high passives also stretch the first phase to 73 us. The floor is 36 us, and a row holds the first phase at least 10 us longer than V_D's settling at each corner (18.4 us at least).
 
 ## make typical
 
