@@ -123,3 +123,63 @@ The landed first transistor cut was read and rerun with IN behind a 1 pF series 
      - The transient rows start from the settle window's state, never from the state that leakage leaves, and the leakage rule was stated at ff_hot, where the pseudo-resistors conduct most.
      - The transient rows also run from the operating point with EN high from the start, and a fixed current of either sign goes into IN, INN and X at every corner.
      - Rows thd_on, function_on, enable_offset_on and well_margin_on (tran_on bench, extracted core): -91.6 dBc at worst, 19.96 to 19.97 dB, OUT drift -0.05 mV at worst, V_D - VS 0.7 mV at worst. The injection rows are as in CR2.
+
+Review of the drawn core
+------------------------
+
+The drawn core was rerun with cases that its benches did not make (LR1 to LR7), and the revised plan was read against the specification (AR1, AD1). Results are from ``signoff run signoff/clavarn.toml`` at commit 6b27553, at tt, ss_cold and ff_hot on the extracted core, unless the row names another run. The crossings of ``make outside`` have not been rerun since the staggered release, and signoff/pending says what was run there instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and today's result
+   * - LR1
+     - high
+     - Behind the electrode (1 MOhm, 1 nF) S_in held IN at VREF while C1 was reset, so a 50 mV step and an EN pulse left OUT 434 mV off IN's level at tt, and every EN or TEST edge misplaced OUT when the electrode held an offset.
+     - Staggered release. A copy of the window detector on a tap of the timer resistor (98 of 124 segments from EN) drives SETB_IN, so S_in opens first and S_set and S_a2 open at the window's end. The gap follows the RC alone.
+     - Rows reset_follow and reset_offset (reset bench): OUT follows IN's move within -3.78 to -0.91 mV after the step and EN pulse, and start-up with 50 mV on the electrode leaves OUT - IN within 0.24 to 0.71 mV of start-up without it (the core before the change gave 386 and -373 mV at tt). Rows window_first_* and window_gap_* (window bench, schematic): first phase 41.1 to 66.4 us against a floor of 36 us, gap 13.8 to 21.0 us against 10 to 30 us, every window still within 50 to 100 us. Row reset_vd_settle: V_D settles to 2 mV within 21.8 to 25.7 us. Every capsource, tester, window, tran, tran_on and kick row met; S_in's injection behind 1 pF is now 0.42 to 0.63 mV after EN rising.
+   * - LR2
+     - high
+     - In mismatch sample 16 at fs, 1.98 V, 70 C the zin bench's operating point put IN at 0 V (0.059 GOhm). It was no DC state: Newton accepted a point that is no solution.
+     - The dc_sweep bench forces IN, INN and X in turn across the supply and counts the sign changes of the returned current. The benches that start from the operating point set .nodeset on IN, INN and the inner nets of PR_in and PR_fb, and the DC rows are read in every mismatch sample.
+     - Rows dc_state_in, dc_state_inn and dc_state_x: one crossing at every corner. Rows dc_in_mismatch, dc_inn_mismatch and dc_x_mismatch: within 0.93 mV in the 30 samples at tt. The mismatch rows of dc_sweep miss one sample (sample 9 fails its INN sweep's first point) and are pending. At fs, 1.98 V, 70 C with high passives (signoff sim of the crossings, outside CI) dc_sweep returns 38 to 47 pA into IN 300 mV below VREF in all 30 samples, and the steered zin bench gives 2.84 to 3.28 GOhm, sample 16 3.03 GOhm. Row dc_x misses at ss_cold (-5.12 mV), where X is unresolved at gmin, and is pending.
+   * - LR3
+     - medium
+     - The six stress rows' out_of_reach entries were sentences, and signoff printed "error" for them.
+     - Three record files a row under signoff/records, each with the circuit, the run and the figure, all three attempts rerun.
+     - ``signoff run`` reports the six rows as unmet and recorded as out of reach, with no error.
+   * - LR4
+     - medium
+     - The stress rows inject the 70 C leakage at every corner, 4,800 times what exists at 0 C.
+     - New rows inject at the corner's own temperature (inject_own bench, the current computed in the deck from ``temper`` by the same law as python3 -m clavarn.leakage).
+     - Rows own_in_*: ten times Is into IN moves IN by 2.6 to 14.7 mV, |Zin| 4.99 GOhm or more, every row met. Rows own_inn_* and own_x_*: |Zin|, net capacitance, gain and V_D - VS met; own_inn_dc and own_x_dc miss (-631.8 and -293.3 mV at ff_hot, -236.7 and -103.9 mV at tt) and are pending with three recorded attempts.
+   * - LR5
+     - low
+     - The high-pass corner spans 0.04 mHz to 0.13 Hz and no row or datasheet entry gave it or a way to restore the baseline.
+     - The datasheet gives the corner and the recovery from the model's settling run, and the EN pulse is now a working reset (LR1).
+     - ``make datasheet`` has a baseline table from build/model/settling_summary.csv. The datasheet in doc/ has not been regenerated from a run of this commit.
+   * - LR6
+     - low
+     - No supply-rejection figure.
+     - psrr bench, reported rows and a datasheet curve.
+     - Stretch rows psrr_100, psrr_1k and psrr_10k: -59.4 to -58.3 dB at the three corners (OUT moves by about -39 dB of a VDD tone).
+   * - LR7
+     - medium
+     - ``make typical`` stopped in a fresh clone.
+     - It builds the layout and the model, runs every bench at tt and prints one table with each missed row's pending reason (clavarn/typical.py).
+     - ``make typical`` in a fresh clone printed 75 rows at tt, 3 missed, all pending (before the new benches); it fails only where a bench leaves no table or an unmeasured row.
+   * - AR1
+     - medium
+     - Ten times Is into INN or X cannot stay within 50 mV, because their largest junctions sit at zero bias across their pseudo-resistors.
+     - Ten times Is into IN only, once Is into INN and X.
+     - As LR4. Once Is drawn out of INN or X still moves it by more than 50 mV at tt and ff_hot, against the review's estimate of +12 and -18 mV at tt, which matches the ss_cold figures (+12.6 and -15.2 mV).
+   * - AD1
+     - decision
+     - One V_D driver following the mean VS of four channels bootstraps each channel's input by only a quarter, about 0.34 GOhm.
+     - Each channel keeps its own A2, R_bw and C_BW; the array shares the bias, buffers, timer and V_D mode gates.
+     - The array is not built yet and stands in signoff/pending as array4.
