@@ -747,6 +747,29 @@ def corner_table(corners):
     return lines
 
 
+def value_span(values, row):
+    """Least and greatest value of a row at the datasheet's corners, without its conditions."""
+    found = [value.value for value in values if value.row == row and not value.condition]
+    if not found:
+        raise DatasheetError(f"row {row} has no value in the run")
+    return min(found), max(found)
+
+
+def reset_text(values):
+    first = value_span(values, "window_first_en")
+    gap = value_span(values, "window_gap_en")
+    follow = value_span(values, "reset_follow")
+    offset = value_span(values, "reset_offset")
+    return ("To restore the baseline, take EN low for at least 1 us with the source at its DC level. "
+            f"S_in releases IN {number(first[0])} to {number(first[1])} us after EN rises, and S_set and S_a2 "
+            f"release C1 and A2 {number(gap[0])} to {number(gap[1])} us later (window bench, bias block on the "
+            "schematic), so C1 is reset with IN at the level that the electrode leaves it. Read OUT from 1 ms "
+            "after EN rises. After a 50 mV step behind the electrode and such a pulse, OUT's move less IN's is "
+            f"{number(follow[0])} to {number(follow[1])} mV, and a start-up with 50 mV on the electrode's "
+            f"capacitor leaves OUT - IN within {number(offset[0])} to {number(offset[1])} mV of a start-up "
+            "without it (reset bench, extracted layout).")
+
+
 def document(context):
     run, commit, verdict = context["run"], context["commit"], context["verdict"]
     locked = [entry for entry in context["characteristics"] if entry.row.locked]
@@ -798,7 +821,7 @@ def document(context):
         lines.append(f"| {corner} | {number(row['noise_uvrms'])} | {number(row['max_amplitude_mvpp'])} | "
                      f"{number(row['dynamic_range_db'])} |")
 
-    lines += ["", "## Baseline", "",
+    lines += ["", "## Baseline and reset", "",
               "The gain network's high-pass corner is one PR_fb element on C1, so it moves by decades with "
               "temperature and process. After a step at the source OUT returns to VREF first with that corner and "
               "then as PR_in returns IN behind the electrode's capacitor. From the Verilog-A model's settling run, "
@@ -808,6 +831,7 @@ def document(context):
         pole, recovery = context["baseline"][corner]
         lines.append(f"| {corner} | {number(pole * 1e3)} | "
                      f"{'not within the run' if recovery is None else number(recovery)} |")
+    lines += ["", context["reset"]]
 
     lines += ["", "## Curves", "",
               f"The gain, impedance and noise curves come from the raw files of the same run of `{RUN_COMMAND}` "
@@ -866,7 +890,8 @@ def build(run, model, out, root=ROOT):
         raise DatasheetError(f"{out / 'layout.png'} is missing; run `make layout-plot`")
     context = {"run": run.as_posix(), "model": model.as_posix(), "commit": commit[:12],
                "verdict": report["verdict"], "corners": corners, "characteristics": table, "status": status,
-               "pending": pending, "summary": summary, "baseline": baseline, "diagram": block_diagram(readme),
+               "pending": pending, "summary": summary, "baseline": baseline, "reset": reset_text(values),
+               "diagram": block_diagram(readme),
                "ports": port_table(readme)}
     text = document(context)
 

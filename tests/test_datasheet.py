@@ -204,3 +204,17 @@ def test_settling_summary_refuses_incomplete_records(tmp_path, lines, mentioning
     path.write_text("\n".join(["corner,low_pole_hz,recovery_s", *lines]) + "\n")
     with pytest.raises(DatasheetError, match=mentioning):
         settling_summary(path)
+
+
+def test_reset_text_names_both_phases_and_fails_without_its_rows():
+    from clavarn.datasheet import Value, reset_text
+    values = [Value(row, corner, "", number_, "us", "layout") for row, corner, number_ in (
+        ("window_first_en", "tt", 51.9), ("window_first_en", "ff_hot", 41.1), ("window_gap_en", "tt", 17.3),
+        ("window_gap_en", "ss_cold", 21.0), ("reset_follow", "tt", -0.9), ("reset_follow", "ss_cold", -3.8),
+        ("reset_offset", "tt", 0.4))]
+    text = reset_text(values)
+    assert "41.1 to 51.9 us after EN rises" in text
+    assert "17.3 to 21 us later" in text
+    assert "-3.8 to -0.9 mV" in text
+    with pytest.raises(DatasheetError, match="reset_offset"):
+        reset_text(values[:-1])
