@@ -20,7 +20,8 @@ $(VENV)/.installed: pyproject.toml
 
 # BENCHES AT TYPICAL
 # signoff sim exits non-zero where a row misses, and a pending row may miss, so each bench's
-# table decides instead: typical fails only where a bench left no table or a row unmeasured.
+# table decides instead: typical fails only where a bench left no table, or an unmeasured row
+# that is not pending.
 typical: $(VENV)/.installed layout model
 	@mkdir -p build
 	@for bench in $(BENCHES); do \

@@ -9,11 +9,11 @@ CONFIGURATION = "signoff/clavarn.toml"
 PENDING = "signoff/pending"
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 COLUMNS = 8
-WORDS = ("met", "missed", "measured")
+WORDS = ("met", "missed", "measured", "not")
 
 
 class TypicalError(Exception):
-    """A bench gave no table, or a row of it was not measured."""
+    """A bench gave no table, or a row of it that is not pending was not measured."""
 
 
 def split_line(line):
@@ -52,7 +52,7 @@ def read_table(path):
         if len(cells) != COLUMNS:
             raise TypicalError(f"{path} line {number}: {len(cells)} cells, expected {COLUMNS}")
         status = cells[-1]
-        if status.split()[0] not in WORDS:
+        if status.split()[0] not in WORDS or (status.startswith("not") and not status.startswith("not measured")):
             raise TypicalError(f"{path} line {number}: {cells[0]} is {status}")
         rows.append(cells)
     return rows
@@ -85,7 +85,11 @@ def merged(tables, rows, pending):
                 raise TypicalError(f"{bench}: no row of {CONFIGURATION} prints {cells[0]!r}")
             name = names[cells[0]].pop(0)
             reason = ""
-            if cells[-1] == "missed" or cells[-1].startswith("missed on"):
+            if cells[-1].startswith("not measured"):
+                if not pending_reason(pending, name):
+                    raise TypicalError(f"{bench}: row {name} was not measured, and it is not pending")
+                reason = pending_reason(pending, name).replace("|", r"\|")
+            elif cells[-1] == "missed" or cells[-1].startswith("missed on"):
                 missed.append(name)
                 reason = pending_reason(pending, name).replace("|", r"\|")
             lines.append("| " + " | ".join([f"{name}: {cells[0]}", *cells[1:], reason]) + " |")

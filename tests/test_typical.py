@@ -47,14 +47,20 @@ def test_main_prints_table_and_counts_unlisted_misses(tmp_path, capsys, monkeypa
     assert "not pending: inj_in_dc" in out
 
 
-@pytest.mark.parametrize("lines, mentioning", [
-    (["| DC of X | at least -5, at most 5 |  | mV |  |  |  | not measured |"], "not measured"),
-    (["| DC of X | at least -5 | -7.1 | mV | tt | missed |"], "6 cells"),
-])
-def test_unmeasured_or_garbled_rows_fail(tmp_path, lines, mentioning):
-    path = write_bench(tmp_path, "zin", table(*lines))
-    with pytest.raises(TypicalError, match=mentioning):
+def test_garbled_row_fails(tmp_path):
+    path = write_bench(tmp_path, "zin", table("| DC of X | at least -5 | -7.1 | mV | tt | missed |"))
+    with pytest.raises(TypicalError, match="6 cells"):
         read_table(path)
+
+
+def test_unmeasured_row_fails_unless_pending(tmp_path):
+    path = write_bench(tmp_path, "inject", table(
+        "| DC of IN with 34 fA | at least -5, at most 5 |  | mV |  |  |  | not measured |"))
+    lines, missed = merged([("inject", read_table(path))], ROWS, PENDING)
+    assert lines[2].endswith("| not measured | 52 mV at tt; three attempts recorded |")
+    assert missed == []
+    with pytest.raises(TypicalError, match="inj_in_dc was not measured"):
+        merged([("inject", read_table(path))], ROWS, {})
 
 
 def test_missing_table_fails(tmp_path, capsys, monkeypatch):

@@ -191,4 +191,4 @@ These came from the reset bench (`signoff sim signoff/clavarn.toml reset`), the 
 
 ## make typical
 
-In a fresh clone `make typical` stopped at the first bench, because the layout and the model had not been built, and once they were it stopped after the inject bench, because `signoff sim` exits non-zero wherever a row misses, pending rows included. It now builds both first, runs every bench of the configuration at tt, and prints one table with the pending reason of each missed row (clavarn/typical.py). It fails only where a bench leaves no table or a row unmeasured. Two locked rows, function_typical and function, print the same words, so the table takes such rows in the configuration's order.
+In a fresh clone `make typical` stopped at the first bench, because the layout and the model had not been built, and once they were it stopped after the inject bench, because `signoff sim` exits non-zero wherever a row misses, pending rows included. It now builds both first, runs every bench of the configuration at tt, and prints one table with the pending reason of each missed row (clavarn/typical.py). It fails only where a bench leaves no table, or a row unmeasured that signoff/pending does not list (the DC sweep's mismatch rows, whose sample 9 fails its operating point, are listed). Two locked rows, function_typical and function, print the same words, so the table takes such rows in the configuration's order.
