@@ -18,7 +18,7 @@ Cel el in {cel}
 XA1 in inn out vd vs pbias vdd 0 clavarn_a1
 XA2 vs inm aout x vdr nbias vdd 0 clavarn_a2
 XFB in inn out vref setb_in 0 clavarn_fb
-XBIAS ibias en test vref inn out x aout vdr vd pbias nbias setb setb_in vdd 0 clavarn_bias
+XBIAS ibias en test vref inn out x aout vdr vd vs pbias nbias setb setb_in vdd 0 clavarn_bias
 
 * LOOP BREAK
 * The divider node X, its route and the bias block's switch are on the driver side.

@@ -28,8 +28,7 @@ Cel el in {cel}
 XDUT in out vref ibias en test vdd 0 clavarn
 Cload out 0 {cload}
 
-* IN starts its Newton iterations at VREF. Without it the operating point of the start-up
-* cases failed at sf, 1.62 V, 0 C with low passives, at PR_in's inner node.
+* IN starts its Newton iterations at VREF, as in the benches that start with EN high.
 .nodeset v(in)={vref}
 
 * STEP CONTROL

@@ -27,8 +27,9 @@ Raout aout a2_model 1meg
 Vdr vdr_model 0 1.2
 Rbw vdr_model vdr 640k
 Cvd vd 0 2p
+Rvs vs a2_model 1meg ; pair's common source
 
-Xbias ibias en test vref inn out x aout vdr vd pbias nbias setb setb_in vdd 0 clavarn_bias
+Xbias ibias en test vref inn out x aout vdr vd vs pbias nbias setb setb_in vdd 0 clavarn_bias
 
 .control
 save v(xbias.window) v(xbias.hold) v(vdd) v(vd) v(ibias)

@@ -6,7 +6,7 @@
 XA1 IN INN OUT VD VS PBIAS VDD VSS clavarn_a1
 XA2 VS X AOUT X VDR NBIAS VDD VSS clavarn_a2
 XFB IN INN OUT VREF SETB_IN VSS clavarn_fb
-XBIAS IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB SETB_IN VDD VSS clavarn_bias
+XBIAS IBIAS EN TEST VREF INN OUT X AOUT VDR VD VS PBIAS NBIAS SETB SETB_IN VDD VSS clavarn_bias
 
 .ends clavarn
 

@@ -1,5 +1,5 @@
 * clavarn bias and switches
-.subckt clavarn_bias IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB SETB_IN VDD VSS
+.subckt clavarn_bias IBIAS EN TEST VREF INN OUT X AOUT VDR VD VS PBIAS NBIAS SETB SETB_IN VDD VSS
 
 * INPUT BUFFERS
 * Logic devices are 0.5 um long because minimum-length ones leak about 0.3 uA in total at ff_hot.
@@ -22,6 +22,7 @@ XMIOFF IBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.
 XMNMIR PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; NMOS 1 uA unit
 XMPDIO PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.24 as=1.12 pd=17.12 ps=8.56 ; PMOS 1 uA unit
 XMPOFF PBIAS eni VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; only holds a gate line
+XMVSOFF VS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; holds VS, which the off pair and tail leave at a few fS
 
 * TEST EDGE DETECTOR
 XRDLY1 testi delay1 VSS sky130_fd_pr__res_high_po w=0.35 l=360 ; three segments of 335 kOhm

@@ -1414,7 +1414,8 @@ BIAS_GROUPS = [
     ([("XMVGN", NFET, 1, 0.5, 1, "eni", "vdgate", "vgn")], [("XMVGP", PFET, 2, 0.5, 1, "eni", "vdgate", "VDD")]),
     ([("XMVGN2", NFET, 1, 0.5, 1, "testb", "vgn", "VSS")], [("XMVGP2", PFET, 2, 0.5, 1, "testb", "vdgate", "VDD")]),
     ([("XMSOUT", NFET, 1, 0.5, 1, "enb", "OUT", "VREF")], [("XMSVD", PFET_LVT, 4, 1, 1, "vdgate", "VD", "VDR")]),
-    ([("XMIOFF", NFET, 1, 0.5, 1, "enb", "IBIAS", "VSS")], [("XMPOFF", PFET, 1, 0.5, 1, "eni", "PBIAS", "VDD")]),
+    ([("XMIOFF", NFET, 1, 0.5, 1, "enb", "IBIAS", "VSS"), ("XMVSOFF", NFET, 1, 0.5, 1, "enb", "VS", "VSS")],
+     [("XMPOFF", PFET, 1, 0.5, 1, "eni", "PBIAS", "VDD")]),
     ([("XMNOFF", NFET, 1, 0.5, 1, "enb", "NBIAS", "VSS"), ("XMPASS", NFET, 1, 0.5, 1, "eni", "IBIAS", "NBIAS")],
      [("XMPDIO", PFET, 8, 4, 2, "PBIAS", "PBIAS", "VDD")]),
     ([("XMNDIO", NFET, 4, 20, 1, "NBIAS", "NBIAS", "VSS")], []),
@@ -1432,10 +1433,10 @@ BIAS_OWN_WELL_GAP = 1.0
 
 # Band tracks from the nfet side up; every pair of drops that share a column keeps the nfet's track lower
 BIAS_TRACKS = ["xn2", "xn1", "pulse", "xp1", "sn", "sp", "hn", "hp", "vgn", "enb", "eni", "vdgate", "testb",
-               "timer", "tap", "OUT", "VD", "VREF", "VDR", "IBIAS", "NBIAS", "PBIAS", "VDD", "VSS", "EN", "TEST",
+               "timer", "tap", "OUT", "VD", "VS", "VREF", "VDR", "IBIAS", "NBIAS", "PBIAS", "VDD", "VSS", "EN", "TEST",
                "testi", "delayrc", "delayb", "delayed", "window", "hold", "setb", "setb_in", "INN", "AOUT"]
 # SETB stays inside the block, where S_set and S_a2 sit; SETB_IN leaves it for S_in.
-BIAS_PINS = ["VDD", "VSS", "IBIAS", "EN", "TEST", "VREF", "PBIAS", "NBIAS", "SETB_IN", "VD", "VDR",
+BIAS_PINS = ["VDD", "VSS", "IBIAS", "EN", "TEST", "VREF", "PBIAS", "NBIAS", "SETB_IN", "VD", "VS", "VDR",
              "INN", "OUT", "AOUT"]
 PIN_TRACKS = {"SETB_IN": "setb_in"}
 BIAS_PIN_PITCH = 2.5
@@ -1629,7 +1630,7 @@ BLOCK_NETS = {
     "clavarn_fb_input": {"IN": "IN", "VREF": "VREF", "SETB_IN": "SETB_IN"},
     "clavarn_fb_array": {"INN": "INN", "OUT": "OUT", "VSS": "VSS"},
     "clavarn_bias": {name: name for name in
-                     "IBIAS EN TEST VREF INN OUT X AOUT VDR VD PBIAS NBIAS SETB_IN VDD VSS".split()},
+                     "IBIAS EN TEST VREF INN OUT X AOUT VDR VD VS PBIAS NBIAS SETB_IN VDD VSS".split()},
 }
 NORTH_PORTS = ["VREF", "IBIAS", "EN", "TEST", "VDD", "VSS"]
 CHANNEL_NETS = ["VSS", "VDD", "OUT", "INN", "VREF", "SETB_IN", "PBIAS", "VD", "VS", "NBIAS", "AOUT", "VDR", "X",

@@ -185,10 +185,14 @@ These came from the reset bench (`signoff sim signoff/clavarn.toml reset`), the 
 - Behind the electrode (1 MOhm, 1 nF) an EN pulse left OUT off IN's level by 386 mV at tt, and a start-up with 50 mV on the electrode's capacitor left OUT - IN 373 mV away from a start-up without it (reset bench on the core before the change, extracted). S_in held IN at VREF while S_set reset C1, so IN's step back at the window's end reached OUT ten times. S_in now opens at a tap of the timer resistor, read by a copy of the window detector, and S_set and S_a2 open 12 to 25 us later. The same bench gives -3.8 to -0.9 mV and 0.2 to 0.7 mV at the three corners.
 - The release detector was first placed before the bias mirror in the bias block's row, which moved the block's pins, and A2, pushed east by the wider block, brought its VDD drop onto the gain network's INN riser in the channel. The detector now follows the mirror, so the bias pins keep their places, and A2 sits 7 um east of the bias block.
 - The reset bench first held its three cases as three amplifiers in one deck, and the operating point failed at ss_cold, where gmin stepping and source stepping both gave up. The cases now run one after another with alterparam.
-- With the release detector drawn, the operating point with EN low failed at sf, 1.62 V, 0 C with low passives, with Newton stuck at PR_in's inner node. The core before the change converged with the same deck. The extracted netlists differ only by the new devices, and taking those devices out of the new netlist did not restore convergence, so the ordering of the matrix decides, not the circuit. The reset bench starts IN at VREF with a .nodeset and converges at every corner. A deck with the tran bench's circuit fails the same way at that crossing, and the tran, capsource and tester benches, which also start with EN low, were not rerun there.
+- With the release detector drawn, the operating point with EN low failed at sf, 1.62 V, 0 C with low passives. We first blamed PR_in's inner node and the ordering of the matrix, and steered IN with a .nodeset, which did not help. The node that stalls Newton is VS. With EN low A1's tail is off, and VS is held only by the few fS that the off pair and tail leak, so its level is set by gmin and a nodeset on VS converged or failed depending on its value. From the transient op that ngspice then fell back to, V_D - VS dipped to -0.35 V 2.7 us after EN rose. Started from a converged point the same crossing gives -0.092 V, so that dip was an artefact of the start. VS is now pulled to VSS while EN is low by a small NMOS (XMVSOFF, W/L = 1/0.5, gate on the inverted EN), as IBIAS already is. The tran, capsource, tester, idd, enable_dc, test_toggle and reset benches then converge with the fallback off at tt, ss_cold, ff_hot and that crossing (`signoff sim benches/crossings.toml tran tester idd enable_dc test_toggle capsource reset --corner tt,ss_cold,ff_hot,sf_cold_low_rc`, extracted core), with V_D - VS at -0.044 V at worst in the tran bench.
 - The step case reads OUT - IN before the step from the operating point with EN high. At ss_cold that point holds INN on gmin, and the reset row gave -5.15 mV there, against a reset that itself leaves OUT - IN within 0.5 mV of A1's offset. With IN started at VREF, the operating point lands 1.3 mV elsewhere (OUT - IN 3.4 mV instead of 4.7 mV) and the row gives -3.8 mV. Both are solutions that Newton accepted at nodes near gmin, so the figure at ss_cold carries about 1.4 mV of that uncertainty.
 - The first phase's floor was first set at 30 us from V_D's settling at the three corners (21.8 to 25.7 us). At the crossings V_D takes up to 35.2 us (ff, 1.98 V, 70 C with high passives), where the timer's high passives also stretch the first phase to 73 us. The floor is 36 us, and a row holds the first phase at least 10 us longer than V_D's settling at each corner (18.4 us at least).
 
 ## make typical
 
 In a fresh clone `make typical` stopped at the first bench, because the layout and the model had not been built, and once they were it stopped after the inject bench, because `signoff sim` exits non-zero wherever a row misses, pending rows included. It now builds both first, runs every bench of the configuration at tt, and prints one table with the pending reason of each missed row (clavarn/typical.py). It fails only where a bench leaves no table, or a row unmeasured that signoff/pending does not list (the DC sweep's mismatch rows, whose sample 9 fails its operating point, are listed). Two locked rows, function_typical and function, print the same words, so the table takes such rows in the configuration's order.
+
+## DC rows at nodes below gmin
+
+- dc_x read -5.12 mV at ss_cold, where X sees 0.26 fS through PR_a2 against gmin of 1e-15 S, so the operating point gave gmin's equilibrium. The enable_dc bench now reads IN, INN and X 1 ms after the settle window of a transient from EN rising, as a part does after power-up. The operating-point rows of IN, INN and X run only at tt and ff_hot, where the pr bench gives each node's own conductance (the PR stacks and the off switch) at ten times gmin or more, and the transient rows run at the three corners and in the 30 samples at tt.
