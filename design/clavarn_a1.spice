@@ -17,17 +17,26 @@ XMP2 N2 INM VS VD sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=14 as=21 pd=104.48 ps
 * Each mirror device is two L = 20 um devices in series, since the kit bins end
 * at L = 20 um and the mirror's flicker share falls as 1/L^2. The lvt devices
 * and W = 40 um hold the mirror near 0.54 V, so the pair keeps 0.3 V of drain
-* headroom at fs, 1.98 V, 70 C, where VS falls to 0.85 V.
-XMN3A N2 N2 N3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=5.6 as=11.2 pd=40.56 ps=81.12 ; composite L = 40
-XMN3B N3 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=5.6 as=11.2 pd=40.56 ps=81.12
-XMN4A N1 N2 N4 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=5.6 as=11.2 pd=40.56 ps=81.12
-XMN4B N4 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=5.6 as=11.2 pd=40.56 ps=81.12
+* headroom at fs, 1.98 V, 70 C, where VS falls to 0.85 V. Each device is drawn as
+* two fingers of W = 20 um and is written here finger by finger, so that the
+* schematic takes the model of the drawn finger.
+XMN3A1 N2 N2 N3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=2.8 as=5.6 pd=20.28 ps=40.56 ; MN3A, composite L = 40
+XMN3A2 N2 N2 N3 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=2.8 as=5.6 pd=20.28 ps=40.56
+XMN3B1 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=2.8 as=5.6 pd=20.28 ps=40.56 ; MN3B
+XMN3B2 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=2.8 as=5.6 pd=20.28 ps=40.56
+XMN4A1 N1 N2 N4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=2.8 as=5.6 pd=20.28 ps=40.56 ; MN4A
+XMN4A2 N1 N2 N4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=2.8 as=5.6 pd=20.28 ps=40.56
+XMN4B1 N4 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=2.8 as=5.6 pd=20.28 ps=40.56 ; MN4B
+XMN4B2 N4 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=2.8 as=5.6 pd=20.28 ps=40.56
 
 * SECOND STAGE
 * 8 uA puts the second pole near 3 MHz, so that A1 is also stable as a follower
 * while the settle window shorts INN to OUT.
-XMN5 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=2.24 as=3.36 pd=16.56 ps=24.84 ; 4 uA each at the mirror's VGS, 1/gm5 of the pair about 9 kOhm
-XMN6 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=2.24 as=3.36 pd=16.56 ps=24.84
+* MN5 and MN6 are drawn as one device of four fingers of W = 8 um, written here finger by finger.
+XMN5A OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=1.12 as=1.68 pd=8.28 ps=12.42 ; 2 uA a finger at the mirror's VGS, 1/gm5 of the pair about 9 kOhm
+XMN5B OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=1.12 as=1.68 pd=8.28 ps=12.42
+XMN6A OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=1.12 as=1.68 pd=8.28 ps=12.42
+XMN6B OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=1.12 as=1.68 pd=8.28 ps=12.42
 XML1 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=1.12 as=1.4 pd=8.28 ps=10.35 ; 8 PMOS units, 8 uA
 XML2 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=1.12 as=1.4 pd=8.28 ps=10.35
 XML3 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=1.12 as=1.4 pd=8.28 ps=10.35

@@ -17,8 +17,11 @@ XMN2 AOUT INM TL TL sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.6 as=5.6 pd=41.12 ps=
 * MIRROR
 * lvt and a wide device keep the diode high enough that the pair holds 0.2 V of
 * drain headroom at sf, 1.62 V, 0 C. L = 8 um keeps A2's gain, which sets k.
-XMP3 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=8.96 as=8.96 pd=65.12 ps=65.12 ; 1 uA, VSG about 0.55 V
-XMP4 AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=8.96 as=8.96 pd=65.12 ps=65.12
+* Each device is drawn as two units of W = 16 um in the order 3 4 4 3, written here unit by unit.
+XMP3A DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.48 as=4.48 pd=32.56 ps=32.56 ; MP3, 1 uA, VSG about 0.55 V
+XMP3B DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.48 as=4.48 pd=32.56 ps=32.56
+XMP4A AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.48 as=4.48 pd=32.56 ps=32.56 ; MP4
+XMP4B AOUT DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.48 as=4.48 pd=32.56 ps=32.56
 
 * GAIN DIVIDER
 * k = 1 + Cb/Ca, with MN2's gate and the pseudo-resistor adding to Cb. Cb sets

@@ -20,7 +20,7 @@ XMIOFF IBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.
 
 * PMOS BIAS BRANCH
 XMNMIR PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; NMOS 1 uA unit
-XMPDIO PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.24 as=1.12 pd=17.12 ps=8.56 ; PMOS 1 uA unit
+XMPDIO PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.24 as=2.24 pd=16.56 ps=16.56 ; PMOS 1 uA unit, one finger of 8 um as in A1's tail and load
 XMPOFF PBIAS eni VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; only holds a gate line
 
 * TEST EDGE DETECTOR

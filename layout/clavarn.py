@@ -1231,7 +1231,7 @@ def draw_clavarn_a2(library):
     # Columns over the pair, so that each drain rises straight into its mirror unit
     mirror_unit = probe(pfet_01v8_lvt, 16, 8, gate_ends="top")
     mirror_y = ceil_grid(iso.keepout[NWELL][3] + ISO_MARGIN + TAP_WIDTH + NWELL_NTAP_ENCLOSURE - mirror_unit.box[1])
-    mirror_order = ["XMP3", "XMP4", "XMP4", "XMP3"]
+    mirror_order = ["XMP3A", "XMP4A", "XMP4B", "XMP3B"]
     columns = [snap(pair_x + i * A2_UNIT_PITCH + center(pair[0].diffusion)[0] - pair[0].diffusion[0]) for i in range(4)]
     mirror_offset = center(mirror_unit.diffusion)[0]
     mirror = [pfet_01v8_lvt(cell, (x - mirror_offset, mirror_y), 16, 8, gate_ends="top") for x in columns]
@@ -1416,7 +1416,7 @@ BIAS_GROUPS = [
     ([("XMSOUT", NFET, 1, 0.5, 1, "enb", "OUT", "VREF")], [("XMSVD", PFET_LVT, 4, 1, 1, "vdgate", "VD", "VDR")]),
     ([("XMIOFF", NFET, 1, 0.5, 1, "enb", "IBIAS", "VSS")], [("XMPOFF", PFET, 1, 0.5, 1, "eni", "PBIAS", "VDD")]),
     ([("XMNOFF", NFET, 1, 0.5, 1, "enb", "NBIAS", "VSS"), ("XMPASS", NFET, 1, 0.5, 1, "eni", "IBIAS", "NBIAS")],
-     [("XMPDIO", PFET, 8, 4, 2, "PBIAS", "PBIAS", "VDD")]),
+     [("XMPDIO", PFET, 8, 4, 1, "PBIAS", "PBIAS", "VDD")]),
     ([("XMNDIO", NFET, 4, 20, 1, "NBIAS", "NBIAS", "VSS")], []),
     ([("XMNMIR", NFET, 4, 20, 1, "NBIAS", "PBIAS", "VSS")], []),
     ([("XMHN1", NFET, 1, 1, 1, "tap", "hold", "hn")], [("XMHP1", PFET, 2, 1, 1, "tap", "hold", "hp")]),

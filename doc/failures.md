@@ -192,3 +192,14 @@ These came from the reset bench (`signoff sim signoff/clavarn.toml reset`), the 
 ## make typical
 
 In a fresh clone `make typical` stopped at the first bench, because the layout and the model had not been built, and once they were it stopped after the inject bench, because `signoff sim` exits non-zero wherever a row misses, pending rows included. It now builds both first, runs every bench of the configuration at tt, and prints one table with the pending reason of each missed row (clavarn/typical.py). It fails only where a bench leaves no table, or a row unmeasured that signoff/pending does not list (the DC sweep's mismatch rows, whose sample 9 fails its operating point, are listed). Two locked rows, function_typical and function, print the same words, so the table takes such rows in the configuration's order.
+
+## Bias mirror drawn in another finger than its outputs
+
+These came from the mirrors bench (`signoff sim signoff/clavarn.toml mirrors --corner tt,ss_cold,ff_hot`) on the extracted core, and from a comparison of each fet's drawn fingers in build/extracted/clavarn.spice with the flattened schematic.
+
+- The layout drew the PMOS bias diode XMPDIO as two fingers of W = 4 um, while A1's tail and load units, which mirror it, are drawn in fingers of W = 8 um, as the schematic's diode is. The kit's pfet_01v8 bins split at W = 5 and 7 um, so the drawn diode took another model than its outputs. With 1.0 uA in the diode, A1's tail carried 3.28 uA against 3.98 on the schematic (-17.7 % at tt, -18.8 % at ss_cold, -16.0 % at ff_hot) and its second stage 6.58 against 7.99 uA, 13.8 against 16.0 uA of supply in all. LVS merges parallel fingers and so passed, and no row looked at a current. The diode is now drawn as one finger of 8 um, and three rows (mirror_a1_tail, mirror_a1_stage, mirror_a2_tail) hold each output's current on the extracted core within 5 % of the schematic's at every corner. They read -0.009 to +0.001 % now, and -17.7 % on the core before the change.
+- The same comparison found four more devices whose schematic instance is wider than the drawn finger: A1's mirror MN3A/B and MN4A/B (W = 40 um, drawn as two fingers of 20 um), A1's second stage MN5/MN6 (two of W = 16 um, drawn as one device of four fingers of 8 um) and A2's mirror MP3/MP4 (W = 32 um, drawn as two units of 16 um). Each mirror's reference and outputs were drawn alike, and all of these widths lie in the kit's top bin (7 to 100 um), so no current moved, but the schematic did not take the model of the drawn finger. The schematics now write them finger by finger as repeated instances, with each finger's share of the drawn junctions, and A2's mirror units are drawn under those names.
+- XMPDIO's ad, as, pd and ps described the two 4 um fingers. They are the one 8 um finger's now, and tests/test_drawn_junctions.py holds the schematic's junctions of A2 and the bias block equal to those the layout script draws; the old schematic line fails it.
+- The first version of the bench read SIGNOFF_NETLIST as a flat subcircuit. Under `--schematic` that file holds the blocks, and the bench found no device on pbias. Both netlists are now flattened the same way, with the extractor's net names (xa2_tl).
+- Not changed, since they are no mirrors: A1's input pair MP1/MP2 is written as W = 100 um but drawn in fingers of 6.25 um, which lie in the 5 to 7 um bin, so the schematic benches (a1_loop, noise_shares) model the pair in another bin than the core; A2's pair MN1/MN2 (W = 20 um, drawn as 2 x 10 um) stays in one bin.
+- With the restored currents the supply current at tt rose from 13.8 to 16.0 uA (row at most 20), the noise at ff_hot fell from 6.15 to 5.85 uVrms, and dc_x at ss_cold moved from -5.12 to -4.41 mV, inside its 5 mV. `signoff sim --corner tt,ss_cold,ff_hot` judges zin_stretch at all three corners, although the row names tt alone: at ff_hot it gave 4.95 GOhm (5.04 before), at tt 5.67 GOhm (5.61 before).
