@@ -9,38 +9,14 @@ OVERSAMPLE = 4  # uniform grid points per input sample
 def tone(t, y, f0, harmonic=1):
     """Complex peak amplitude A of harmonic h of f0, with y ~ Re(A exp(j 2 pi h f0 t)).
 
-    The record's last whole periods of f0 are resampled onto a uniform grid,
-    and a single DFT bin is taken there, so DC and the other harmonics fall
-    on zeros of the bin.
+    A single DFT bin of the record's last whole periods of f0, resampled onto a
+    uniform grid, so DC and the other harmonics fall on zeros of the bin.
     """
-    t, y = _record(t, y)
     if harmonic < 1 or int(harmonic) != harmonic:
         raise ValueError(f"harmonic must be a positive integer, not {harmonic}")
-    harmonic = int(harmonic)
-    if not f0 > 0:
-        raise ValueError(f"f0 must be positive, not {f0}")
-
-    # WINDOW
-    periods = math.floor((t[-1] - t[0]) * f0 + 1e-6)
-    if periods < 1:
-        raise ValueError(f"record of {t[-1] - t[0]:.3g} s is shorter than one period")
-    start = t[-1] - periods / f0
-    first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
-    step = np.max(np.diff(t[first:]))
-    if step > 1.0 / (POINTS_PER_PERIOD * harmonic * f0):
-        raise ValueError(
-            f"time step of {step:.3g} s gives fewer than {POINTS_PER_PERIOD} points"
-            f" per period of harmonic {harmonic}"
-        )
-
-    # RESAMPLE
-    count = max(OVERSAMPLE * (t.size - first), 4 * POINTS_PER_PERIOD * harmonic * periods)
-    grid = start + np.arange(count) * (periods / f0) / count
-    uniform = np.interp(grid, t, y)
-
-    # SINGLE BIN
+    grid, uniform, _ = _window(t, y, f0, int(harmonic))
     omega = 2 * np.pi * harmonic * f0
-    return 2.0 / count * np.sum(uniform * np.exp(-1j * omega * grid))
+    return 2.0 / uniform.size * np.sum(uniform * np.exp(-1j * omega * grid))
 
 
 def thd_dbc(t, y, f0, harmonics=10):
@@ -134,6 +110,66 @@ def worst(values, bound):
     pick = min if bound == "min" else max
     name = pick(values, key=values.__getitem__)
     return name, values[name]
+
+
+def spurs(t, y, f0, count=3, harmonics=10):
+    """The count largest bins X_m of the DFT of the record's last P whole periods of f0,
+    for 0 < m <= harmonics P and m not a multiple of P, largest first.
+
+    Returns [(m f0 / P, 20 log10(|X_m| / |X_P|))], in Hz and dBc.
+    """
+    if count < 1 or int(count) != count:
+        raise ValueError(f"count must be a positive integer, not {count}")
+    if harmonics < 1 or int(harmonics) != harmonics:
+        raise ValueError(f"harmonics must be a positive integer, not {harmonics}")
+    _, uniform, periods = _window(t, y, f0, int(harmonics))
+    spectrum = np.abs(np.fft.rfft(uniform))
+    fundamental = spectrum[periods]
+    if fundamental == 0:
+        raise ValueError("no fundamental")
+
+    bins = [m for m in range(1, harmonics * periods + 1) if m % periods]
+    if len(bins) < count:
+        raise ValueError(f"{periods} periods hold {len(bins)} bins beside the harmonics, fewer than {count}")
+    bins.sort(key=lambda m: (-spectrum[m], m))
+    return [(m * f0 / periods, _dbc(spectrum[m], fundamental)) for m in bins[:count]]
+
+
+def dc_drift(t, y, f0):
+    """Mean of y over the last whole period of f0 minus its mean over the first, within
+    the record's last whole periods. A tone at f0 and its harmonics average out of both."""
+    _, uniform, periods = _window(t, y, f0, 1)
+    if periods < 2:
+        raise ValueError("a drift needs at least two whole periods")
+    each = uniform.size // periods
+    return float(np.mean(uniform[-each:]) - np.mean(uniform[:each]))
+
+
+def _window(t, y, f0, highest):
+    """The record's last P whole periods of f0 on a uniform grid with the same whole
+    number of points in each period. Returns (grid, y on the grid, P)."""
+    t, y = _record(t, y)
+    if not f0 > 0:
+        raise ValueError(f"f0 must be positive, not {f0}")
+    periods = math.floor((t[-1] - t[0]) * f0 + 1e-6)
+    if periods < 1:
+        raise ValueError(f"record of {t[-1] - t[0]:.3g} s is shorter than one period")
+    start = t[-1] - periods / f0
+    first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
+    step = np.max(np.diff(t[first:]))
+    if step > 1.0 / (POINTS_PER_PERIOD * highest * f0):
+        raise ValueError(
+            f"time step of {step:.3g} s gives fewer than {POINTS_PER_PERIOD} points"
+            f" per period of harmonic {highest}"
+        )
+
+    each = math.ceil(max(OVERSAMPLE * (t.size - first), 4 * POINTS_PER_PERIOD * highest * periods) / periods)
+    grid = start + np.arange(each * periods) / (each * f0)
+    return grid, np.interp(grid, t, y), periods
+
+
+def _dbc(level, fundamental):
+    return 20 * math.log10(level / fundamental) if level > 0 else -math.inf
 
 
 def _record(t, y):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clavarn.measure import admittance, gain_db, ring_down, thd_dbc, tone, worst
+from clavarn.measure import admittance, dc_drift, gain_db, ring_down, spurs, thd_dbc, tone, worst
 from clavarn.raw import read_raw
 from test_raw import write_raw
 
@@ -151,6 +151,106 @@ def test_tone_refuses_nan():
         tone(time, wave, F0)
 
 
+# SPURS AND DRIFT
+# A ramp of D across P whole periods puts D / (pi m) (peak) into the bin at m f0 / P, a
+# quarter period out of phase with a cosine of whole cycles in the window, so the two add
+# in power. A 2.5 kHz cosine has whole cycles in each period of 1 kHz too.
+
+WINDOW_PERIODS = 8
+
+
+def tail_time(seed, points_per_period=200):
+    """Jittered time over 4 to 12 ms, the post's tail of a 12 ms record."""
+    return jittered_time(WINDOW_PERIODS, points_per_period, seed) + 4e-3
+
+
+def with_spur_and_drift(time, spurs_dbc, slope, amplitude=0.05, harmonics=None):
+    """A tone of amplitude at 0.6 V, harmonics as in synthesised, cosines of
+    {frequency: dBc}, and slope * time."""
+    wave = synthesised(time, harmonics or {}, amplitude=amplitude)
+    for frequency, dbc in spurs_dbc.items():
+        wave += amplitude * 10 ** (dbc / 20) * np.cos(2 * np.pi * frequency * time)
+    return wave + slope * time
+
+
+def ramp_dbc(slope, bin_index, amplitude=0.05):
+    drift = slope * WINDOW_PERIODS / F0
+    return 20 * math.log10(drift / (math.pi * bin_index) / amplitude)
+
+
+@pytest.mark.parametrize("levels", [(-40.0, -50.0), (-50.0, -40.0)])
+def test_spurs_largest_first_in_both_orders(levels):
+    time = tail_time(11, 400)
+    frequencies = (2500.0, 3375.0)
+    wave = with_spur_and_drift(time, dict(zip(frequencies, levels)), 0.0)
+    found = spurs(time, wave, F0)
+    ranked = sorted(zip(levels, frequencies), reverse=True)
+    assert [frequency for frequency, _ in found[:2]] == [frequency for _, frequency in ranked]
+    assert [level for _, level in found[:2]] == pytest.approx([level for level, _ in ranked], abs=0.02)
+    assert found[2][1] < -90
+
+
+def test_spurs_leave_out_harmonics_and_dc():
+    time = tail_time(12, 400)
+    wave = with_spur_and_drift(time, {1625.0: -55.0}, 0.0, harmonics={2: (-30.0, 0.3), 3: (-35.0, 1.1)})
+    found = spurs(time, wave + 0.3, F0, count=1)
+    assert found[0][0] == 1625.0
+    assert found[0][1] == pytest.approx(-55.0, abs=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ramp_falls_as_one_over_bin(sign):
+    time = tail_time(13)
+    slope = sign * 1e-3 / (WINDOW_PERIODS / F0)  # 1 mV over the analysed 8 ms
+    found = spurs(time, with_spur_and_drift(time, {}, slope), F0)
+    assert [frequency for frequency, _ in found] == [125.0, 250.0, 375.0]
+    assert [level for _, level in found] == pytest.approx([ramp_dbc(abs(slope), m) for m in (1, 2, 3)], abs=0.02)
+    assert ramp_dbc(abs(slope), 1) == pytest.approx(-43.9, abs=0.05)
+
+
+@pytest.mark.parametrize("spur_dbc", [-40.0, -47.0])
+def test_spur_and_ramp_in_both_orders(spur_dbc):
+    time = tail_time(14)
+    slope = 1e-3 / (WINDOW_PERIODS / F0)
+    found = spurs(time, with_spur_and_drift(time, {2500.0: spur_dbc}, slope), F0)
+    expected = sorted([(spur_dbc, 2500.0), (ramp_dbc(slope, 1), 125.0), (ramp_dbc(slope, 2), 250.0)], reverse=True)
+    assert [frequency for frequency, _ in found] == [frequency for _, frequency in expected]
+    assert [level for _, level in found] == pytest.approx([level for level, _ in expected], abs=0.05)
+
+
+@pytest.mark.parametrize("slope", [0.125, -0.125])
+def test_dc_drift_of_known_ramp(slope):
+    time = tail_time(15)
+    wave = with_spur_and_drift(time, {2500.0: -40.0}, slope, harmonics={2: (-40.0, 0.5)})
+    # the first period's mean lies at 4.5 ms and the last's at 11.5 ms
+    assert dc_drift(time, wave, F0) == pytest.approx(slope * 7e-3, abs=2e-6)
+
+
+def test_spurs_and_drift_refuse_bad_records():
+    time = tail_time(16, 400)
+    wave = with_spur_and_drift(time, {2500.0: -40.0}, 0.01)
+    garbled = wave.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        spurs(time, garbled, F0)
+    with pytest.raises(ValueError):
+        dc_drift(time, garbled, F0)
+    with pytest.raises(ValueError):
+        spurs(time[:10], wave, F0)
+    with pytest.raises(ValueError):
+        spurs(time[::-1], wave, F0)
+    with pytest.raises(ValueError, match="bins beside the harmonics"):
+        spurs(time[time <= 5.2e-3], wave[time <= 5.2e-3], F0)
+    with pytest.raises(ValueError, match="two whole periods"):
+        dc_drift(time[time <= 5.9e-3], wave[time <= 5.9e-3], F0)
+    with pytest.raises(ValueError, match="no fundamental"):
+        spurs(time, np.zeros_like(time), F0)
+    with pytest.raises(ValueError, match="points"):
+        spurs(time[::8], wave[::8], F0)
+    with pytest.raises(ValueError):
+        spurs(time, wave, F0, count=0)
+
+
 # RING-DOWN
 
 
@@ -237,25 +337,28 @@ def run_post_tran(directory):
     )
 
 
+PRINTED = ["gain_db", "thd_dbc", "tail_spur1_hz", "tail_spur1_dbc", "tail_spur2_hz", "tail_spur2_dbc",
+           "tail_spur3_hz", "tail_spur3_dbc", "tail_drift_mv"]
+
+
 def figures(stdout):
     lines = stdout.splitlines()
-    assert len(lines) == 2
     found = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines)
-    assert list(found) == ["gain_db", "thd_dbc"]
+    assert list(found) == PRINTED and len(lines) == len(PRINTED)
     return {name: float(value) for name, value in found.items()}
 
 
-def tran_vectors(duration=12e-3, extra=True):
+def tran_vectors(duration=12e-3, extra=True, spurs_dbc=None, slope=0.0):
     time = jittered_time(round(duration * F0), 200, seed=6)
     source = synthesised(time, {})
-    output = synthesised(time, {2: (-40.0, 1.0)}, amplitude=0.05)
+    output = with_spur_and_drift(time, spurs_dbc or {}, slope, amplitude=0.05, harmonics={2: (-40.0, 1.0)})
     vectors = {"time": time, "v(src)": source, "v(out)": output}
     if extra:
         vectors["v(xdut.vd)"] = np.full_like(time, 1.2)
     return vectors
 
 
-def test_post_tran_prints_both_figures(tmp_path):
+def test_post_tran_prints_gain_and_thd(tmp_path):
     write_raw(tmp_path / "tran.raw", tran_vectors())
     result = run_post_tran(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -274,6 +377,23 @@ def test_post_tran_on_ngspice_record(tmp_path):
     found = figures(result.stdout)
     assert found["gain_db"] == pytest.approx(20.0, abs=0.01)
     assert found["thd_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert found["tail_spur1_dbc"] < -80
+    assert abs(found["tail_drift_mv"]) < 1e-3
+
+
+@pytest.mark.parametrize("spur_dbc", [-40.0, -47.0])
+def test_post_tran_prints_spurs_and_drift(tmp_path, spur_dbc):
+    slope = 1e-3 / 8e-3  # 1 mV across the analysed 8 ms, 0.875 mV between its first and last periods
+    write_raw(tmp_path / "tran.raw", tran_vectors(spurs_dbc={2500.0: spur_dbc}, slope=slope))
+    result = run_post_tran(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    expected = sorted([(spur_dbc, 2500.0), (ramp_dbc(slope, 1), 125.0), (ramp_dbc(slope, 2), 250.0)], reverse=True)
+    for rank, (level, frequency) in enumerate(expected, 1):
+        assert found[f"tail_spur{rank}_hz"] == frequency
+        assert found[f"tail_spur{rank}_dbc"] == pytest.approx(level, abs=0.05)
+    assert found["tail_drift_mv"] == pytest.approx(0.875, abs=0.002)
+    assert found["gain_db"] == pytest.approx(20.0, abs=0.01)
 
 
 def test_post_tran_missing_file(tmp_path):
@@ -304,6 +424,16 @@ def test_post_tran_short_record(tmp_path):
     result = run_post_tran(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_post_tran_garbled_values(tmp_path):
+    vectors = tran_vectors()
+    vectors["v(out)"][2000] = np.nan
+    write_raw(tmp_path / "tran.raw", vectors)
+    result = run_post_tran(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "tran.raw" in result.stderr
 
 
 def test_post_tran_truncated_file(tmp_path):
