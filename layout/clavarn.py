@@ -1638,7 +1638,7 @@ CHANNEL_NETS = ["VSS", "VDD", "OUT", "INN", "VREF", "SETB_IN", "PBIAS", "VD", "V
 ROUTE_WIDTH = 0.5                 # met2 drops and met3 channel tracks
 CHANNEL_PITCH = 1.2
 IN_ROUTE_Y = 6.0
-TOP_GAP = 7.0
+TOP_GAP = 6.0
 PORT_COLUMN = [6.0 + 2.0 * i for i in range(len(NORTH_PORTS))]
 
 
@@ -1705,7 +1705,8 @@ def draw_clavarn(library, blocks):
 
     # TOP ROW
     # A2 keeps TOP_GAP from the bias block, so that its VDD drop clears the INN riser of the
-    # gain network below it; with 5 um the two met2 drops overlapped in the channel.
+    # gain network below it. The gap that clears it follows the bias block's width, and the
+    # two met2 drops overlapped in the channel at 5 um and later at 7 um.
     row_y = snap(channel_top + 1.0)
     x = PORT_COLUMN[-1] + 4.0
     for name in ("clavarn_bias", "clavarn_a2"):

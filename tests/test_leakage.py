@@ -14,9 +14,9 @@ ROOT = Path(__file__).parents[1]
 
 
 def test_nominal_current_is_area_and_perimeter_terms():
-    assert saturation_current("pfet_01v8", 1.0, 0.0, 30.0) == pytest.approx(2.1483e-17, rel=1e-9)
-    assert saturation_current("pfet_01v8_lvt", 0.0, 1.0, 30.0) == pytest.approx(1.4472e-16, rel=1e-9)
-    assert saturation_current("pfet_01v8", 0.0, 1.0, 30.0) == pytest.approx(8.04e-16, rel=1e-9)
+    assert saturation_current("pfet_01v8", 1.0, 0.0, 30.0) == pytest.approx(2.1483e-17, rel=1e-9, abs=0)
+    assert saturation_current("pfet_01v8_lvt", 0.0, 1.0, 30.0) == pytest.approx(1.4472e-16, rel=1e-9, abs=0)
+    assert saturation_current("pfet_01v8", 0.0, 1.0, 30.0) == pytest.approx(8.04e-16, rel=1e-9, abs=0)
 
 
 def test_temperature_factor():
@@ -56,17 +56,17 @@ def test_injection_rows_carry_the_node_leakage():
 
 def test_node_currents_at_the_corner_temperatures():
     # 7 aA at 0 C, 0.29 fA at 27 C and 34 fA at 70 C on IN.
-    assert node_leakage("IN", 0.0) == pytest.approx(7.06e-18, rel=0.01)
-    assert node_leakage("IN", 27.0) == pytest.approx(2.86e-16, rel=0.01)
-    assert node_leakage("IN", 70.0) == pytest.approx(3.39e-14, rel=0.01)
-    assert node_leakage("INN", 27.0) == pytest.approx(1.25e-15, rel=0.01)
-    assert node_leakage("X", 0.0) == pytest.approx(3.09e-17, rel=0.01)
+    assert node_leakage("IN", 0.0) == pytest.approx(7.06e-18, rel=0.01, abs=0)
+    assert node_leakage("IN", 27.0) == pytest.approx(2.86e-16, rel=0.01, abs=0)
+    assert node_leakage("IN", 70.0) == pytest.approx(3.39e-14, rel=0.01, abs=0)
+    assert node_leakage("INN", 27.0) == pytest.approx(1.25e-15, rel=0.01, abs=0)
+    assert node_leakage("X", 0.0) == pytest.approx(3.09e-17, rel=0.01, abs=0)
 
 
 def test_injection_is_ten_times_on_in_and_once_elsewhere():
-    assert injection("IN", 27.0) == pytest.approx(10 * node_leakage("IN", 27.0), rel=1e-12)
-    assert injection("INN", 70.0) == pytest.approx(node_leakage("INN", 70.0), rel=1e-12)
-    assert injection("X", 0.0) == pytest.approx(node_leakage("X", 0.0), rel=1e-12)
+    assert injection("IN", 27.0) == pytest.approx(10 * node_leakage("IN", 27.0), rel=1e-12, abs=0)
+    assert injection("INN", 70.0) == pytest.approx(node_leakage("INN", 70.0), rel=1e-12, abs=0)
+    assert injection("X", 0.0) == pytest.approx(node_leakage("X", 0.0), rel=1e-12, abs=0)
     with pytest.raises(ValueError):
         injection("OUT", 27.0)
 
@@ -105,7 +105,7 @@ def test_ngspice_gives_the_same_currents(tmp_path):
         assert result.returncode == 0, result.stderr
         printed = dict(re.findall(r"^v\(n(\w+)\) = (\S+)$", result.stdout, flags=re.M))
         for node in NODES:
-            assert float(printed[node.lower()]) == pytest.approx(node_leakage(node, temp_c), rel=1e-5)
+            assert float(printed[node.lower()]) == pytest.approx(node_leakage(node, temp_c), rel=1e-5, abs=0)
 
 
 def test_check_run_compares_each_injected_current():

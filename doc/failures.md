@@ -100,9 +100,20 @@ The inject_own bench injects, at the corner's own temperature and of either sign
 | INN, once | -236.5 to +50.6 mV | -16.2 to +12.6 mV | -631.8 to +60.1 mV |
 | X, once | -103.6 to +50.3 mV | -7.9 to +10.3 mV | -293.3 to +60.0 mV |
 
-|Zin| (4.90 GOhm or more), the net capacitance, the gain and V_D - VS held in every case. INN and X miss their 50 mV at tt and ff_hot. Pulled down by their own saturation current, the reverse-biased junctions on the node supply at most that current, and the regular device of PR_fb or PR_a2 at zero gate drive adds little, so the node falls until the element saturates. Pushed up, the forward junctions hold it at 50 to 60 mV. Shortening both devices of each element to L = 0.5 um changed little (-618 mV at ff_hot on the schematic), because at 70 C a regular element conducts mostly through its own junction. Making only the device on the node lvt (XMF1 and XMR1) held INN and X within 32 mV at the three corners and the seven crossings on the schematic, and halved their saturation current, but moved the ss_cold DC rows of the zin bench to -5.38 mV (INN) and -6.10 mV (X), which are gmin's at 0 C. The circuit is unchanged, and own_inn_dc and own_x_dc carry the three attempts.
+|Zin| (4.90 GOhm or more), the net capacitance, the gain and V_D - VS held in every case. INN and X miss their 50 mV at tt and ff_hot. Pulled down by their own saturation current, the reverse-biased junctions on the node supply at most that current, and the regular device of PR_fb or PR_a2 at zero gate drive adds little, so the node falls until the element saturates. Pushed up, the forward junctions hold it at 50 to 60 mV. Shortening both devices of each element to L = 0.5 um changed little (-618 mV at ff_hot on the schematic), because at 70 C a regular element conducts mostly through its own junction. Making only the device on the node lvt (XMF1 and XMR1) held INN and X within 32 mV at the three corners and the seven crossings on the schematic, and halved their saturation current, but moved the ss_cold DC rows of the zin bench to -5.38 mV (INN) and -6.10 mV (X), which are gmin's at 0 C. The circuit was left as it was, and the attempt was later drawn (below).
 
 At the crossings (`signoff sim benches/crossings.toml inject_own --corner ss_hot,ff_hot_low_vdd,ss_cold_low_rc,ff_hot_high_rc,tt_cold_high_vdd,sf_cold_low_rc,fs_hot_high_rc -j 2`) IN ran away to -142 V with -339 fA at ss_hot (0.048 GOhm, -50.1 dB) and rose by 125 mV with +339 fA there, since the slow lvt PR_in cannot return ten times IN's saturation current at 70 C. It held within 38 mV at the other crossings. No circuit was tried for it. INN and X missed as at ff_hot at each hot crossing.
+
+## lvt on the node side of PR_fb and PR_a2, drawn
+
+Once the DC rows at ss_cold were read from the enable_dc transient, we drew the third attempt of own_inn_dc and own_x_dc (XMF1 and XMR1 lvt, XMF2 and XMR2 regular) and ran it on the extracted core with `signoff sim signoff/clavarn.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 2` for each bench that the elements feed, and inject_own at the seven crossings. signoff/records/earlier/lvt_node_side_drawn.patch holds it, and each row records it as its fourth attempt.
+
+- `make layout` stopped with "drops of INN and VDD collide". The merge of the redrawn bias mirror and the VS pull-down left the bias block 203.3 um wide, and at a gap of 7 um A2's VDD drop met the gain network's INN riser in the channel. A2 now sits 6 um east of the bias block, and DRC, LVS and extraction pass.
+- lvtn must enclose the lvt gate by 0.18 um (lvtn.4b) and keep 0.415 um from the regular gate across the shared strip (lvtn.3b). The decks here do not hold the lvtn edge to either rule, so the script draws both, and a mixed element's midpoint strip is 0.6 um long instead of 0.28 um. Magic splits that strip between the two devices, 0.126 um2 and 1.02 um each, and the schematic takes the same.
+- INN and X then stayed within -27.1 to +31.8 mV with one Is at the three corners and the seven crossings, and every other row of the benches that the elements feed held. The noise at ff_hot rose from 5.85 to 5.90 uVrms and the element's corner from 0.13 to 0.26 Hz, since the lvt device conducts far more than the regular one, which then sets the element's conductance alone. At tt V_D's settling after EN rising went from 26.7 to 32.3 us (36 us allowed) and the capsource bench's IN from -3.94 to -4.42 mV (5 mV allowed).
+- The dc_sweep bench lost its rows. With both elements changed, the first point of the INN sweep (INN forced to VREF, A1's loop open) fails its operating point at tt, on the extracted core and on the schematic, as it does in mismatch sample 9. With PR_a2 alone, one point of the INN sweep at ff_hot lands at OUT = 0.08 V between points at 1.98 V, a false point like the one on X in sample 23, and the post counts three level crossings. The core before the change gives one crossing on each node at all three corners, so the circuit is not kept until the INN sweep converges.
+- With XMF1's and XMR1's drains lvt, the 70 C leakage of INN and X halves to 72 fA, and the test that holds the inject rows to it within 5 % fails. The patch keeps those stress rows at the 148 fA that their records were made with.
+- The leakage tests compared fA with pytest.approx and a relative tolerance alone, so its default absolute tolerance of 1e-12 passed any value: the expected 1.25 fA on INN at 27 C also passed against 0.61 fA. They now give abs=0.
 
 ## The window after a TEST edge ended early with a 1 us step
 
