@@ -1705,7 +1705,8 @@ def draw_clavarn(library, blocks):
 
     # TOP ROW
     # A2 keeps TOP_GAP from the bias block, so that its VDD drop clears the INN riser of the
-    # gain network below it. The two met2 drops overlapped in the channel with 5, 7 and 8 um.
+    # gain network below it. The gap that clears it follows the bias block's width, and the
+    # two met2 drops overlapped in the channel at 5, 7 and 8 um.
     row_y = snap(channel_top + 1.0)
     x = PORT_COLUMN[-1] + 4.0
     for name in ("clavarn_bias", "clavarn_a2"):
