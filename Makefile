@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell $(SYSTEM_PYTHON) -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('signoff/clavarn.toml', 'rb'))['bench']))")
 
 CROSSINGS := ss_hot,ff_hot_low_vdd,ss_cold_low_rc,ff_hot_high_rc,tt_cold_high_vdd,sf_cold_low_rc,fs_hot_high_rc
-OUTSIDE_BENCHES := zin gain tran tran_on noise test a1_loop a2_loop bcn_loop window pr inject inject_own capsource reset kick
+OUTSIDE_BENCHES := zin gain tran tran_on noise noise_shares idd test a1_loop a2_loop bcn_loop window pr inject inject_own psrr capsource tester reset kick mirrors enable_dc
 
 .PHONY: all typical test pending outside layout layout-plot model model-parameters dynamic-range settling datasheet clean
 
@@ -63,7 +63,7 @@ outside: $(VENV)/.installed layout model
 	@printf '## dc_sweep at the crossings, nominal runs only\n\n' >> build/outside_ci.md
 	@cat build/signoff/crossings.sim.dc_sweep/spec/table.md >> build/outside_ci.md
 	@printf '\n' >> build/outside_ci.md
-	@signoff sim benches/crossings.toml test_toggle --corner ff_hot,tt > build/outside_test_toggle.log 2>&1 \
+	@signoff sim benches/crossings.toml test_toggle --corner $(CROSSINGS) > build/outside_test_toggle.log 2>&1 \
 		|| { cat build/outside_test_toggle.log; exit 1; }
 	@printf '## TEST toggled while enabled\n\n```\n' >> build/outside_ci.md
 	@grep '^test_toggle' build/outside_test_toggle.log >> build/outside_ci.md
