@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 from pathlib import Path
 
@@ -7,21 +8,40 @@ import pytest
 import posts
 from clavarn.post_dc_sweep import crossings, current_at, level
 
-CASES = Path(__file__).parent / "cases" / "dc_sweep"
+GENERATOR = Path(__file__).parent / "cases" / "dc_sweep" / "generate.py"
 
 
-def run_case(tmp_path, replaced=None):
+@pytest.fixture
+def cases(tmp_path):
+    """The synthetic raw files, written by the generator for this test alone."""
+    specification = importlib.util.spec_from_file_location("dc_sweep_generate", GENERATOR)
+    generator = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(generator)
+    directory = tmp_path / "cases"
+    generator.generate(directory)
+    return directory
+
+
+@pytest.fixture
+def run_case(cases, tmp_path):
     """The post on the one-state run, with one half swapped for a faulty one."""
-    for path in (CASES / "one_state").iterdir():
-        shutil.copy(path, tmp_path / path.name)
-    if replaced:
-        case, half = replaced
-        shutil.copy(CASES / case, tmp_path / f"dc_sweep_{half}.raw")
-    return posts.run_post("clavarn.post_dc_sweep", tmp_path)
+    run = tmp_path / "run"
+    run.mkdir()
+
+    def run_post(replaced=None):
+        for path in (cases / "one_state").iterdir():
+            shutil.copy(path, run / path.name)
+        if replaced:
+            case, half = replaced
+            shutil.copy(cases / case, run / f"dc_sweep_{half}.raw")
+        return posts.run_post("clavarn.post_dc_sweep", run)
+
+    run_post.directory = run
+    return run_post
 
 
-def test_one_state_on_every_node(tmp_path):
-    result = run_case(tmp_path)
+def test_one_state_on_every_node(run_case):
+    result = run_case()
     assert result.returncode == 0, result.stderr
     printed = posts.printed_figures(result)
     assert printed["in_crossings"] == 1
@@ -33,20 +53,20 @@ def test_one_state_on_every_node(tmp_path):
     assert printed["inn_current_above_fa"] == pytest.approx(-7e8, rel=1e-3)
 
 
-def test_level_off_the_grid_is_interpolated(tmp_path):
-    printed = posts.printed_figures(run_case(tmp_path))
+def test_level_off_the_grid_is_interpolated(run_case):
+    printed = posts.printed_figures(run_case())
     assert printed["x_current_below_fa"] == pytest.approx(400, rel=0.01)
     assert printed["x_current_above_fa"] == pytest.approx(-1000, rel=0.01)
 
 
-def test_three_crossings_are_counted(tmp_path):
-    result = run_case(tmp_path, ("x_up_three_crossings.raw", "x_up"))
+def test_three_crossings_are_counted(run_case):
+    result = run_case(("x_up_three_crossings.raw", "x_up"))
     assert result.returncode == 0, result.stderr
     assert posts.printed_figures(result)["x_crossings"] == 3
 
 
-def test_near_zero_values_are_no_crossing(tmp_path):
-    result = run_case(tmp_path, ("in_down_near_zero.raw", "in_down"))
+def test_near_zero_values_are_no_crossing(run_case):
+    result = run_case(("in_down_near_zero.raw", "in_down"))
     assert result.returncode == 0, result.stderr
     assert posts.printed_figures(result)["in_crossings"] == 1
 
@@ -56,21 +76,21 @@ def test_near_zero_values_are_no_crossing(tmp_path):
     ("in_up_coarse.raw", "in_up", "step of 100 mV"),
     ("x_down_no_current.raw", "x_down", "i(vfx)"),
 ])
-def test_incomplete_sweep_fails(tmp_path, case, half, mentioning):
-    posts.assert_refused(run_case(tmp_path, (case, half)), mentioning)
+def test_incomplete_sweep_fails(run_case, case, half, mentioning):
+    posts.assert_refused(run_case((case, half)), mentioning)
 
 
-def test_level_never_met_fails(tmp_path):
-    run_case(tmp_path, ("x_down_no_level.raw", "x_down"))
-    shutil.copy(CASES / "x_up_no_level.raw", tmp_path / "dc_sweep_x_up.raw")
-    result = posts.run_post("clavarn.post_dc_sweep", tmp_path)
+def test_level_never_met_fails(run_case, cases):
+    run_case(("x_down_no_level.raw", "x_down"))
+    shutil.copy(cases / "x_up_no_level.raw", run_case.directory / "dc_sweep_x_up.raw")
+    result = posts.run_post("clavarn.post_dc_sweep", run_case.directory)
     posts.assert_refused(result, "meets its level 0 times")
 
 
-def test_missing_half_fails(tmp_path):
-    run_case(tmp_path)
-    (tmp_path / "dc_sweep_inn_down.raw").unlink()
-    result = posts.run_post("clavarn.post_dc_sweep", tmp_path)
+def test_missing_half_fails(run_case):
+    run_case()
+    (run_case.directory / "dc_sweep_inn_down.raw").unlink()
+    result = posts.run_post("clavarn.post_dc_sweep", run_case.directory)
     posts.assert_refused(result, "dc_sweep_inn_down.raw")
 
 

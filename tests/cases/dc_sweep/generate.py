@@ -43,42 +43,48 @@ def half(node, stop, step=0.05):
 
 
 def write(path, vectors):
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.unlink(missing_ok=True)
     write_raw(path, vectors, plotname="DC transfer characteristic", binary=False)
 
 
-def main():
+def generate(directory):
+    """Write the one-state run into directory/one_state and the faulty halves into directory."""
+    directory = Path(directory)
+
     # ONE STATE ON EVERY NODE
     for node, (_, _, (low, high), _, _, _) in NODES.items():
-        write(HERE / "one_state" / f"dc_sweep_{node}_down.raw", half(node, low))
-        write(HERE / "one_state" / f"dc_sweep_{node}_up.raw", half(node, high))
+        write(directory / "one_state" / f"dc_sweep_{node}_down.raw", half(node, low))
+        write(directory / "one_state" / f"dc_sweep_{node}_up.raw", half(node, high))
 
     # FAULTS, EACH REPLACING ONE HALF
     vectors = half("x", SUPPLY)
     flipped = (vectors["v(v-sweep)"] > 0.7) & (vectors["v(v-sweep)"] < 1.0)
     vectors["i(vfx)"] = np.where(flipped, 2e-13, vectors["i(vfx)"])
-    write(HERE / "x_up_three_crossings.raw", vectors)
+    write(directory / "x_up_three_crossings.raw", vectors)
 
     vectors = half("in", 0.0)
     vectors["i(vfin)"][1] = -5e-17
     vectors["i(vfin)"][5] = 1e-20
     vectors["i(vfin)"][7] = 0.0
-    write(HERE / "in_down_near_zero.raw", vectors)
+    write(directory / "in_down_near_zero.raw", vectors)
 
-    write(HERE / "inn_up_short.raw", half("inn", 1.2))
-    write(HERE / "in_up_coarse.raw", half("in", SUPPLY, step=0.1))
+    write(directory / "inn_up_short.raw", half("inn", 1.2))
+    write(directory / "in_up_coarse.raw", half("in", SUPPLY, step=0.1))
 
     vectors = half("x", -SUPPLY)
     del vectors["i(vfx)"]
-    write(HERE / "x_down_no_current.raw", vectors)
+    write(directory / "x_down_no_current.raw", vectors)
 
     vectors = half("x", -SUPPLY)
     vectors["v(xdut.vd)"] = vectors["v(xdut.x)"] - 2.0
-    write(HERE / "x_down_no_level.raw", vectors)
+    write(directory / "x_down_no_level.raw", vectors)
     vectors = half("x", SUPPLY)
     vectors["v(xdut.vd)"] = vectors["v(xdut.x)"] - 2.0
-    write(HERE / "x_up_no_level.raw", vectors)
+    write(directory / "x_up_no_level.raw", vectors)
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: generate.py DIRECTORY")
+    generate(sys.argv[1])
