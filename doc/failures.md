@@ -177,6 +177,8 @@ These came from the dc_sweep bench (`signoff sim signoff/clavarn.toml dc_sweep -
 - X forced against VSS broke A2's own loop, and the well-to-source loop that was left has a gain far above one, so V_D latched at either rail and the current into X changed sign from one step to the next (at 1.15 V at ss_cold, and from 0.8 to 1.05 V at ff_hot). X is now forced against AOUT, across PR_a2 and S_a2, from -VDD to VDD, which keeps A2's loop closed.
 - A sweep in steps of 20 mV took 60 to 85 s a run. Steps of about 50 mV, chosen so that each half ends on its rail, give 31 to 63 s a run at the corners of CI, and one sample at fs, 1.98 V, 70 C took about 4 minutes. The currents 300 mV from the level are interpolated in log magnitude between points of one sign.
 - The .nodeset lines first named the extracted nets (xdut.xfb_ia). A run with --schematic then stopped with a .nodeset syntax error, because those nets exist only in the flat netlist. They now name the schematic's nets (xdut.xfb.ia), which signoff maps onto the extracted ones.
+- In mismatch sample 9 at tt the INN sweep stopped at its first point, INN forced to VREF through 1 kOhm, so the run gave no value for IN, INN or X. A dc solves its first point from scratch. In that sample VREF lies 34 uV below INN's own level, where A1's open loop puts OUT on its slope of about 14 mV per uV, and Newton, both gmin steppings and source stepping all failed there. The same sample converged with INN forced 20 uV or 50 uV below its level (OUT at 1.00 and 1.65 V), and a sweep that started at INN's own level had failed in 12 of the 30 samples. Each half now starts at the closed-loop operating point, where the forcing conductance is zero and a source at the node's level would carry no current. The node is then forced one step of about 50 mV away, where OUT sits at a rail, and each point starts from the one before. All 30 samples at tt now give a value, with one crossing on IN and INN in each. Sample 9 gives one crossing on all three nodes, with 66 fA returned into IN and 6.9 nA into INN 300 mV below their levels. A run takes 39 to 342 s (289 s for sample 9).
+- X then counted three crossings in sample 16 at tt. One point of its upper half, X 0.24 V above AOUT, returned +3.8 nA between -65 fA and -1.0 pA, while X and V_D passed smoothly through it. An operating point solved afresh at that level gives -0.26 pA. Newton had accepted a point that is no solution. Its nodes lay within 0.7 mV of the fresh solution, inside reltol's tolerance, but X sat 3.9 uV off the source that forces it through 1 kOhm. With reltol at 1e-4 the sweep of that sample gives -0.26 pA there and one crossing, but the operating point then fails at ss_cold, and with .nodeset lines the IN or INN sweep stops at its first forced point. The deck keeps the default reltol, and dc_state_x_mismatch stays missed. The three crossings of X in sample 23 at fs, 1.98 V, 70 C with high passives look like the same kind of point.
 
 ## Staggered release
 
@@ -191,4 +193,4 @@ These came from the reset bench (`signoff sim signoff/clavarn.toml reset`), the 
 
 ## make typical
 
-In a fresh clone `make typical` stopped at the first bench, because the layout and the model had not been built, and once they were it stopped after the inject bench, because `signoff sim` exits non-zero wherever a row misses, pending rows included. It now builds both first, runs every bench of the configuration at tt, and prints one table with the pending reason of each missed row (clavarn/typical.py). It fails only where a bench leaves no table, or a row unmeasured that signoff/pending does not list (the DC sweep's mismatch rows, whose sample 9 fails its operating point, are listed). Two locked rows, function_typical and function, print the same words, so the table takes such rows in the configuration's order.
+In a fresh clone `make typical` stopped at the first bench, because the layout and the model had not been built, and once they were it stopped after the inject bench, because `signoff sim` exits non-zero wherever a row misses, pending rows included. It now builds both first, runs every bench of the configuration at tt, and prints one table with the pending reason of each missed row (clavarn/typical.py). It fails only where a bench leaves no table, or a row unmeasured that signoff/pending does not list. Two locked rows, function_typical and function, print the same words, so the table takes such rows in the configuration's order.
