@@ -47,13 +47,18 @@ def crossings(current, resolution=RESOLUTION):
     return int(np.count_nonzero(signs[1:] != signs[:-1]))
 
 
-def level(scale, error):
-    """Source value where the node meets its own level (error = 0), interpolated."""
+def level(scale, error, start=None):
+    """Source value where the node meets its own level (error = 0), interpolated.
+
+    Where it meets it more than once, the meeting nearest start (the closed-loop operating
+    point, where both halves begin) is the node's level; the crossings show the others.
+    """
     above = error > 0
     changes = np.flatnonzero(above[1:] != above[:-1])
-    if changes.size != 1:
+    if changes.size == 0 or (changes.size > 1 and start is None):
         raise ValueError(f"node meets its level {changes.size} times")
-    k = changes[0]
+    middles = (scale[changes] + scale[changes + 1]) / 2
+    k = changes[0] if start is None else changes[np.argmin(np.abs(middles - start))]
     return scale[k] + (scale[k + 1] - scale[k]) * (0 - error[k]) / (error[k + 1] - error[k])
 
 
@@ -77,7 +82,7 @@ def node_figures(node, down, up):
     check_span(scale, low * supply, high * supply)
 
     current = sweep[current_name]
-    centre = level(scale, sweep[voltage_name] - sweep[level_name])
+    centre = level(scale, sweep[voltage_name] - sweep[level_name], down[SCALE][0])
     return {
         "crossings": crossings(current),
         "current_below_fa": current_at(scale, current, centre - OFFSET) * 1e15,

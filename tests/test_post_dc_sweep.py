@@ -106,6 +106,15 @@ def test_level_is_interpolated_in_either_order():
     assert level(scale, np.array([-0.3, 0.1, 0.3])) == pytest.approx(0.075)
 
 
+def test_level_met_more_than_once_is_the_meeting_nearest_the_start():
+    scale = np.array([0.0, 0.1, 0.2, 0.3, 0.4, 0.5])
+    error = np.array([-0.3, 0.1, -0.1, -0.2, 0.1, 0.3])
+    assert level(scale, error, 0.35) == pytest.approx(0.3 + 0.1 * 2 / 3)
+    assert level(scale, error, 0.0) == pytest.approx(0.075)
+    with pytest.raises(ValueError, match="meets its level 3 times"):
+        level(scale, error)
+
+
 def test_current_between_signs_is_linear_and_within_a_sign_logarithmic():
     scale = np.array([0.0, 0.1, 0.2])
     current = np.array([4e-15, -2e-15, -8e-15])

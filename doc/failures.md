@@ -190,6 +190,7 @@ These came from the dc_sweep bench (`signoff sim signoff/clavarn.toml dc_sweep -
 - The .nodeset lines first named the extracted nets (xdut.xfb_ia). A run with --schematic then stopped with a .nodeset syntax error, because those nets exist only in the flat netlist. They now name the schematic's nets (xdut.xfb.ia), which signoff maps onto the extracted ones.
 - In mismatch sample 9 at tt the INN sweep stopped at its first point, INN forced to VREF through 1 kOhm, so the run gave no value for IN, INN or X. A dc solves its first point from scratch. In that sample VREF lies 34 uV below INN's own level, where A1's open loop puts OUT on its slope of about 14 mV per uV, and Newton, both gmin steppings and source stepping all failed there. The same sample converged with INN forced 20 uV or 50 uV below its level (OUT at 1.00 and 1.65 V), and a sweep that started at INN's own level had failed in 12 of the 30 samples. Each half now starts at the closed-loop operating point, where the forcing conductance is zero and a source at the node's level would carry no current. The node is then forced one step of about 50 mV away, where OUT sits at a rail, and each point starts from the one before. All 30 samples at tt now give a value, with one crossing on IN and INN in each. Sample 9 gives one crossing on all three nodes, with 66 fA returned into IN and 6.9 nA into INN 300 mV below their levels. A run takes 39 to 342 s (289 s for sample 9).
 - X then counted three crossings in sample 16 at tt. One point of its upper half, X 0.24 V above AOUT, returned +3.8 nA between -65 fA and -1.0 pA, while X and V_D passed smoothly through it. An operating point solved afresh at that level gives -0.26 pA. Newton had accepted a point that is no solution. Its nodes lay within 0.7 mV of the fresh solution, inside reltol's tolerance, but X sat 3.9 uV off the source that forces it through 1 kOhm. With reltol at 1e-4 the sweep of that sample gives -0.26 pA there and one crossing, but the operating point then fails at ss_cold, and with .nodeset lines the IN or INN sweep stops at its first forced point. The deck keeps the default reltol, and dc_state_x_mismatch stays missed. The three crossings of X in sample 23 at fs, 1.98 V, 70 C with high passives look like the same kind of point.
+- In mismatch sample 19 at tt, after the rest of the core had changed, the first point of INN's lower half (46 mV below its level) put OUT at the low rail, between the operating point and points with OUT at the high rail, and the post refused the run because INN met OUT's level three times. The same sample with the first forced point 4.6 mV from the level puts OUT at the high rail there and returns +9.5 nA, so the point is no solution. Starting every sweep with a tenth of a step moved the fault instead of removing it (tt gave the same kind of point at 0.46 V, and two samples at ss_cold failed their first point), so the bench keeps whole steps. The post now takes the node's level at the meeting nearest the operating point, where both halves begin, and the crossings row counts what the sweep returns. In sample 19 that is one crossing on INN.
 
 ## Staggered release
 
