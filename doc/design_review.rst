@@ -183,3 +183,43 @@ The drawn core was rerun with cases that its benches did not make (LR1 to LR7), 
      - One V_D driver following the mean VS of four channels bootstraps each channel's input by only a quarter, about 0.34 GOhm.
      - Each channel keeps its own A2, R_bw and C_BW; the array shares the bias, buffers, timer and V_D mode gates.
      - The array is not built yet and stands in signoff/pending as array4.
+
+Review of the channel's repairs
+-------------------------------
+
+The repairs of the drawn core (staggered release, DC sweep, own-temperature injection) were rerun at the crossings and read against the tool notes on nodes below gmin (RR1 to RR5). Results are from ``signoff run signoff/clavarn.toml --release`` at commit e22e2f6, at tt, ss_cold and ff_hot on the extracted core, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and today's result
+   * - RR1
+     - high
+     - At sf, 1.62 V, 0 C with low passives the operating point with EN low failed in the tran and capsource decks, and from the transient op that ngspice fell back to, V_D - VS dipped to -0.35 V after EN rose.
+     - Newton stalled at VS. With EN low, A1's tail is off and VS was held only by the few fS that the off pair and tail leak. XMVSOFF (nfet W/L = 1/0.5, gate on the inverted EN) now pulls VS to VSS while EN is low, as XMIOFF does for IBIAS. From a converged start the old core gave -0.092 V at that crossing, so the -0.35 V came from the false start.
+     - ``signoff sim benches/crossings.toml tran tester idd enable_dc test_toggle capsource reset --corner tt,ss_cold,ff_hot,sf_cold_low_rc`` with the fallback off: every row has a value, V_D - VS is -0.044 V at worst (tran, sf_cold_low_rc), and every window, capsource, tester and reset row is met there. Row well_margin at the three corners: -2.2 mV at worst. ``make outside`` gives every bench at all seven crossings (``doc/outside_ci.md``).
+   * - RR2
+     - medium
+     - dc_x read gmin's equilibrium at ss_cold (-5.12 mV), where X's own conductance is 0.26 fS against gmin of 1e-15 S.
+     - The enable_dc bench reads IN, INN and X 1 ms after the settle window of a transient from EN rising. The operating-point rows of IN, INN and X run at tt and ff_hot only, where the own_g rows (pr bench) hold each node's own conductance at ten times gmin or more.
+     - Rows dc_in_enable, dc_inn_enable and dc_x_enable: -0.04, 0.94 and 1.14 mV at worst over the three corners, 0.91 and 1.43 mV for INN and X in the 30 samples at tt. Operating-point rows at tt and ff_hot: within 0.032 mV. Rows own_g_in, own_g_inn and own_g_x: 688, 15.3 and 15.3 fS at tt. The node-side lvt devices of PR_fb and PR_a2, drawn, met own_inn_dc and own_x_dc at the three corners and seven crossings (-27.1 to +31.8 mV) but put a point that is no solution into the INN sweep at ff_hot, so they stay a record, and both rows stay out of reach with four records.
+   * - RR3
+     - low
+     - The DC sweep's synthetic raw inputs were committed.
+     - The tests write them into a temporary folder from tests/cases/dc_sweep/generate.py.
+     - pytest from a fresh clone, with no .raw file tracked (.ci/run).
+   * - RR4
+     - low
+     - THD from EN rising was -66.7 dBc at ff_hot against -92.2 dBc from the operating point with EN high, with no known cause.
+     - None needed. S_set opens while the tone holds IN 3.2 mV above its mean, so OUT starts 29 mV below IN, and PR_fb returns it at 93 uV/ms at ff_hot (1.4 uV/ms at tt). That ramp of 0.74 mV across the analysed 8 ms alone predicts -67.1 dBc. The row and its window stay as they are, and the figure is settling, not distortion.
+     - The tran bench prints the three largest bins beside DC and the harmonics and the drift of OUT's mean across the window (tail_spur and tail_drift_mv). At ff_hot the bins at 125, 250 and 375 Hz fall as 1/m (-46.4, -52.5, -56.0 dBc), and with a fitted straight line removed THD is -89.6 dBc (``signoff sim signoff/clavarn.toml tran tran_on --corner ff_hot,tt``, commit 994c219, and copies of its ff_hot deck). Row thd: -66.5 dBc at ff_hot, limit -40 dBc. The drift of about 21 uV/ms that does not follow the step is not yet split between V_D, VS, X and PR_fb.
+   * - RR5
+     - medium
+     - The PMOS bias diode was drawn in 4 um fingers while its outputs are 8 um fingers, so A1's tail and second stage carried 18 % less on the extracted core.
+     - XMPDIO is one 8 um finger as its outputs are, and the schematics list each mirror device finger by finger as drawn.
+     - Rows mirror_a1_tail, mirror_a1_stage and mirror_a2_tail (mirrors bench): within 0.01 % of the schematic at the three corners. The supply current rose from 13.8 to 16.0 uA at tt (limit 20 uA) and the noise at ff_hot fell from 6.15 to 5.85 uVrms. A1's input pair is still written as W = 100 um while it is drawn in 6.25 um fingers, which lie in another bin, so the schematic loop benches model the pair in a bin that the core does not use.

@@ -46,42 +46,44 @@ The subcircuit is `clavarn IN OUT VREF IBIAS EN TEST VDD VSS` in design/clavarn.
 
 ## Results
 
-From `signoff run signoff/clavarn.toml` at the three corners of CI (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high R and C, ff_hot at 1.98 V and 70 C with low R and C). The netlist column says what was simulated: the extracted core (capacitance only) or the schematic blocks, which the loop benches place one by one with wire loads taken from the extracted core.
+From `signoff run signoff/clavarn.toml --release` at commit e22e2f6, at the three corners of CI (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high R and C, ff_hot at 1.98 V and 70 C with low R and C). The netlist column says what was simulated: the extracted core (capacitance only) or the schematic blocks, which the loop benches place one by one with wire loads taken from the extracted core.
 
 The datasheet, doc/datasheet.md, gives every row of such a run as min, typ and max over the corners, with the gain, impedance, noise, THD and settling curves. `make datasheet` writes it. The table below holds the rows of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| \|Zin\| at 1 kHz | at least 1 | 5.60 | 5.21 | 5.03 | GOhm | extracted |
-| Net input capacitance at 1 kHz | at least 0 | 23.6 | 24.6 | 30.7 | fF | extracted |
-| \|Zin\|, worst of 30 mismatch samples at tt | at least 0.5 | 5.58 | | | GOhm | extracted |
-| \|Zin\| at tt (stretch) | at least 5 | 5.60 | | | GOhm | extracted |
+| \|Zin\| at 1 kHz | at least 1 | 5.68 | 5.28 | 4.96 | GOhm | extracted |
+| Net input capacitance at 1 kHz | at least 0 | 23.6 | 24.7 | 31.0 | fF | extracted |
+| \|Zin\|, worst of 30 mismatch samples at tt | at least 0.5 | 5.67 | | | GOhm | extracted |
+| \|Zin\| at tt (stretch) | at least 5 | 5.68 | | | GOhm | extracted |
 | Lowest gain, 10 Hz to 10 kHz | at least 19 | 19.96 | 19.97 | 19.96 | dB | extracted |
-| Highest gain, 10 Hz to 10 kHz | at most 21 | 20.02 | 20.03 | 20.01 | dB | extracted |
-| THD, 10 mVpp at 1 kHz, transient | at most -40 | -104.2 | -103.3 | -74.7 | dBc | extracted |
-| Input-referred noise, 10 Hz to 10 kHz | at most 8 | 5.41 | 4.95 | 6.15 | uVrms | extracted |
-| Supply current, enabled and idle | at most 20 | 13.8 | | | uA | extracted |
-| TEST input current ratio at 1 kHz | at least 5 | 21.8 | 21.7 | 18.6 | | extracted |
-| Transient gain at 1 kHz | 19 to 21 | 19.96 | 19.97 | 19.96 | dB | extracted |
+| Highest gain, 10 Hz to 10 kHz | at most 21 | 20.03 | 20.04 | 20.02 | dB | extracted |
+| THD, 10 mVpp at 1 kHz, transient | at most -40 | -100.6 | -102.3 | -66.5 | dBc | extracted |
+| Input-referred noise, 10 Hz to 10 kHz | at most 8 | 5.10 | 4.64 | 5.85 | uVrms | extracted |
+| Supply current, enabled and idle | at most 20 | 16.0 | | | uA | extracted |
+| TEST input current ratio at 1 kHz | at least 5 | 22.1 | 22.0 | 18.3 | | extracted |
+| Transient gain at 1 kHz | 19 to 21 | 19.96 | 19.97 | 19.95 | dB | extracted |
 | A1 phase margin | at least 45 | 78.7 | 83.9 | 73.0 | deg | schematic |
 | A2 phase margin | at least 45 | 66.6 | 67.0 | 67.6 | deg | schematic |
 | BCN gain margin, worst of 10 kOhm and 1 MOhm electrode | at least 6 | 12.4 | 13.1 | 11.6 | dB | schematic |
-| Model against transistors, \|Zin\| | at most 25 | 1.7 | 2.2 | 0.5 | % | model and extracted |
-| Tester screen, C_test - C_normal, s of 0 to 2 pF | at least 300 | 594 | 640 | 556 | fF | extracted |
+| Model against transistors, \|Zin\| | at most 25 | 1.8 | 2.2 | 0.4 | % | model and extracted |
+| Tester screen, C_test - C_normal, s of 0 to 2 pF | at least 300 | 594 | 639 | 555 | fF | extracted |
 
-`signoff run signoff/clavarn_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, and \|Zin\| at 1 kHz of 5.60, 5.21 and 5.03 GOhm on the extracted core. Its planted layout fault (the second row of the input pair typed BABB) is caught by LVS. `signoff run signoff/clavarn.toml` ends SIGNOFF OPEN, with every failing item on signoff/pending. Its two planted circuit faults change a netlist and its drawing alike, so LVS still matches, and a row catches each: Cb typed 2 x 20 um turns the net input capacitance negative (cin_net_1k, -11.9 to -2.9 fF, while the model's k moves from 1.008 to 1.046), and the timer MIM typed 35 x 35 um shortens the settle window to 15 to 24 us (window_en).
+`signoff run signoff/clavarn_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, and \|Zin\| at 1 kHz of 5.68, 5.28 and 4.96 GOhm on the extracted core. Its planted layout fault (the second row of the input pair typed BABB) is caught by LVS. `signoff run signoff/clavarn.toml --release` ends SIGNOFF OPEN with exit 0: every row that misses stands in signoff/pending and is recorded as out of reach under signoff/records (the leakage stress rows and own_inn_dc and own_x_dc). Its two planted circuit faults change a netlist and its drawing alike, so LVS still matches, and a row catches each: Cb typed 2 x 20 um turns the net input capacitance negative (cin_net_1k, -11.9 to -2.9 fF, while the model's k moves from 1.008 to 1.046), and the timer MIM typed 35 x 35 um shortens the settle window to 15 to 24 us (window_en).
 
 Extraction puts 81.8 fF of wiring on IN, where the schematic estimated 40 fF. Of it 29.3 fF goes to the V_D guard and 31.4 fF to VS and INN, which follow IN, and about 21 fF (MP1's gate-to-drain fringe, 12.7 fF, and 4.8 fF to VSS) is unbootstrapped. X carries 14.1 fF to VSS against the estimate of 5 fF, and 90 fF to AOUT beside Ca. The net input capacitance moved from 15.9 fF on the schematic to 23.6 fF at tt, which is within the plan's 10 to 80 fF and near its centre, so Cb stays at its schematic size.
 
 Every run sets gmin to 1e-15 S and abstol to 1e-16 A, and a failed operating point voids the run instead of falling back to a transient one. The noise row's total holds the thermal noise of the pseudo-resistors, computed from each element's conductance at the corner, because the kit's model gives a zero-bias element almost none.
 
-The project's own rows, on the extracted core unless named, hold the settle window between 50 and 100 us after the last EN or TEST edge (58 to 94 us in the whole circuit, 55 to 87 us on the bias block's schematic), the DC levels of IN, INN and X within 5 mV (3.7 mV at most, at ss_cold), OUT within 20 mV of its later level 1 ms after EN rises (0.38 mV at most), and V_D no more than 0.3 V below VS after EN (2.1 mV at most). The transient rows also hold from the operating point with EN high. With the source behind 1 pF and no DC path, IN is within 4.4 mV of VREF and the gain within 19.51 to 19.83 dB from 1 ms after EN rising and after a TEST pulse, and S_in steps IN by 0.68 mV at most. One pseudo-resistor element has its corner at 0.13 Hz at ff_hot. After a small kick into V_D or X each loop settles with 2.0 % overshoot at most. A fixed current of the 70 C junction leakage into IN, INN or X leaves \|Zin\| and the gain met, except at ss_cold for IN, and those six stress rows are pending with three recorded attempts each under signoff/records. Runs at the crossing corners outside CI are in doc/outside_ci.md.
+The project's own rows, on the extracted core unless named, hold the settle window between 50 and 100 us after the last EN or TEST edge (58.8 to 94.5 us in the whole circuit, 54.8 to 87.6 us on the bias block's schematic), OUT within 20 mV of its later level 1 ms after EN rises (0.96 mV at most), and V_D no more than 0.3 V below VS after EN (2.2 mV at most). The transient rows also hold from the operating point with EN high. With the source behind 1 pF and no DC path, IN is within 4.4 mV of VREF and the gain within 19.51 to 19.83 dB from 1 ms after EN rising and after a TEST pulse, and S_in steps IN by 0.68 mV at most. One pseudo-resistor element has its corner at 0.13 Hz at ff_hot. After a small kick into V_D or X each loop settles with 2.0 % overshoot at most. The mirrors bench holds A1's tail and second-stage currents and A2's tail current within 0.01 % of the schematic's. A fixed current of the 70 C junction leakage into IN, INN or X leaves \|Zin\| and the gain met, except at ss_cold for IN, and those six stress rows are recorded as out of reach with three attempts each under signoff/records. Runs at the crossing corners outside CI are in doc/outside_ci.md.
 
-The settle window releases in two phases. S_in opens first, from a copy of the window detector on a tap of the timer resistor, and S_set and S_a2 open 13.8 to 21.0 us later, so C1 is reset with IN at the level that the electrode leaves it. An EN pulse is therefore a baseline reset: take EN low for at least 1 us, and OUT follows IN from the end of the window (about 55 to 94 us after EN rises). Behind the 1 MOhm and 1 nF electrode, after a 50 mV step and an EN pulse, OUT's move less IN's is -3.8 to -0.9 mV (reset bench), and a start-up with 50 mV on the electrode's capacitor leaves OUT - IN within 0.7 mV of a start-up without it. V_D settles to 2 mV within 26 us, before S_in opens (41 to 66 us).
+The DC levels of IN, INN and X are held within 5 mV in two ways. The pseudo-resistors conduct fS, and where a node's own conductance is below ten times gmin (1e-15 S) the operating point returns gmin's equilibrium, not the circuit's. The pr bench gives each node's own conductance through its pseudo-resistor and off switch (IN 688 fS, INN and X 15.3 fS at tt, 3.1 and 0.48 fS at ss_cold). The operating-point rows (dc_in, dc_inn, dc_x) therefore run at tt and ff_hot only, where they read 0.032 mV at most, and in the 30 samples at tt (1.02 mV at most). The enable_dc bench reads the three nodes 1 ms after the settle window of a transient from EN rising, as a part sits after power-up, at the three corners (IN 0.04 mV, INN 0.94 mV and X 1.14 mV at most) and in the 30 samples at tt (1.43 mV at most). At 0 C a part's INN and X then drift with their leakage over minutes, which the leakage rows below bound.
 
-The dc_sweep bench forces IN, INN and X in turn across the supply and finds one zero crossing of the returned current on each at the three corners, so each has one DC state. The benches that start from the operating point set .nodeset on IN, INN and the pseudo-resistors' inner nets, and the DC rows of IN, INN and X are also read in the 30 mismatch samples (within 0.93 mV). The inject_own bench injects each node's junction saturation current at the corner's own temperature, ten times into IN: \|Zin\|, net capacitance, gain and V_D - VS hold everywhere, IN moves by 14.7 mV at most, and INN and X, drawn down by one saturation current, move by more than 50 mV at tt and ff_hot (pending). The psrr bench puts OUT's response to a VDD tone 58.3 to 59.4 dB below its response to the source from 100 Hz to 10 kHz. These figures are from `signoff run signoff/clavarn.toml` at commit 6b27553, extracted core, except the window phases (bias block schematic). The datasheet and doc/outside_ci.md have not been regenerated since the staggered release.
+The settle window releases in two phases. S_in opens first, from a copy of the window detector on a tap of the timer resistor, and S_set and S_a2 open 13.8 to 21.0 us later, so C1 is reset with IN at the level that the electrode leaves it. An EN pulse is therefore a baseline reset: take EN low for at least 1 us, and OUT follows IN from the end of the window (about 55 to 94 us after EN rises). Behind the 1 MOhm and 1 nF electrode, after a 50 mV step and an EN pulse, OUT's move less IN's is -2.6 to -0.9 mV (reset bench), and a start-up with 50 mV on the electrode's capacitor leaves OUT - IN within 0.7 mV of a start-up without it. V_D settles to 2 mV within 27 us, before S_in opens (41 to 66 us).
 
-The tester procedure's bench runs its whole sequence on the extracted core with 0, 0.5 and 2 pF of stray capacitance at IN. C_test - C_normal is 556 to 640 fF against the screen's 300 fF, the ratio after an open-socket calibration 19.0 to 26.9, and after each relay change IN is within 0.65 mV of VREF.
+The dc_sweep bench forces IN, INN and X in turn across the supply, starting from the closed-loop operating point, and finds one zero crossing of the returned current on each at the three corners and in the 30 samples at tt, so each has one DC state. The operating point with EN low converges at every corner and crossing with ngspice's fallback to a transient operating point turned off, since a small NMOS holds VS at VSS while EN is low. The inject_own bench injects each node's junction saturation current at the corner's own temperature, ten times into IN. \|Zin\|, net capacitance, gain and V_D - VS hold everywhere, and IN moves by 15.8 mV at most. INN and X, drawn down by one saturation current, move by more than 50 mV at tt and ff_hot (out of reach, four recorded attempts). The psrr bench puts OUT's response to a VDD tone 58.5 to 59.6 dB below its response to the source from 100 Hz to 10 kHz. These figures are from `signoff run signoff/clavarn.toml --release` at commit e22e2f6, extracted core, except the window phases (bias block schematic). The datasheet and doc/outside_ci.md come from runs of the same commit.
+
+The tester procedure's bench runs its whole sequence on the extracted core with 0, 0.5 and 2 pF of stray capacitance at IN. C_test - C_normal is 555 to 639 fF against the screen's 300 fF, the ratio after an open-socket calibration 18.8 to 26.8, and after each relay change IN is within 0.66 mV of VREF.
 
 ## Layout
 
