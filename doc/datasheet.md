@@ -62,214 +62,226 @@ Every figure is given at the three corners below. Min and max are the least and 
 
 ## Run
 
-The electrical figures come from one run of `signoff run signoff/clavarn.toml`, read from build/signoff/clavarn. It ended SIGNOFF OPEN. The benches and design files that it read are those of commit a4e171cedb2d, found by the run's own hashes of its inputs.
+The electrical figures come from one run of `signoff run signoff/clavarn.toml`, read from build/signoff/clavarn. It ended SIGNOFF OPEN. The benches and design files that it read are those of commit 895350592819, found by the run's own hashes of its inputs.
 
 The From column says what was simulated. Benches that place the whole amplifier run on its extracted layout (capacitance only). The loop benches, the noise shares, the settle-window bench and the pseudo-resistor bench place blocks or kit devices on the schematic. Model figures come from the Verilog-A model.
 
 ## Electrical characteristics
 
-The rows of the specification, from `signoff run signoff/clavarn.toml` at commit a4e171cedb2d. For mismatch samples typ is the median of the samples at tt.
+The rows of the specification, from `signoff run signoff/clavarn.toml` at commit 895350592819. For mismatch samples typ is the median of the samples at tt.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Row status | From |
 |---|---|---|---|---|---|---|---|---|
-| \|Zin\| at 1 kHz, V(IN)/I(IN), on the extracted core |  | 5.044 | 5.606 | 5.606 | GOhm | at least 1 | met | extracted |
-| Net input capacitance Im(Yin)/(2 pi 1 kHz), positive, on the extracted core |  | 23.58 | 23.58 | 30.66 | fF | at least 0 | met | extracted |
-| \|Zin\| at 1 kHz in the worst of 30 fixed-seed mismatch samples at typical | mismatch samples | 5.589 | 5.61 | 5.668 | GOhm | at least 0.5 | met | extracted |
-| \|Zin\| at 1 kHz at typical, on the extracted core | at tt only |  | 5.606 |  | GOhm | at least 5 | met (stretch) | extracted |
+| \|Zin\| at 1 kHz, V(IN)/I(IN), on the extracted core |  | 4.965 | 5.68 | 5.68 | GOhm | at least 1 | met | extracted |
+| Net input capacitance Im(Yin)/(2 pi 1 kHz), positive, on the extracted core |  | 23.64 | 23.64 | 31.01 | fF | at least 0 | met | extracted |
+| \|Zin\| at 1 kHz in the worst of 30 fixed-seed mismatch samples at typical | mismatch samples | 5.671 | 5.683 | 5.747 | GOhm | at least 0.5 | met | extracted |
+| \|Zin\| at 1 kHz at typical, on the extracted core | at tt only |  | 5.68 |  | GOhm | at least 5 | met (stretch) | extracted |
 | Lowest gain from the electrode source to OUT, 10 Hz to 10 kHz, on the extracted core |  | 19.96 | 19.96 | 19.97 | dB | at least 19 | met | extracted |
-| Highest gain from the electrode source to OUT, 10 Hz to 10 kHz, on the extracted core |  | 20.02 | 20.02 | 20.03 | dB | at most 21 | met | extracted |
-| THD of OUT for a 10 mVpp 1 kHz source through the electrode, transient |  | -102.5 | -100.6 | -66.67 | dBc | at most -40 | met | extracted |
-| Input-referred noise from .noise, 10 Hz to 10 kHz, electrode resistor noiseless, on the extracted core |  | 4.947 | 5.407 | 6.149 | uVrms | at most 8 | met | extracted |
-| Mean current from VDD plus the IBIAS reference, enabled and idle, from a transient | at tt only |  | 13.84 |  | uA | at most 20 | met | extracted |
-| \|I(IN)\| at 1 kHz with TEST asserted over \|I(IN)\| in normal mode |  | 18.6 | 21.79 | 21.79 |  | at least 5 | met | extracted |
+| Highest gain from the electrode source to OUT, 10 Hz to 10 kHz, on the extracted core |  | 20.02 | 20.03 | 20.04 | dB | at most 21 | met | extracted |
+| THD of OUT for a 10 mVpp 1 kHz source through the electrode, transient |  | -102.3 | -100.6 | -66.54 | dBc | at most -40 | met | extracted |
+| Input-referred noise from .noise, 10 Hz to 10 kHz, electrode resistor noiseless, on the extracted core |  | 4.64 | 5.103 | 5.85 | uVrms | at most 8 | met | extracted |
+| Mean current from VDD plus the IBIAS reference, enabled and idle, from a transient | at tt only |  | 15.96 |  | uA | at most 20 | met | extracted |
+| \|I(IN)\| at 1 kHz with TEST asserted over \|I(IN)\| in normal mode |  | 18.28 | 22.05 | 22.05 |  | at least 5 | met | extracted |
 | 1 kHz transient gain from the electrode source to OUT, EN raised at the start | at tt only |  | 19.96 |  | dB | at least 19, at most 21 | met | extracted |
 | 1 kHz transient gain from the electrode source to OUT, EN raised at the start |  | 19.95 | 19.96 | 19.97 | dB | at least 19, at most 21 | met | extracted |
-| Phase margin of the main feedback loop, A1 with the gain network, 5 pF load and electrode |  | 72.97 | 78.66 | 83.89 | deg | at least 45 | met | schematic |
+| Phase margin of the main feedback loop, A1 with the gain network, 5 pF load and electrode |  | 72.99 | 78.67 | 83.88 | deg | at least 45 | met | schematic |
 | Phase margin of the A2 loop driving the input-pair well and guard |  | 66.65 | 66.65 | 67.59 | deg | at least 45 | met | schematic |
 | -20 log10 of the peak \|T\| of the positive well-to-source loop, 1 Hz to 100 MHz, with a 10 kOhm and a 1 MOhm electrode | rel = 10000 | 13.4 | 13.43 | 13.47 | dB | at least 6 | met | schematic |
 | -20 log10 of the peak \|T\| of the positive well-to-source loop, 1 Hz to 100 MHz, with a 10 kOhm and a 1 MOhm electrode | rel = 1e+06 | 11.63 | 12.43 | 13.08 | dB | at least 6 | met | schematic |
-| \|Zin\| at 1 kHz of the Verilog-A model against the extracted transistors |  | 0.4909 | 1.728 | 2.174 | % | at most 25 | met | model |
+| \|Zin\| at 1 kHz of the Verilog-A model against the extracted transistors |  | 0.3751 | 1.778 | 2.219 | % | at most 25 | met | model |
 
 ## Further characteristics
 
-The project's own rows, from the same run of `signoff run signoff/clavarn.toml` at commit a4e171cedb2d. The leakage rows inject a fixed current of either sign into one pseudo-resistor node at a time.
+The project's own rows, from the same run of `signoff run signoff/clavarn.toml` at commit 895350592819. The leakage rows inject a fixed current of either sign into one pseudo-resistor node at a time.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Row status | From |
 |---|---|---|---|---|---|---|---|---|
-| Settle window after EN rising |  | 54.9 | 69.2 | 87.33 | us | at least 50, at most 100 | met | schematic |
-| Settle window after TEST rising while enabled |  | 54.79 | 68.95 | 87.13 | us | at least 50, at most 100 | met | schematic |
-| Settle window after TEST falling while enabled |  | 54.99 | 69.32 | 87.51 | us | at least 50, at most 100 | met | schematic |
-| Settle window after a 30 us TEST pulse, from its falling edge |  | 55.06 | 69.37 | 87.54 | us | at least 50, at most 100 | met | schematic |
-| Settle window after a 1 us TEST pulse, from its falling edge |  | 54.99 | 69.24 | 87.37 | us | at least 50, at most 100 | met | schematic |
-| Settle window after a 30 us EN low pulse, from EN rising |  | 54.9 | 69.21 | 87.33 | us | at least 50, at most 100 | met | schematic |
-| Settle window after a 1 us EN low pulse, from EN rising |  | 54.88 | 69.19 | 87.29 | us | at least 50, at most 100 | met | schematic |
-| First phase, to S_in's release, after EN rising |  | 41.06 | 51.92 | 66.36 | us | at least 36 | met | schematic |
-| First phase, to S_in's release, after TEST rising while enabled |  | 40.97 | 51.71 | 66.13 | us | at least 36 | met | schematic |
-| First phase, to S_in's release, after TEST falling while enabled |  | 41.16 | 52.06 | 66.5 | us | at least 36 | met | schematic |
-| First phase, to S_in's release, after a 30 us TEST pulse, from its falling edge |  | 41.18 | 52.06 | 66.53 | us | at least 36 | met | schematic |
-| First phase, to S_in's release, after a 1 us TEST pulse, from its falling edge |  | 41.16 | 51.98 | 66.38 | us | at least 36 | met | schematic |
-| First phase, to S_in's release, after a 30 us EN low pulse, from EN rising |  | 41.08 | 51.92 | 66.36 | us | at least 36 | met | schematic |
-| First phase, to S_in's release, after a 1 us EN low pulse, from EN rising |  | 41.06 | 51.91 | 66.28 | us | at least 36 | met | schematic |
-| Gap from S_in's release to S_set's and S_a2's, after EN rising |  | 13.83 | 17.28 | 20.97 | us | at least 10, at most 30 | met | schematic |
-| Gap from S_in's release to S_set's and S_a2's, after TEST rising while enabled |  | 13.82 | 17.25 | 21 | us | at least 10, at most 30 | met | schematic |
-| Gap from S_in's release to S_set's and S_a2's, after TEST falling while enabled |  | 13.83 | 17.26 | 21 | us | at least 10, at most 30 | met | schematic |
-| Gap from S_in's release to S_set's and S_a2's, after a 30 us TEST pulse, from its falling edge |  | 13.88 | 17.31 | 21.01 | us | at least 10, at most 30 | met | schematic |
-| Gap from S_in's release to S_set's and S_a2's, after a 1 us TEST pulse, from its falling edge |  | 13.82 | 17.25 | 20.99 | us | at least 10, at most 30 | met | schematic |
-| Gap from S_in's release to S_set's and S_a2's, after a 30 us EN low pulse, from EN rising |  | 13.82 | 17.29 | 20.97 | us | at least 10, at most 30 | met | schematic |
-| Gap from S_in's release to S_set's and S_a2's, after a 1 us EN low pulse, from EN rising |  | 13.82 | 17.29 | 21.02 | us | at least 10, at most 30 | met | schematic |
-| DC of IN against VREF |  | -2.269 | 0.007665 | 0.007665 | mV | at least -5, at most 5 | met | extracted |
-| DC of INN against OUT |  | -3.272 | -0.5164 | -0.2047 | mV | at least -5, at most 5 | met | extracted |
-| DC of A2's feedback node X against V_D |  | -5.121 | -0.05588 | -0.005595 | mV | at least -5, at most 5 | missed, pending | extracted |
-| DC of IN against VREF in each of 30 mismatch samples at typical | mismatch samples | -0.01534 | -0.007497 | 0.00506 | mV | at least -5, at most 5 | met | extracted |
-| DC of INN against OUT in each of 30 mismatch samples at typical | mismatch samples | -0.5346 | -0.1895 | 0.3434 | mV | at least -5, at most 5 | met | extracted |
-| DC of X against V_D in each of 30 mismatch samples at typical | mismatch samples | -0.9266 | -0.3323 | 0.228 | mV | at least -5, at most 5 | met | extracted |
+| Settle window after EN rising |  | 54.88 | 69.18 | 87.35 | us | at least 50, at most 100 | met | schematic |
+| Settle window after TEST rising while enabled |  | 54.81 | 68.97 | 87.09 | us | at least 50, at most 100 | met | schematic |
+| Settle window after TEST falling while enabled |  | 55.02 | 69.3 | 87.52 | us | at least 50, at most 100 | met | schematic |
+| Settle window after a 30 us TEST pulse, from its falling edge |  | 55.01 | 69.38 | 87.57 | us | at least 50, at most 100 | met | schematic |
+| Settle window after a 1 us TEST pulse, from its falling edge |  | 55.01 | 69.27 | 87.38 | us | at least 50, at most 100 | met | schematic |
+| Settle window after a 30 us EN low pulse, from EN rising |  | 54.9 | 69.19 | 87.33 | us | at least 50, at most 100 | met | schematic |
+| Settle window after a 1 us EN low pulse, from EN rising |  | 54.86 | 69.19 | 87.31 | us | at least 50, at most 100 | met | schematic |
+| First phase, to S_in's release, after EN rising |  | 41.05 | 51.94 | 66.36 | us | at least 36 | met | schematic |
+| First phase, to S_in's release, after TEST rising while enabled |  | 40.95 | 51.7 | 66.07 | us | at least 36 | met | schematic |
+| First phase, to S_in's release, after TEST falling while enabled |  | 41.18 | 52.02 | 66.5 | us | at least 36 | met | schematic |
+| First phase, to S_in's release, after a 30 us TEST pulse, from its falling edge |  | 41.22 | 52.09 | 66.55 | us | at least 36 | met | schematic |
+| First phase, to S_in's release, after a 1 us TEST pulse, from its falling edge |  | 41.17 | 52.02 | 66.38 | us | at least 36 | met | schematic |
+| First phase, to S_in's release, after a 30 us EN low pulse, from EN rising |  | 41.06 | 51.94 | 66.36 | us | at least 36 | met | schematic |
+| First phase, to S_in's release, after a 1 us EN low pulse, from EN rising |  | 41.08 | 51.9 | 66.3 | us | at least 36 | met | schematic |
+| Gap from S_in's release to S_set's and S_a2's, after EN rising |  | 13.83 | 17.25 | 21 | us | at least 10, at most 30 | met | schematic |
+| Gap from S_in's release to S_set's and S_a2's, after TEST rising while enabled |  | 13.86 | 17.27 | 21.01 | us | at least 10, at most 30 | met | schematic |
+| Gap from S_in's release to S_set's and S_a2's, after TEST falling while enabled |  | 13.84 | 17.29 | 21.02 | us | at least 10, at most 30 | met | schematic |
+| Gap from S_in's release to S_set's and S_a2's, after a 30 us TEST pulse, from its falling edge |  | 13.79 | 17.29 | 21.01 | us | at least 10, at most 30 | met | schematic |
+| Gap from S_in's release to S_set's and S_a2's, after a 1 us TEST pulse, from its falling edge |  | 13.84 | 17.25 | 21 | us | at least 10, at most 30 | met | schematic |
+| Gap from S_in's release to S_set's and S_a2's, after a 30 us EN low pulse, from EN rising |  | 13.84 | 17.26 | 20.97 | us | at least 10, at most 30 | met | schematic |
+| Gap from S_in's release to S_set's and S_a2's, after a 1 us EN low pulse, from EN rising |  | 13.78 | 17.29 | 21.01 | us | at least 10, at most 30 | met | schematic |
+| DC of IN against VREF, operating point with EN high | at tt, ff_hot only |  | 0.006675 |  | mV | at least -5, at most 5 | met | extracted |
+| DC of INN against OUT, operating point with EN high | at tt, ff_hot only |  | -0.01973 |  | mV | at least -5, at most 5 | met | extracted |
+| DC of A2's feedback node X against V_D, operating point with EN high | at tt, ff_hot only |  | -0.0316 |  | mV | at least -5, at most 5 | met | extracted |
+| DC of IN against VREF in each of 30 mismatch samples at typical | mismatch samples | -0.01354 | -0.006904 | 0.004549 | mV | at least -5, at most 5 | met | extracted |
+| DC of INN against OUT in each of 30 mismatch samples at typical | mismatch samples | -0.585 | -0.1896 | 0.2244 | mV | at least -5, at most 5 | met | extracted |
+| DC of X against V_D in each of 30 mismatch samples at typical | mismatch samples | -1.025 | -0.3296 | 0.5459 | mV | at least -5, at most 5 | met | extracted |
+| DC of IN against VREF, 1 ms after the settle window from EN rising |  | -0.03659 | -0.02903 | -0.02588 | mV | at least -5, at most 5 | met | extracted |
+| DC of INN against OUT, 1 ms after the settle window from EN rising |  | 0.1778 | 0.4031 | 0.9378 | mV | at least -5, at most 5 | met | extracted |
+| DC of X against V_D, 1 ms after the settle window from EN rising |  | 0.7879 | 0.9417 | 1.143 | mV | at least -5, at most 5 | met | extracted |
+| DC of IN against VREF, 1 ms after the settle window from EN rising, in each of 30 mismatch samples at typical | mismatch samples | -0.03608 | -0.02905 | -0.02536 | mV | at least -5, at most 5 | met | extracted |
+| DC of INN against OUT, 1 ms after the settle window from EN rising, in each of 30 mismatch samples at typical | mismatch samples | -0.01006 | 0.4778 | 0.9088 | mV | at least -5, at most 5 | met | extracted |
+| DC of X against V_D, 1 ms after the settle window from EN rising, in each of 30 mismatch samples at typical | mismatch samples | 0.4537 | 0.9358 | 1.428 | mV | at least -5, at most 5 | met | extracted |
+| Own DC conductance of IN, which the operating-point row of its DC level needs | at tt, ff_hot only |  | 687.6 |  | fS | at least 10 | met | schematic |
+| Own DC conductance of INN, which the operating-point row of its DC level needs | at tt, ff_hot only |  | 15.31 |  | fS | at least 10 | met | schematic |
+| Own DC conductance of X, which the operating-point row of its DC level needs | at tt, ff_hot only |  | 15.31 |  | fS | at least 10 | met | schematic |
 | Sign changes of the current returned into IN, IN forced from VSS to VDD |  | 1 | 1 | 1 |  | at least 1, at most 1 | met | extracted |
 | Sign changes of the current returned into INN, INN forced from VSS to VDD |  | 1 | 1 | 1 |  | at least 1, at most 1 | met | extracted |
 | Sign changes of the current returned into X, X forced from -VDD to VDD against AOUT |  | 1 | 1 | 1 |  | at least 1, at most 1 | met | extracted |
-| Sign changes of the current returned into IN in each of 30 mismatch samples at typical |  | not measured |  |  |  | at least 1, at most 1 | error, pending | extracted |
-| Sign changes of the current returned into INN in each of 30 mismatch samples at typical |  | not measured |  |  |  | at least 1, at most 1 | error, pending | extracted |
-| Sign changes of the current returned into X in each of 30 mismatch samples at typical |  | not measured |  |  |  | at least 1, at most 1 | error, pending | extracted |
-| \|Zin\| at 1 kHz with 3.4e-14 A into IN | inj_in = -3.4e-14 | 0.04766 | 5.605 | 5.605 | GOhm | at least 1 | missed, pending | extracted |
-| \|Zin\| at 1 kHz with 3.4e-14 A into IN | inj_in = 3.4e-14 | 0.6324 | 5.669 | 5.669 | GOhm | at least 1 | missed, pending | extracted |
-| Net input capacitance at 1 kHz with 3.4e-14 A into IN | inj_in = -3.4e-14 | 23.49 | 23.49 | 3340 | fF | at least 0 | met | extracted |
-| Net input capacitance at 1 kHz with 3.4e-14 A into IN | inj_in = 3.4e-14 | 23.31 | 23.31 | 251.4 | fF | at least 0 | met | extracted |
-| Lowest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = -3.4e-14 | -68 | 19.96 | 19.96 | dB | at least 19 | missed, pending | extracted |
-| Lowest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = 3.4e-14 | 19.96 | 19.96 | 20.13 | dB | at least 19 | missed, pending | extracted |
-| Highest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = -3.4e-14 | -54.28 | 20.02 | 20.02 | dB | at most 21 | met | extracted |
-| Highest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = 3.4e-14 | 20.02 | 20.02 | 20.14 | dB | at most 21 | met | extracted |
-| DC of IN against VREF with 3.4e-14 A into IN | inj_in = -3.4e-14 | -22486 | -52.4 | -0.2611 | mV | at least -5, at most 5 | missed, pending | extracted |
+| Sign changes of the current returned into IN in each of 30 mismatch samples at typical | mismatch samples | 1 | 1 | 1 |  | at least 1, at most 1 | met | extracted |
+| Sign changes of the current returned into INN in each of 30 mismatch samples at typical | mismatch samples | 1 | 1 | 1 |  | at least 1, at most 1 | met | extracted |
+| Sign changes of the current returned into X in each of 30 mismatch samples at typical | mismatch samples | 1 | 1 | 1 |  | at least 1, at most 1 | met | extracted |
+| \|Zin\| at 1 kHz with 3.4e-14 A into IN | inj_in = -3.4e-14 | 0.04766 | 5.673 | 5.673 | GOhm | at least 1 | missed, pending | extracted |
+| \|Zin\| at 1 kHz with 3.4e-14 A into IN | inj_in = 3.4e-14 | 0.4827 | 5.747 | 5.747 | GOhm | at least 1 | missed, pending | extracted |
+| Net input capacitance at 1 kHz with 3.4e-14 A into IN | inj_in = -3.4e-14 | 23.59 | 23.59 | 3339 | fF | at least 0 | met | extracted |
+| Net input capacitance at 1 kHz with 3.4e-14 A into IN | inj_in = 3.4e-14 | 23.36 | 23.36 | 329.6 | fF | at least 0 | met | extracted |
+| Lowest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = -3.4e-14 | -66.76 | 19.96 | 19.96 | dB | at least 19 | missed, pending | extracted |
+| Lowest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = 3.4e-14 | 19.96 | 19.96 | 20.19 | dB | at least 19 | missed, pending | extracted |
+| Highest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = -3.4e-14 | -55.19 | 20.03 | 20.03 | dB | at most 21 | met | extracted |
+| Highest gain, 10 Hz to 10 kHz, with 3.4e-14 A into IN | inj_in = 3.4e-14 | 20.02 | 20.03 | 20.19 | dB | at most 21 | met | extracted |
+| DC of IN against VREF with 3.4e-14 A into IN | inj_in = -3.4e-14 | -22476 | -52.4 | -0.2611 | mV | at least -5, at most 5 | missed, pending | extracted |
 | DC of IN against VREF with 3.4e-14 A into IN | inj_in = 3.4e-14 | 0.2609 | 51.92 | 305.4 | mV | at least -5, at most 5 | missed, pending | extracted |
-| V_D - VS at the operating point with 3.4e-14 A into IN | inj_in = -3.4e-14 | 0.002173 | 0.002173 | 0.004594 | V | at least -0.3 | met | extracted |
-| V_D - VS at the operating point with 3.4e-14 A into IN | inj_in = 3.4e-14 | -0.0094 | 0.0002683 | 0.002933 | V | at least -0.3 | met | extracted |
-| \|Zin\| at 1 kHz with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 4.992 | 5.587 | 5.587 | GOhm | at least 1 | met | extracted |
-| \|Zin\| at 1 kHz with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 5.041 | 5.584 | 5.584 | GOhm | at least 1 | met | extracted |
-| Net input capacitance at 1 kHz with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 23.68 | 23.68 | 30.61 | fF | at least 0 | met | extracted |
-| Net input capacitance at 1 kHz with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 23.71 | 23.71 | 30.68 | fF | at least 0 | met | extracted |
+| V_D - VS at the operating point with 3.4e-14 A into IN | inj_in = -3.4e-14 | 0.002032 | 0.002032 | 0.00494 | V | at least -0.3 | met | extracted |
+| V_D - VS at the operating point with 3.4e-14 A into IN | inj_in = 3.4e-14 | -0.01207 | 0.0005612 | 0.002888 | V | at least -0.3 | met | extracted |
+| \|Zin\| at 1 kHz with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 4.973 | 5.657 | 5.657 | GOhm | at least 1 | met | extracted |
+| \|Zin\| at 1 kHz with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 4.961 | 5.654 | 5.654 | GOhm | at least 1 | met | extracted |
+| Net input capacitance at 1 kHz with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 23.77 | 23.77 | 30.96 | fF | at least 0 | met | extracted |
+| Net input capacitance at 1 kHz with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 23.79 | 23.79 | 31.04 | fF | at least 0 | met | extracted |
 | Lowest gain, 10 Hz to 10 kHz, with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 19.95 | 19.95 | 19.96 | dB | at least 19 | met | extracted |
 | Lowest gain, 10 Hz to 10 kHz, with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 19.94 | 19.94 | 19.95 | dB | at least 19 | met | extracted |
 | Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 20.02 | 20.03 | 20.03 | dB | at most 21 | met | extracted |
-| Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 20.01 | 20.02 | 20.03 | dB | at most 21 | met | extracted |
-| DC of INN against OUT with 1.5e-13 A into INN | inj_inn = -1.5e-13 | -816.9 | -776.2 | -633.4 | mV | at least -5, at most 5 | missed, pending | extracted |
-| DC of INN against OUT with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 60.54 | 223.6 | 322.3 | mV | at least -5, at most 5 | missed, pending | extracted |
-| V_D - VS at the operating point with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 0.001416 | 0.001416 | 0.004208 | V | at least -0.3 | met | extracted |
-| V_D - VS at the operating point with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 0.001141 | 0.001141 | 0.004565 | V | at least -0.3 | met | extracted |
-| \|Zin\| at 1 kHz with 1.5e-13 A into X | inj_x = -1.5e-13 | 3.832 | 5.7 | 5.7 | GOhm | at least 1 | met | extracted |
-| \|Zin\| at 1 kHz with 1.5e-13 A into X | inj_x = 1.5e-13 | 4.841 | 5.378 | 5.378 | GOhm | at least 1 | met | extracted |
-| Net input capacitance at 1 kHz with 1.5e-13 A into X | inj_x = -1.5e-13 | 24.4 | 24.4 | 38.48 | fF | at least 0 | met | extracted |
-| Net input capacitance at 1 kHz with 1.5e-13 A into X | inj_x = 1.5e-13 | 23.36 | 23.36 | 30.62 | fF | at least 0 | met | extracted |
+| Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 20.02 | 20.03 | 20.03 | dB | at most 21 | met | extracted |
+| DC of INN against OUT with 1.5e-13 A into INN | inj_inn = -1.5e-13 | -816.4 | -776.2 | -633.4 | mV | at least -5, at most 5 | missed, pending | extracted |
+| DC of INN against OUT with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 60.53 | 223.6 | 322.3 | mV | at least -5, at most 5 | missed, pending | extracted |
+| V_D - VS at the operating point with 1.5e-13 A into INN | inj_inn = -1.5e-13 | 0.0004698 | 0.0009978 | 0.002893 | V | at least -0.3 | met | extracted |
+| V_D - VS at the operating point with 1.5e-13 A into INN | inj_inn = 1.5e-13 | 0.001748 | 0.001748 | 0.003515 | V | at least -0.3 | met | extracted |
+| \|Zin\| at 1 kHz with 1.5e-13 A into X | inj_x = -1.5e-13 | 3.816 | 5.758 | 5.758 | GOhm | at least 1 | met | extracted |
+| \|Zin\| at 1 kHz with 1.5e-13 A into X | inj_x = 1.5e-13 | 4.959 | 5.459 | 5.459 | GOhm | at least 1 | met | extracted |
+| Net input capacitance at 1 kHz with 1.5e-13 A into X | inj_x = -1.5e-13 | 24.42 | 24.42 | 38.95 | fF | at least 0 | met | extracted |
+| Net input capacitance at 1 kHz with 1.5e-13 A into X | inj_x = 1.5e-13 | 23.5 | 23.5 | 31.07 | fF | at least 0 | met | extracted |
 | Lowest gain, 10 Hz to 10 kHz, with 1.5e-13 A into X | inj_x = -1.5e-13 | 19.96 | 19.96 | 19.98 | dB | at least 19 | met | extracted |
 | Lowest gain, 10 Hz to 10 kHz, with 1.5e-13 A into X | inj_x = 1.5e-13 | 19.96 | 19.96 | 19.97 | dB | at least 19 | met | extracted |
-| Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into X | inj_x = -1.5e-13 | 20.01 | 20.01 | 20.03 | dB | at most 21 | met | extracted |
-| Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into X | inj_x = 1.5e-13 | 20.02 | 20.04 | 20.05 | dB | at most 21 | met | extracted |
-| DC of X against V_D with 1.5e-13 A into X | inj_x = -1.5e-13 | -294.5 | -285.7 | -217.7 | mV | at least -5, at most 5 | missed, pending | extracted |
-| DC of X against V_D with 1.5e-13 A into X | inj_x = 1.5e-13 | 60.53 | 223.5 | 322.2 | mV | at least -5, at most 5 | missed, pending | extracted |
-| V_D - VS at the operating point with 1.5e-13 A into X | inj_x = -1.5e-13 | 0.2147 | 0.285 | 0.296 | V | at least -0.3 | missed, pending | extracted |
-| V_D - VS at the operating point with 1.5e-13 A into X | inj_x = 1.5e-13 | -0.3213 | -0.2214 | -0.05727 | V | at least -0.3 | missed, pending | extracted |
-| \|Zin\| at 1 kHz with ten times the saturation current into IN | multiple_in = -10 | 5.03 | 5.609 | 5.609 | GOhm | at least 1 | met | extracted |
-| \|Zin\| at 1 kHz with ten times the saturation current into IN | multiple_in = 10 | 4.991 | 5.657 | 5.657 | GOhm | at least 1 | met | extracted |
-| Net input capacitance at 1 kHz with ten times the saturation current into IN | multiple_in = -10 | 23.55 | 23.55 | 30.81 | fF | at least 0 | met | extracted |
-| Net input capacitance at 1 kHz with ten times the saturation current into IN | multiple_in = 10 | 23.29 | 23.29 | 30.99 | fF | at least 0 | met | extracted |
+| Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into X | inj_x = -1.5e-13 | 20.01 | 20.02 | 20.03 | dB | at most 21 | met | extracted |
+| Highest gain, 10 Hz to 10 kHz, with 1.5e-13 A into X | inj_x = 1.5e-13 | 20.02 | 20.04 | 20.06 | dB | at most 21 | met | extracted |
+| DC of X against V_D with 1.5e-13 A into X | inj_x = -1.5e-13 | -286.2 | -277.1 | -208.1 | mV | at least -5, at most 5 | missed, pending | extracted |
+| DC of X against V_D with 1.5e-13 A into X | inj_x = 1.5e-13 | 60.53 | 223.5 | 322.1 | mV | at least -5, at most 5 | missed, pending | extracted |
+| V_D - VS at the operating point with 1.5e-13 A into X | inj_x = -1.5e-13 | 0.205 | 0.2764 | 0.2876 | V | at least -0.3 | missed, pending | extracted |
+| V_D - VS at the operating point with 1.5e-13 A into X | inj_x = 1.5e-13 | -0.3213 | -0.2215 | -0.05732 | V | at least -0.3 | missed, pending | extracted |
+| \|Zin\| at 1 kHz with ten times the saturation current into IN | multiple_in = -10 | 4.95 | 5.683 | 5.683 | GOhm | at least 1 | met | extracted |
+| \|Zin\| at 1 kHz with ten times the saturation current into IN | multiple_in = 10 | 4.915 | 5.735 | 5.735 | GOhm | at least 1 | met | extracted |
+| Net input capacitance at 1 kHz with ten times the saturation current into IN | multiple_in = -10 | 23.62 | 23.62 | 31.17 | fF | at least 0 | met | extracted |
+| Net input capacitance at 1 kHz with ten times the saturation current into IN | multiple_in = 10 | 23.34 | 23.34 | 31.32 | fF | at least 0 | met | extracted |
 | Lowest gain, 10 Hz to 10 kHz, with ten times the saturation current into IN | multiple_in = -10 | 19.96 | 19.96 | 19.97 | dB | at least 19 | met | extracted |
 | Lowest gain, 10 Hz to 10 kHz, with ten times the saturation current into IN | multiple_in = 10 | 19.96 | 19.96 | 19.97 | dB | at least 19 | met | extracted |
-| Highest gain, 10 Hz to 10 kHz, with ten times the saturation current into IN | multiple_in = -10 | 20.02 | 20.02 | 20.03 | dB | at most 21 | met | extracted |
-| Highest gain, 10 Hz to 10 kHz, with ten times the saturation current into IN | multiple_in = 10 | 20.02 | 20.02 | 20.03 | dB | at most 21 | met | extracted |
-| V_D - VS at the operating point with ten times the saturation current into IN | multiple_in = -10 | 0.0006819 | 0.0006819 | 0.003403 | V | at least -0.3 | met | extracted |
-| V_D - VS at the operating point with ten times the saturation current into IN | multiple_in = 10 | 0.001095 | 0.001095 | 0.003839 | V | at least -0.3 | met | extracted |
-| Change of the DC of IN against VREF from the operating point without injection, ten times the saturation current into IN | multiple_in = -10 | -14.06 | -4.154 | -2.601 | mV | at least -50, at most 50 | met | extracted |
-| Change of the DC of IN against VREF from the operating point without injection, ten times the saturation current into IN | multiple_in = 10 | 2.6 | 4.137 | 14.72 | mV | at least -50, at most 50 | met | extracted |
+| Highest gain, 10 Hz to 10 kHz, with ten times the saturation current into IN | multiple_in = -10 | 20.02 | 20.03 | 20.04 | dB | at most 21 | met | extracted |
+| Highest gain, 10 Hz to 10 kHz, with ten times the saturation current into IN | multiple_in = 10 | 20.02 | 20.03 | 20.04 | dB | at most 21 | met | extracted |
+| V_D - VS at the operating point with ten times the saturation current into IN | multiple_in = -10 | 0.001148 | 0.001148 | 0.002901 | V | at least -0.3 | met | extracted |
+| V_D - VS at the operating point with ten times the saturation current into IN | multiple_in = 10 | 0.000654 | 0.000654 | 0.002882 | V | at least -0.3 | met | extracted |
+| Change of the DC of IN against VREF from the operating point without injection, ten times the saturation current into IN | multiple_in = -10 | -13.31 | -4.136 | -2.601 | mV | at least -50, at most 50 | met | extracted |
+| Change of the DC of IN against VREF from the operating point without injection, ten times the saturation current into IN | multiple_in = 10 | 2.6 | 4.154 | 15.78 | mV | at least -50, at most 50 | met | extracted |
 | Injected current against clavarn.leakage at the corner's temperature, ten times the saturation current into IN | multiple_in = -10 | 0 | 0.0001 | 0.0001 | % | at most 0.1 | met | extracted |
 | Injected current against clavarn.leakage at the corner's temperature, ten times the saturation current into IN | multiple_in = 10 | 0 | 0.0001 | 0.0001 | % | at most 0.1 | met | extracted |
-| \|Zin\| at 1 kHz with once the saturation current into INN | multiple_inn = -1 | 5.052 | 5.61 | 5.61 | GOhm | at least 1 | met | extracted |
-| \|Zin\| at 1 kHz with once the saturation current into INN | multiple_inn = 1 | 5.041 | 5.604 | 5.604 | GOhm | at least 1 | met | extracted |
-| Net input capacitance at 1 kHz with once the saturation current into INN | multiple_inn = -1 | 23.55 | 23.55 | 30.61 | fF | at least 0 | met | extracted |
-| Net input capacitance at 1 kHz with once the saturation current into INN | multiple_inn = 1 | 23.59 | 23.59 | 30.68 | fF | at least 0 | met | extracted |
+| \|Zin\| at 1 kHz with once the saturation current into INN | multiple_inn = -1 | 4.973 | 5.685 | 5.685 | GOhm | at least 1 | met | extracted |
+| \|Zin\| at 1 kHz with once the saturation current into INN | multiple_inn = 1 | 4.961 | 5.678 | 5.678 | GOhm | at least 1 | met | extracted |
+| Net input capacitance at 1 kHz with once the saturation current into INN | multiple_inn = -1 | 23.61 | 23.61 | 30.96 | fF | at least 0 | met | extracted |
+| Net input capacitance at 1 kHz with once the saturation current into INN | multiple_inn = 1 | 23.65 | 23.65 | 31.04 | fF | at least 0 | met | extracted |
 | Lowest gain, 10 Hz to 10 kHz, with once the saturation current into INN | multiple_inn = -1 | 19.96 | 19.96 | 19.97 | dB | at least 19 | met | extracted |
 | Lowest gain, 10 Hz to 10 kHz, with once the saturation current into INN | multiple_inn = 1 | 19.94 | 19.96 | 19.97 | dB | at least 19 | met | extracted |
-| Highest gain, 10 Hz to 10 kHz, with once the saturation current into INN | multiple_inn = -1 | 20.02 | 20.02 | 20.03 | dB | at most 21 | met | extracted |
-| Highest gain, 10 Hz to 10 kHz, with once the saturation current into INN | multiple_inn = 1 | 20.01 | 20.02 | 20.03 | dB | at most 21 | met | extracted |
-| V_D - VS at the operating point with once the saturation current into INN | multiple_inn = -1 | 0.0009132 | 0.0009132 | 0.004899 | V | at least -0.3 | met | extracted |
-| V_D - VS at the operating point with once the saturation current into INN | multiple_inn = 1 | 0.001143 | 0.001143 | 0.003959 | V | at least -0.3 | met | extracted |
-| Change of the DC of INN against OUT from the operating point without injection, once the saturation current into INN | multiple_inn = -1 | -631.8 | -236.7 | -15.21 | mV | at least -50, at most 50 | missed, pending | extracted |
-| Change of the DC of INN against OUT from the operating point without injection, once the saturation current into INN | multiple_inn = 1 | 16.13 | 50.23 | 60.04 | mV | at least -50, at most 50 | missed, pending | extracted |
+| Highest gain, 10 Hz to 10 kHz, with once the saturation current into INN | multiple_inn = -1 | 20.02 | 20.03 | 20.04 | dB | at most 21 | met | extracted |
+| Highest gain, 10 Hz to 10 kHz, with once the saturation current into INN | multiple_inn = 1 | 20.02 | 20.03 | 20.04 | dB | at most 21 | met | extracted |
+| V_D - VS at the operating point with once the saturation current into INN | multiple_inn = -1 | 0.0007251 | 0.0007251 | 0.003538 | V | at least -0.3 | met | extracted |
+| V_D - VS at the operating point with once the saturation current into INN | multiple_inn = 1 | 0.000424 | 0.000424 | 0.00289 | V | at least -0.3 | met | extracted |
+| Change of the DC of INN against OUT from the operating point without injection, once the saturation current into INN | multiple_inn = -1 | -631.8 | -237.1 | -17.32 | mV | at least -50, at most 50 | missed, pending | extracted |
+| Change of the DC of INN against OUT from the operating point without injection, once the saturation current into INN | multiple_inn = 1 | 15.65 | 50.4 | 60.05 | mV | at least -50, at most 50 | missed, pending | extracted |
 | Injected current against clavarn.leakage at the corner's temperature, once the saturation current into INN | multiple_inn = -1 | 0 | 0.0003 | 0.0003 | % | at most 0.1 | met | extracted |
 | Injected current against clavarn.leakage at the corner's temperature, once the saturation current into INN | multiple_inn = 1 | 0 | 0.0003 | 0.0003 | % | at most 0.1 | met | extracted |
-| \|Zin\| at 1 kHz with once the saturation current into X | multiple_x = -1 | 4.941 | 5.669 | 5.669 | GOhm | at least 1 | met | extracted |
-| \|Zin\| at 1 kHz with once the saturation current into X | multiple_x = 1 | 5.039 | 5.567 | 5.567 | GOhm | at least 1 | met | extracted |
-| Net input capacitance at 1 kHz with once the saturation current into X | multiple_x = -1 | 23.74 | 23.74 | 30.81 | fF | at least 0 | met | extracted |
-| Net input capacitance at 1 kHz with once the saturation current into X | multiple_x = 1 | 23.51 | 23.51 | 30.86 | fF | at least 0 | met | extracted |
+| \|Zin\| at 1 kHz with once the saturation current into X | multiple_x = -1 | 4.897 | 5.736 | 5.736 | GOhm | at least 1 | met | extracted |
+| \|Zin\| at 1 kHz with once the saturation current into X | multiple_x = 1 | 4.975 | 5.643 | 5.643 | GOhm | at least 1 | met | extracted |
+| Net input capacitance at 1 kHz with once the saturation current into X | multiple_x = -1 | 23.78 | 23.78 | 30.94 | fF | at least 0 | met | extracted |
+| Net input capacitance at 1 kHz with once the saturation current into X | multiple_x = 1 | 23.58 | 23.58 | 31.07 | fF | at least 0 | met | extracted |
 | Lowest gain, 10 Hz to 10 kHz, with once the saturation current into X | multiple_x = -1 | 19.96 | 19.96 | 19.97 | dB | at least 19 | met | extracted |
 | Lowest gain, 10 Hz to 10 kHz, with once the saturation current into X | multiple_x = 1 | 19.96 | 19.96 | 19.97 | dB | at least 19 | met | extracted |
-| Highest gain, 10 Hz to 10 kHz, with once the saturation current into X | multiple_x = -1 | 20.01 | 20.02 | 20.03 | dB | at most 21 | met | extracted |
-| Highest gain, 10 Hz to 10 kHz, with once the saturation current into X | multiple_x = 1 | 20.02 | 20.03 | 20.03 | dB | at most 21 | met | extracted |
-| V_D - VS at the operating point with once the saturation current into X | multiple_x = -1 | 0.01145 | 0.104 | 0.2947 | V | at least -0.3 | met | extracted |
-| V_D - VS at the operating point with once the saturation current into X | multiple_x = 1 | -0.05679 | -0.04903 | -0.008086 | V | at least -0.3 | met | extracted |
-| Change of the DC of X against V_D from the operating point without injection, once the saturation current into X | multiple_x = -1 | -293.3 | -103.9 | -5.079 | mV | at least -50, at most 50 | missed, pending | extracted |
-| Change of the DC of X against V_D from the operating point without injection, once the saturation current into X | multiple_x = 1 | 14.58 | 50.02 | 60.04 | mV | at least -50, at most 50 | missed, pending | extracted |
+| Highest gain, 10 Hz to 10 kHz, with once the saturation current into X | multiple_x = -1 | 20.01 | 20.02 | 20.04 | dB | at most 21 | met | extracted |
+| Highest gain, 10 Hz to 10 kHz, with once the saturation current into X | multiple_x = 1 | 20.02 | 20.03 | 20.04 | dB | at most 21 | met | extracted |
+| V_D - VS at the operating point with once the saturation current into X | multiple_x = -1 | 0.009189 | 0.09806 | 0.2863 | V | at least -0.3 | met | extracted |
+| V_D - VS at the operating point with once the saturation current into X | multiple_x = 1 | -0.05683 | -0.04903 | -0.005442 | V | at least -0.3 | met | extracted |
+| Change of the DC of X against V_D from the operating point without injection, once the saturation current into X | multiple_x = -1 | -284.9 | -97.46 | -4.406 | mV | at least -50, at most 50 | missed, pending | extracted |
+| Change of the DC of X against V_D from the operating point without injection, once the saturation current into X | multiple_x = 1 | 10.31 | 50.44 | 60.04 | mV | at least -50, at most 50 | missed, pending | extracted |
 | Injected current against clavarn.leakage at the corner's temperature, once the saturation current into X | multiple_x = -1 | 0 | 0.0003 | 0.0003 | % | at most 0.1 | met | extracted |
 | Injected current against clavarn.leakage at the corner's temperature, once the saturation current into X | multiple_x = 1 | 0 | 0.0003 | 0.0003 | % | at most 0.1 | met | extracted |
-| Corner of one PR_fb and PR_a2 element alone with 1 pF |  | 3.872e-05 | 0.001246 | 0.1308 | Hz | at most 1 | met | schematic |
-| Mean of OUT over 1.05 to 2.05 ms against its mean over the last 1 ms, EN raised at 50 us |  | -0.9455 | -0.0315 | -0.0234 | mV | at least -20, at most 20 | met | extracted |
-| Least V_D - VS from EN rising to the end of the transient |  | -0.002011 | -0.000368 | 0.001448 | V | at least -0.3 | met | extracted |
-| Settle window after EN rising, whole circuit |  | 58.84 | 74.12 | 94.36 | us | at least 50, at most 100 | met | extracted |
-| Settle window after the falling edge of a 200 us TEST pulse, whole circuit |  | 58.79 | 74.13 | 94.44 | us | at least 50, at most 100 | met | extracted |
-| First phase, to S_in's release, after EN rising, whole circuit |  | 44.1 | 55.82 | 72.14 | us | at least 36 | met | extracted |
-| First phase, to S_in's release, after the falling edge of a 200 us TEST pulse, whole circuit |  | 44.07 | 55.8 | 72.19 | us | at least 36 | met | extracted |
-| Gap from S_in's release to S_set's and S_a2's after EN rising, whole circuit |  | 14.74 | 18.3 | 22.22 | us | at least 10, at most 30 | met | extracted |
-| Gap from S_in's release to S_set's and S_a2's after a 200 us TEST pulse, whole circuit |  | 14.72 | 18.33 | 22.25 | us | at least 10, at most 30 | met | extracted |
-| Time from TEST falling until V_D stays within 2 mV of its level as S_in opens, whole circuit |  | 18.3 | 19.54 | 19.54 | us | at most 36 | met | extracted |
-| DC of IN against VREF from 1 ms after EN rising, source through 1 pF with no DC path |  | -3.943 | -3.943 | -2.678 | mV | at least -5, at most 5 | met | extracted |
+| Corner of one PR_fb and PR_a2 element alone with 1 pF |  | 3.738e-05 | 0.001246 | 0.1308 | Hz | at most 1 | met | schematic |
+| Mean of OUT over 1.05 to 2.05 ms against its mean over the last 1 ms, EN raised at 50 us |  | -0.9598 | -0.0319 | -0.0231 | mV | at least -20, at most 20 | met | extracted |
+| Least V_D - VS from EN rising to the end of the transient |  | -0.002224 | -0.0002409 | 0.001716 | V | at least -0.3 | met | extracted |
+| Settle window after EN rising, whole circuit |  | 58.86 | 74.15 | 94.4 | us | at least 50, at most 100 | met | extracted |
+| Settle window after the falling edge of a 200 us TEST pulse, whole circuit |  | 58.8 | 74.14 | 94.52 | us | at least 50, at most 100 | met | extracted |
+| First phase, to S_in's release, after EN rising, whole circuit |  | 44.07 | 55.86 | 72.17 | us | at least 36 | met | extracted |
+| First phase, to S_in's release, after the falling edge of a 200 us TEST pulse, whole circuit |  | 44.07 | 55.79 | 72.23 | us | at least 36 | met | extracted |
+| Gap from S_in's release to S_set's and S_a2's after EN rising, whole circuit |  | 14.79 | 18.29 | 22.23 | us | at least 10, at most 30 | met | extracted |
+| Gap from S_in's release to S_set's and S_a2's after a 200 us TEST pulse, whole circuit |  | 14.73 | 18.34 | 22.29 | us | at least 10, at most 30 | met | extracted |
+| Time from TEST falling until V_D stays within 2 mV of its level as S_in opens, whole circuit |  | 18.25 | 19.5 | 19.5 | us | at most 36 | met | extracted |
+| DC of IN against VREF from 1 ms after EN rising, source through 1 pF with no DC path |  | -3.941 | -3.941 | -2.685 | mV | at least -5, at most 5 | met | extracted |
 | 1 kHz gain from the source to OUT from 1 ms after EN rising, source through 1 pF |  | 19.51 | 19.83 | 19.83 | dB | at least 19, at most 21 | met | extracted |
-| Step of IN at S_in's release after EN rising, its charge injection behind 1 pF |  | 0.4175 | 0.5199 | 0.632 | mV | at least -1, at most 1 | met | extracted |
-| DC of IN against VREF from 1 ms after the TEST pulse, source through 1 pF with no DC path |  | -4.365 | -4.365 | -3.392 | mV | at least -5, at most 5 | met | extracted |
+| Step of IN at S_in's release after EN rising, its charge injection behind 1 pF |  | 0.4164 | 0.5217 | 0.631 | mV | at least -1, at most 1 | met | extracted |
+| DC of IN against VREF from 1 ms after the TEST pulse, source through 1 pF with no DC path |  | -4.373 | -4.373 | -3.395 | mV | at least -5, at most 5 | met | extracted |
 | 1 kHz gain from the source to OUT from 1 ms after the TEST pulse, source through 1 pF |  | 19.75 | 19.76 | 19.77 | dB | at least 19, at most 21 | met | extracted |
-| Step of IN at S_in's release after the TEST pulse, its charge injection behind 1 pF |  | 0.4744 | 0.573 | 0.6847 | mV | at least -1, at most 1 | met | extracted |
+| Step of IN at S_in's release after the TEST pulse, its charge injection behind 1 pF |  | 0.4755 | 0.5726 | 0.6832 | mV | at least -1, at most 1 | met | extracted |
 | Overshoot of V_D after a 3 nA step into V_D |  | 0 | 0 | 0 | % | at most 50 | met | extracted |
 | Ratio of successive extrema of V_D after a 3 nA step into V_D |  | 0 | 0 | 0 |  | at most 0.5 | met | extracted |
-| Overshoot of AOUT after a 6 fC charge step into X |  | 0 | 0.694 | 1.952 | % | at most 50 | met | extracted |
+| Overshoot of AOUT after a 6 fC charge step into X |  | 0 | 0.407 | 1.738 | % | at most 50 | met | extracted |
 | Ratio of successive extrema of AOUT after a 6 fC charge step into X |  | 0 | 0 | 0 |  | at most 0.5 | met | extracted |
-| -20 log10 of the peak \|T\| of the well-to-source loop with a 1e12 Ohm electrode |  | 0.2169 | 0.2169 | 0.2276 | dB | at least 0 | met (stretch) | schematic |
+| -20 log10 of the peak \|T\| of the well-to-source loop with a 1e12 Ohm electrode |  | 0.2171 | 0.2171 | 0.2275 | dB | at least 0 | met (stretch) | schematic |
 | Wiring capacitance on IN in the extracted core, most of it to nodes that follow IN |  | 81.78 | 81.78 | 81.78 | fF | at most 159 | met (stretch) | extracted |
-| Wiring capacitance from X to VSS in the extracted core |  | 14.2 | 14.2 | 14.2 | fF | at most 30 | met (stretch) | extracted |
-| A1's share of the input-referred noise, blocks placed one by one on the schematic |  | 4.341 | 4.723 | 5.299 | uVrms | at most 5.7 | met (stretch) | schematic |
-| A2's share of the input-referred noise, through V_D and MP2's Cgb, on the schematic |  | 1.204 | 1.382 | 1.634 | uVrms | at most 1.7 | met (stretch) | schematic |
-| 20 log10 of \|OUT/VDD\| over \|OUT/source\| at 100 Hz |  | -59.34 | -59.34 | -58.67 | dB | at most 0 | met (stretch) | extracted |
-| 20 log10 of \|OUT/VDD\| over \|OUT/source\| at 1 kHz |  | -59.36 | -59.36 | -58.65 | dB | at most 0 | met (stretch) | extracted |
-| 20 log10 of \|OUT/VDD\| over \|OUT/source\| at 10 kHz |  | -58.94 | -58.94 | -58.3 | dB | at most 0 | met (stretch) | extracted |
-| THD of OUT for a 10 mVpp 1 kHz source, transient from the operating point with EN high |  | -104.1 | -104.1 | -92.16 | dBc | at most -40 | met | extracted |
+| Wiring capacitance from X to VSS in the extracted core |  | 14.36 | 14.36 | 14.36 | fF | at most 30 | met (stretch) | extracted |
+| A1's share of the input-referred noise, blocks placed one by one on the schematic |  | 4.34 | 4.723 | 5.299 | uVrms | at most 5.7 | met (stretch) | schematic |
+| A2's share of the input-referred noise, through V_D and MP2's Cgb, on the schematic |  | 1.204 | 1.382 | 1.635 | uVrms | at most 1.7 | met (stretch) | schematic |
+| 20 log10 of \|OUT/VDD\| over \|OUT/source\| at 100 Hz |  | -59.57 | -59.57 | -58.91 | dB | at most 0 | met (stretch) | extracted |
+| 20 log10 of \|OUT/VDD\| over \|OUT/source\| at 1 kHz |  | -59.59 | -59.59 | -58.89 | dB | at most 0 | met (stretch) | extracted |
+| 20 log10 of \|OUT/VDD\| over \|OUT/source\| at 10 kHz |  | -59.12 | -59.12 | -58.51 | dB | at most 0 | met (stretch) | extracted |
+| THD of OUT for a 10 mVpp 1 kHz source, transient from the operating point with EN high |  | -104 | -104 | -91.7 | dBc | at most -40 | met | extracted |
 | 1 kHz transient gain from the electrode source to OUT, from the operating point with EN high |  | 19.96 | 19.96 | 19.97 | dB | at least 19, at most 21 | met | extracted |
-| Mean of OUT over 1.05 to 2.05 ms against its mean over the last 1 ms, from the operating point with EN high |  | -0.0421 | -0.0155 | -0.0148 | mV | at least -20, at most 20 | met | extracted |
-| Least V_D - VS over the transient from the operating point with EN high |  | 0.000711 | 0.001179 | 0.00287 | V | at least -0.3 | met | extracted |
-| C_test - C_normal by the series-capacitor method, stray capacitance included, the tester's screen | stray = 0 | 556.5 | 595 | 640.3 | fF | at least 300 | met | extracted |
-| C_test - C_normal by the series-capacitor method, stray capacitance included, the tester's screen | stray = 5e-13 | 556.3 | 594.9 | 640.3 | fF | at least 300 | met | extracted |
-| C_test - C_normal by the series-capacitor method, stray capacitance included, the tester's screen | stray = 2e-12 | 556.2 | 594.4 | 640.3 | fF | at least 300 | met | extracted |
-| C_test over C_normal by the series-capacitor method after the open-socket calibration | stray = 0 | 19.03 | 25.94 | 26.84 |  | at least 5 | met | extracted |
-| C_test over C_normal by the series-capacitor method after the open-socket calibration | stray = 5e-13 | 19.01 | 25.81 | 26.9 |  | at least 5 | met | extracted |
-| C_test over C_normal by the series-capacitor method after the open-socket calibration | stray = 2e-12 | 19 | 25.37 | 26.97 |  | at least 5 | met | extracted |
-| C_normal by the series-capacitor method after the open-socket calibration | stray = 0 | 23.86 | 23.86 | 30.87 | fF | at least 0 | met | extracted |
-| C_normal by the series-capacitor method after the open-socket calibration | stray = 5e-13 | 23.97 | 23.97 | 30.88 | fF | at least 0 | met | extracted |
-| C_normal by the series-capacitor method after the open-socket calibration | stray = 2e-12 | 24.39 | 24.39 | 30.9 | fF | at least 0 | met | extracted |
-| DC of IN against VREF from 1 ms after the window that follows the relay change | stray = 0 | -0.6606 | -0.6606 | -0.3669 | mV | at least -5, at most 5 | met | extracted |
-| DC of IN against VREF from 1 ms after the window that follows the relay change | stray = 5e-13 | -0.4435 | -0.4435 | -0.2676 | mV | at least -5, at most 5 | met | extracted |
-| DC of IN against VREF from 1 ms after the window that follows the relay change | stray = 2e-12 | -0.2207 | -0.2207 | -0.1331 | mV | at least -5, at most 5 | met | extracted |
-| DC of OUT against its level in the direct reading, from 1 ms after the window that follows the relay change | stray = 0 | -10.29 | -10.29 | -6.398 | mV | at least -20, at most 20 | met | extracted |
-| DC of OUT against its level in the direct reading, from 1 ms after the window that follows the relay change | stray = 5e-13 | -6.901 | -6.901 | -4.487 | mV | at least -20, at most 20 | met | extracted |
-| DC of OUT against its level in the direct reading, from 1 ms after the window that follows the relay change | stray = 2e-12 | -3.456 | -3.456 | -2.245 | mV | at least -20, at most 20 | met | extracted |
-| DC of IN against VREF from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 0 | 0.1846 | 0.3346 | 0.7273 | mV | at least -5, at most 5 | met | extracted |
-| DC of IN against VREF from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 5e-13 | 0.1423 | 0.2552 | 0.4812 | mV | at least -5, at most 5 | met | extracted |
-| DC of IN against VREF from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 2e-12 | 0.0843 | 0.1494 | 0.2681 | mV | at least -5, at most 5 | met | extracted |
-| DC of OUT against its level in the direct reading, from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 0 | -0.3824 | 0.2391 | 1.97 | mV | at least -20, at most 20 | met | extracted |
-| DC of OUT against its level in the direct reading, from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 5e-13 | -0.4474 | -0.0087 | 0.5671 | mV | at least -20, at most 20 | met | extracted |
-| DC of OUT against its level in the direct reading, from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 2e-12 | -0.5051 | -0.3328 | -0.2147 | mV | at least -20, at most 20 | met | extracted |
-| OUT's move from its level before the step less IN's move, after the EN pulse |  | -3.776 | -0.9057 | -0.9057 | mV | at least -5, at most 5 | met | extracted |
-| OUT - IN at start-up with 50 mV on the electrode's capacitor, against the same without it |  | 0.2401 | 0.4351 | 0.7084 | mV | at least -5, at most 5 | met | extracted |
-| IN against VREF at start-up with the offset, which shows that the offset survived the first phase |  | -47.74 | -47.3 | -46.91 | mV | at least -50, at most -40 | met | extracted |
-| V_D 0.5 us before S_in opens after EN rising, against its later level |  | 1.017 | 1.212 | 1.493 | mV | at least -3, at most 3 | met | extracted |
-| Time from EN rising until V_D stays within 2 mV of its later level, up to S_in's release |  | 21.77 | 25.45 | 25.71 | us | at most 36 | met | extracted |
-| First phase after EN rising less V_D's settling time, at the same corner |  | 18.41 | 30.38 | 50.37 | us | at least 10 | met | extracted |
-| First phase after EN rising, whole circuit behind the electrode |  | 44.12 | 55.83 | 72.14 | us | at least 36 | met | extracted |
-| Gap between the releases after EN rising, whole circuit behind the electrode |  | 14.74 | 18.35 | 22.24 | us | at least 10, at most 30 | met | extracted |
-| First phase after a 1 us EN low pulse, whole circuit behind the electrode |  | 44.11 | 55.79 | 71.99 | us | at least 36 | met | extracted |
-| Gap between the releases after a 1 us EN low pulse, whole circuit behind the electrode |  | 14.73 | 18.33 | 22.3 | us | at least 10, at most 30 | met | extracted |
+| Mean of OUT over 1.05 to 2.05 ms against its mean over the last 1 ms, from the operating point with EN high |  | -0.0454 | -0.0156 | -0.0149 | mV | at least -20, at most 20 | met | extracted |
+| Least V_D - VS over the transient from the operating point with EN high |  | 0.0009045 | 0.0009045 | 0.003062 | V | at least -0.3 | met | extracted |
+| C_test - C_normal by the series-capacitor method, stray capacitance included, the tester's screen | stray = 0 | 555.4 | 594.2 | 639.3 | fF | at least 300 | met | extracted |
+| C_test - C_normal by the series-capacitor method, stray capacitance included, the tester's screen | stray = 5e-13 | 555.3 | 594 | 639.3 | fF | at least 300 | met | extracted |
+| C_test - C_normal by the series-capacitor method, stray capacitance included, the tester's screen | stray = 2e-12 | 555.1 | 593.6 | 639.4 | fF | at least 300 | met | extracted |
+| C_test over C_normal by the series-capacitor method after the open-socket calibration | stray = 0 | 18.78 | 25.85 | 26.68 |  | at least 5 | met | extracted |
+| C_test over C_normal by the series-capacitor method after the open-socket calibration | stray = 5e-13 | 18.78 | 25.73 | 26.73 |  | at least 5 | met | extracted |
+| C_test over C_normal by the series-capacitor method after the open-socket calibration | stray = 2e-12 | 18.76 | 25.29 | 26.79 |  | at least 5 | met | extracted |
+| C_normal by the series-capacitor method after the open-socket calibration | stray = 0 | 23.91 | 23.91 | 31.23 | fF | at least 0 | met | extracted |
+| C_normal by the series-capacitor method after the open-socket calibration | stray = 5e-13 | 24.02 | 24.02 | 31.24 | fF | at least 0 | met | extracted |
+| C_normal by the series-capacitor method after the open-socket calibration | stray = 2e-12 | 24.43 | 24.43 | 31.25 | fF | at least 0 | met | extracted |
+| DC of IN against VREF from 1 ms after the window that follows the relay change | stray = 0 | -0.6634 | -0.6634 | -0.4122 | mV | at least -5, at most 5 | met | extracted |
+| DC of IN against VREF from 1 ms after the window that follows the relay change | stray = 5e-13 | -0.4466 | -0.4466 | -0.2672 | mV | at least -5, at most 5 | met | extracted |
+| DC of IN against VREF from 1 ms after the window that follows the relay change | stray = 2e-12 | -0.2246 | -0.2246 | -0.1379 | mV | at least -5, at most 5 | met | extracted |
+| DC of OUT against its level in the direct reading, from 1 ms after the window that follows the relay change | stray = 0 | -10.33 | -10.33 | -6.82 | mV | at least -20, at most 20 | met | extracted |
+| DC of OUT against its level in the direct reading, from 1 ms after the window that follows the relay change | stray = 5e-13 | -6.928 | -6.928 | -4.49 | mV | at least -20, at most 20 | met | extracted |
+| DC of OUT against its level in the direct reading, from 1 ms after the window that follows the relay change | stray = 2e-12 | -3.485 | -3.485 | -2.274 | mV | at least -20, at most 20 | met | extracted |
+| DC of IN against VREF from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 0 | 0.1847 | 0.3343 | 0.7137 | mV | at least -5, at most 5 | met | extracted |
+| DC of IN against VREF from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 5e-13 | 0.1421 | 0.255 | 0.4758 | mV | at least -5, at most 5 | met | extracted |
+| DC of IN against VREF from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 2e-12 | 0.084 | 0.1492 | 0.2658 | mV | at least -5, at most 5 | met | extracted |
+| DC of OUT against its level in the direct reading, from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 0 | -0.4113 | 0.2284 | 1.843 | mV | at least -20, at most 20 | met | extracted |
+| DC of OUT against its level in the direct reading, from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 5e-13 | -0.4529 | -0.0206 | 0.5062 | mV | at least -20, at most 20 | met | extracted |
+| DC of OUT against its level in the direct reading, from 1 ms after the window that follows TEST rising behind the series capacitor | stray = 2e-12 | -0.5 | -0.3411 | -0.2291 | mV | at least -20, at most 20 | met | extracted |
+| OUT's move from its level before the step less IN's move, after the EN pulse |  | -2.622 | -0.9408 | -0.9408 | mV | at least -5, at most 5 | met | extracted |
+| OUT - IN at start-up with 50 mV on the electrode's capacitor, against the same without it |  | 0.2644 | 0.4298 | 0.6948 | mV | at least -5, at most 5 | met | extracted |
+| IN against VREF at start-up with the offset, which shows that the offset survived the first phase |  | -47.74 | -47.3 | -46.9 | mV | at least -50, at most -40 | met | extracted |
+| V_D 0.5 us before S_in opens after EN rising, against its later level |  | 0.9779 | 1.228 | 1.513 | mV | at least -3, at most 3 | met | extracted |
+| Time from EN rising until V_D stays within 2 mV of its later level, up to S_in's release |  | 25.25 | 26.7 | 26.7 | us | at most 36 | met | extracted |
+| First phase after EN rising less V_D's settling time, at the same corner |  | 17.55 | 29.16 | 46.93 | us | at least 10 | met | extracted |
+| First phase after EN rising, whole circuit behind the electrode |  | 44.12 | 55.87 | 72.18 | us | at least 36 | met | extracted |
+| Gap between the releases after EN rising, whole circuit behind the electrode |  | 14.75 | 18.32 | 22.25 | us | at least 10, at most 30 | met | extracted |
+| First phase after a 1 us EN low pulse, whole circuit behind the electrode |  | 44.09 | 55.82 | 72.04 | us | at least 36 | met | extracted |
+| Gap between the releases after a 1 us EN low pulse, whole circuit behind the electrode |  | 14.76 | 18.3 | 22.28 | us | at least 10, at most 30 | met | extracted |
+| A1's tail current on the extracted core against the schematic's 4 uA unit sum |  | -0.002034 | 0.0007536 | 0.001244 | % | at least -5, at most 5 | met | extracted |
+| A1's second-stage load current on the extracted core against the schematic's |  | -0.001011 | 0 | 0 | % | at least -5, at most 5 | met | extracted |
+| A2's tail current on the extracted core against the schematic's |  | -0.009588 | -0.003522 | 0.001004 | % | at least -5, at most 5 | met | extracted |
 
 ## Dynamic range
 
@@ -277,9 +289,9 @@ From the Verilog-A model alone, read from build/model (the model's dynamic-range
 
 | Corner | Noise (uVrms) | Largest amplitude (mVpp) | Dynamic range (dB) |
 |---|---|---|---|
-| tt | 5.416 | 111.9 | 77.27 |
-| ss_cold | 4.955 | 119.2 | 78.6 |
-| ff_hot | 6.115 | 100 | 75.24 |
+| tt | 5.108 | 111.4 | 77.74 |
+| ss_cold | 4.644 | 118.7 | 79.12 |
+| ff_hot | 5.811 | 99.5 | 75.64 |
 
 ## Baseline and reset
 
@@ -288,14 +300,14 @@ The gain network's high-pass corner is one PR_fb element on C1, so it moves by d
 | Corner | High-pass corner (mHz) | Recovery to within 1 mV of VREF (s) |
 |---|---|---|
 | tt | 1.235 | 784 |
-| ss_cold | 0.03789 | 719937 |
+| ss_cold | 0.03789 | 719936 |
 | ff_hot | 128.2 | 15.22 |
 
-To restore the baseline, take EN low for at least 1 us with the source at its DC level. S_in releases IN 41.06 to 66.36 us after EN rises, and S_set and S_a2 release C1 and A2 13.83 to 20.97 us later (window bench, bias block on the schematic), so C1 is reset with IN at the level that the electrode leaves it. Read OUT from 1 ms after EN rises. After a 50 mV step behind the electrode and such a pulse, OUT's move less IN's is -3.776 to -0.9057 mV, and a start-up with 50 mV on the electrode's capacitor leaves OUT - IN within 0.2401 to 0.7084 mV of a start-up without it (reset bench, extracted layout).
+To restore the baseline, take EN low for at least 1 us with the source at its DC level. S_in releases IN 41.05 to 66.36 us after EN rises, and S_set and S_a2 release C1 and A2 13.83 to 21 us later (window bench, bias block on the schematic), so C1 is reset with IN at the level that the electrode leaves it. Read OUT from 1 ms after EN rises. After a 50 mV step behind the electrode and such a pulse, OUT's move less IN's is -2.622 to -0.9408 mV, and a start-up with 50 mV on the electrode's capacitor leaves OUT - IN within 0.2644 to 0.6948 mV of a start-up without it (reset bench, extracted layout).
 
 ## Curves
 
-The gain, impedance and noise curves come from the raw files of the same run of `signoff run signoff/clavarn.toml` (commit a4e171cedb2d) on the extracted layout. Each is checked against its rows before it is drawn.
+The gain, impedance and noise curves come from the raw files of the same run of `signoff run signoff/clavarn.toml` (commit 895350592819) on the extracted layout. Each is checked against its rows before it is drawn.
 
 ![Gain against frequency](datasheet_gain.png)
 
@@ -341,10 +353,7 @@ What is not met or not built stands in the project's pending list, and is printe
 | clavarn:spec:inj_inn_dc | INN moves from -0.82 to +0.32 V against OUT at every corner with 148 fA, extracted core, held only by gmin, because PR_fb returns 0.6 fA at tt and 66 fA at ff_hot; an element that returns 148 fA at tt conducts 0.2 nS or more at ff_hot, which puts the gain network's corner above 30 Hz; zin and gain still met; three attempts recorded under signoff/records |
 | clavarn:spec:inj_x_dc | X moves from -0.29 to +0.32 V against V_D at every corner with 148 fA, extracted core, held only by gmin, because PR_a2 returns 0.6 fA at tt and 66 fA at ff_hot; an element that returns 148 fA at tt puts A2's corner above 15 Hz at ff_hot; zin and gain still met; three attempts recorded under signoff/records |
 | clavarn:spec:inj_x_well | V_D - VS reaches -0.321 V at ss_cold with +148 fA into X, extracted core (-0.3 V allowed, met at tt and ff_hot); same cause as inj_x_dc |
-| clavarn:spec:own_inn_dc | INN - OUT moves by -631.8 mV at ff_hot and -236.5 mV at tt with one saturation current drawn out of INN at the corner's own temperature, extracted core (+60.1 mV pushed in; ss_cold met); the node's own junctions return at most Is in reverse, so the node falls until PR_fb saturates; zin, net capacitance, gain and V_D - VS met; three attempts recorded under signoff/records |
-| clavarn:spec:own_x_dc | X - V_D moves by -293.3 mV at ff_hot and -103.6 mV at tt with one saturation current drawn out of X at the corner's own temperature, extracted core (+60.0 mV pushed in; ss_cold met); same cause as own_inn_dc with PR_a2; three attempts recorded under signoff/records |
-| clavarn:spec:dc_x | -5.12 mV at ss_cold on the extracted core (-5.07 mV on the schematic), against 5 mV; it read -2.56 mV before the release detector was added and the circuit at X is unchanged, so the figure is where Newton stops: at 0 C X sees PR_a2's 0.26 fS and gmin of 1e-15 S a junction, and abstol of 1e-16 A leaves it unresolved by tens of mV; one attempt so far (.nodeset on IN and INN only); met at tt and ff_hot |
-| clavarn:spec:dc_state_in_mismatch | mismatch sample 9 at tt gives no value: the first point of the INN sweep (INN forced to VREF through 1 kOhm, A1's loop open) fails its operating point, so the bench voids the run; the other 29 samples and the nominal runs at tt, ss_cold and ff_hot show one crossing on IN, INN and X; two attempts: INN forced from VREF (sample 9 fails), INN started at its own operating-point level (12 of 30 samples fail) |
-| clavarn:spec:dc_state_inn_mismatch | same run as dc_state_in_mismatch: mismatch sample 9 at tt gives no value |
-| clavarn:spec:dc_state_x_mismatch | same run as dc_state_in_mismatch: mismatch sample 9 at tt gives no value |
-| crossings | make outside has not been rerun since the staggered release, and doc/outside_ci.md still holds the core before it. Run since at the seven crossings, extracted core: window and reset met (window 51.6 to 92.9 us, first phase 38.7 to 70.5 us, gap 12.5 to 23.3 us, reset follow -4.20 to -0.83 mV); dc_sweep nominal runs one crossing on IN, INN and X everywhere, but X counts 3 crossings in mismatch sample 23 at fs, 1.98 V, 70 C with high passives (one sweep point returns -309 pA between +2.8 and +40 pA, not yet shown to be a false Newton point); zin in the 30 samples at that corner, with the .nodeset steering, 2.84 to 3.28 GOhm (sample 16, which had IN at 0 V, 3.03 GOhm; its IN-at-0-V point was no DC state, dc_sweep shows 38 to 47 pA returned there); inject_own: IN runs away at ss_hot with ten times Is drawn out (0.048 GOhm), and own_inn_dc and own_x_dc miss at the hot crossings as at ff_hot; with the release detector drawn the operating point with EN low fails at sf, 1.62 V, 0 C with low passives in a deck with the tran bench's circuit, so tran, capsource and tester are expected to fail there; dc_x -5.19 mV at tt, 1.98 V, 0 C, set by gmin as at ss_cold |
+| clavarn:spec:own_inn_dc | INN - OUT moves by -631.8 mV at ff_hot and -236.5 mV at tt with one saturation current drawn out of INN at the corner's own temperature, extracted core (+60.1 mV pushed in; ss_cold met); the node's own junctions return at most Is in reverse, so the node falls until PR_fb saturates; zin, net capacitance, gain and V_D - VS met; lvt on the node side, drawn, meets the row but the INN sweep of dc_sweep then fails its operating point at tt; four attempts recorded under signoff/records |
+| clavarn:spec:own_x_dc | X - V_D moves by -284.9 mV at ff_hot and -97.8 mV at tt with one saturation current drawn out of X at the corner's own temperature, extracted core (+60.0 mV pushed in; ss_cold met); same cause as own_inn_dc with PR_a2; lvt on the node side, drawn, meets the row but loses dc_sweep's rows at tt, and with PR_a2 alone at ff_hot; four attempts recorded under signoff/records |
+| crossings | make outside has not been rerun since the staggered release, and doc/outside_ci.md still holds the core before it. Run since at the seven crossings, extracted core: window and reset met (window 51.6 to 92.9 us, first phase 38.7 to 70.5 us, gap 12.5 to 23.3 us, reset follow -4.20 to -0.83 mV); dc_sweep nominal runs one crossing on IN, INN and X everywhere, but X counts 3 crossings in mismatch sample 23 at fs, 1.98 V, 70 C with high passives (one sweep point returns -309 pA between +2.8 and +40 pA, not yet shown to be a false Newton point); zin in the 30 samples at that corner, with the .nodeset steering, 2.84 to 3.28 GOhm (sample 16, which had IN at 0 V, 3.03 GOhm; its IN-at-0-V point was no DC state, dc_sweep shows 38 to 47 pA returned there); inject_own: IN runs away at ss_hot with ten times Is drawn out (0.048 GOhm), and own_inn_dc and own_x_dc miss at the hot crossings as at ff_hot |
+| array4 | the four-channel array of the specification's later work is not built: no netlists, layout, LEF or rows yet; each channel keeps its own V_D driver (AD1 in the design review) |
