@@ -187,7 +187,7 @@ The drawn core was rerun with cases that its benches did not make (LR1 to LR7), 
 Review of the channel's repairs
 -------------------------------
 
-The repairs of the drawn core (staggered release, DC sweep, own-temperature injection) were rerun at the crossings and read against the tool notes on nodes below gmin (RR1 to RR5). Results are from ``signoff run signoff/clavarn.toml --release`` at commit e22e2f6, at tt, ss_cold and ff_hot on the extracted core, unless the row names another run.
+The repairs of the drawn core (staggered release, DC sweep, own-temperature injection) were rerun at the crossings and read against the tool notes on nodes below gmin (RR1 to RR5). Results are from ``signoff run signoff/clavarn.toml --release`` at commit 94adaf2, at tt, ss_cold and ff_hot on the extracted core, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ The repairs of the drawn core (staggered release, DC sweep, own-temperature inje
    * - RR2
      - medium
      - dc_x read gmin's equilibrium at ss_cold (-5.12 mV), where X's own conductance is 0.26 fS against gmin of 1e-15 S.
-     - The enable_dc bench reads IN, INN and X 1 ms after the settle window of a transient from EN rising. The operating-point rows of IN, INN and X run at tt and ff_hot only, where the own_g rows (pr bench) hold each node's own conductance at ten times gmin or more.
+     - The enable_dc bench reads IN, INN and X 1 ms after the settle window of a transient from EN rising. The operating-point rows of IN, INN and X run at tt and ff_hot only, where the own_g rows (own_conductance bench) hold each node's own conductance at ten times gmin or more.
      - Rows dc_in_enable, dc_inn_enable and dc_x_enable: -0.04, 0.94 and 1.14 mV at worst over the three corners, 0.91 and 1.43 mV for INN and X in the 30 samples at tt. Operating-point rows at tt and ff_hot: within 0.032 mV. Rows own_g_in, own_g_inn and own_g_x: 688, 15.3 and 15.3 fS at tt. The node-side lvt devices of PR_fb and PR_a2, drawn, met own_inn_dc and own_x_dc at the three corners and seven crossings (-27.1 to +31.8 mV) but put a point that is no solution into the INN sweep at ff_hot, so they stay a record, and both rows stay out of reach with four records.
    * - RR3
      - low

@@ -46,7 +46,7 @@ The subcircuit is `clavarn IN OUT VREF IBIAS EN TEST VDD VSS` in design/clavarn.
 
 ## Results
 
-From `signoff run signoff/clavarn.toml --release` at commit e22e2f6, at the three corners of CI (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high R and C, ff_hot at 1.98 V and 70 C with low R and C). The netlist column says what was simulated: the extracted core (capacitance only) or the schematic blocks, which the loop benches place one by one with wire loads taken from the extracted core.
+From `signoff run signoff/clavarn.toml --release` at commit 94adaf2, at the three corners of CI (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high R and C, ff_hot at 1.98 V and 70 C with low R and C). The netlist column says what was simulated: the extracted core (capacitance only) or the schematic blocks, which the loop benches place one by one with wire loads taken from the extracted core.
 
 The datasheet, doc/datasheet.md, gives every row of such a run as min, typ and max over the corners, with the gain, impedance, noise, THD and settling curves. `make datasheet` writes it. The table below holds the rows of the specification.
 
@@ -77,11 +77,11 @@ Every run sets gmin to 1e-15 S and abstol to 1e-16 A, and a failed operating poi
 
 The project's own rows, on the extracted core unless named, hold the settle window between 50 and 100 us after the last EN or TEST edge (58.8 to 94.5 us in the whole circuit, 54.8 to 87.6 us on the bias block's schematic), OUT within 20 mV of its later level 1 ms after EN rises (0.96 mV at most), and V_D no more than 0.3 V below VS after EN (2.2 mV at most). The transient rows also hold from the operating point with EN high. With the source behind 1 pF and no DC path, IN is within 4.4 mV of VREF and the gain within 19.51 to 19.83 dB from 1 ms after EN rising and after a TEST pulse, and S_in steps IN by 0.68 mV at most. One pseudo-resistor element has its corner at 0.13 Hz at ff_hot. After a small kick into V_D or X each loop settles with 2.0 % overshoot at most. The mirrors bench holds A1's tail and second-stage currents and A2's tail current within 0.01 % of the schematic's. A fixed current of the 70 C junction leakage into IN, INN or X leaves \|Zin\| and the gain met, except at ss_cold for IN, and those six stress rows are recorded as out of reach with three attempts each under signoff/records. Runs at the crossing corners outside CI are in doc/outside_ci.md.
 
-The DC levels of IN, INN and X are held within 5 mV in two ways. The pseudo-resistors conduct fS, and where a node's own conductance is below ten times gmin (1e-15 S) the operating point returns gmin's equilibrium, not the circuit's. The pr bench gives each node's own conductance through its pseudo-resistor and off switch (IN 688 fS, INN and X 15.3 fS at tt, 3.1 and 0.48 fS at ss_cold). The operating-point rows (dc_in, dc_inn, dc_x) therefore run at tt and ff_hot only, where they read 0.032 mV at most, and in the 30 samples at tt (1.02 mV at most). The enable_dc bench reads the three nodes 1 ms after the settle window of a transient from EN rising, as a part sits after power-up, at the three corners (IN 0.04 mV, INN 0.94 mV and X 1.14 mV at most) and in the 30 samples at tt (1.43 mV at most). At 0 C a part's INN and X then drift with their leakage over minutes, which the leakage rows below bound.
+The DC levels of IN, INN and X are held within 5 mV in two ways. The pseudo-resistors conduct fS, and where a node's own conductance is below ten times gmin (1e-15 S) the operating point returns gmin's equilibrium, not the circuit's. The own_conductance bench gives each node's own conductance through its pseudo-resistor and off switch (IN 688 fS, INN and X 15.3 fS at tt, 3.1 and 0.53 fS at ss_cold). The operating-point rows (dc_in, dc_inn, dc_x) therefore run at tt and ff_hot only, where they read 0.032 mV at most, and in the 30 samples at tt (1.02 mV at most). The enable_dc bench reads the three nodes 1 ms after the settle window of a transient from EN rising, as a part sits after power-up, at the three corners (IN 0.04 mV, INN 0.94 mV and X 1.14 mV at most) and in the 30 samples at tt (1.43 mV at most). At 0 C a part's INN and X then drift with their leakage over minutes, which the leakage rows below bound.
 
 The settle window releases in two phases. S_in opens first, from a copy of the window detector on a tap of the timer resistor, and S_set and S_a2 open 13.8 to 21.0 us later, so C1 is reset with IN at the level that the electrode leaves it. An EN pulse is therefore a baseline reset: take EN low for at least 1 us, and OUT follows IN from the end of the window (about 55 to 94 us after EN rises). Behind the 1 MOhm and 1 nF electrode, after a 50 mV step and an EN pulse, OUT's move less IN's is -2.6 to -0.9 mV (reset bench), and a start-up with 50 mV on the electrode's capacitor leaves OUT - IN within 0.7 mV of a start-up without it. V_D settles to 2 mV within 27 us, before S_in opens (41 to 66 us).
 
-The dc_sweep bench forces IN, INN and X in turn across the supply, starting from the closed-loop operating point, and finds one zero crossing of the returned current on each at the three corners and in the 30 samples at tt, so each has one DC state. The operating point with EN low converges at every corner and crossing with ngspice's fallback to a transient operating point turned off, since a small NMOS holds VS at VSS while EN is low. The inject_own bench injects each node's junction saturation current at the corner's own temperature, ten times into IN. \|Zin\|, net capacitance, gain and V_D - VS hold everywhere, and IN moves by 15.8 mV at most. INN and X, drawn down by one saturation current, move by more than 50 mV at tt and ff_hot (out of reach, four recorded attempts). The psrr bench puts OUT's response to a VDD tone 58.5 to 59.6 dB below its response to the source from 100 Hz to 10 kHz. These figures are from `signoff run signoff/clavarn.toml --release` at commit e22e2f6, extracted core, except the window phases (bias block schematic). The datasheet and doc/outside_ci.md come from runs of the same commit.
+The dc_sweep bench forces IN, INN and X in turn across the supply, starting from the closed-loop operating point, and finds one zero crossing of the returned current on each at the three corners and in the 30 samples at tt, so each has one DC state. The operating point with EN low converges at every corner and crossing with ngspice's fallback to a transient operating point turned off, since a small NMOS holds VS at VSS while EN is low. The inject_own bench injects each node's junction saturation current at the corner's own temperature, ten times into IN. \|Zin\|, net capacitance, gain and V_D - VS hold everywhere, and IN moves by 15.8 mV at most. INN and X, drawn down by one saturation current, move by more than 50 mV at tt and ff_hot (out of reach, four recorded attempts). The psrr bench puts OUT's response to a VDD tone 58.5 to 59.6 dB below its response to the source from 100 Hz to 10 kHz. These figures are from `signoff run signoff/clavarn.toml --release` at commit 94adaf2, extracted core, except the window phases (bias block schematic). The datasheet and doc/outside_ci.md come from runs of the same commit.
 
 The tester procedure's bench runs its whole sequence on the extracted core with 0, 0.5 and 2 pF of stray capacitance at IN. C_test - C_normal is 555 to 639 fF against the screen's 300 fF, the ratio after an open-socket calibration 18.8 to 26.8, and after each relay change IN is within 0.66 mV of VREF.
 

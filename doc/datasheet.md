@@ -62,13 +62,13 @@ Every figure is given at the three corners below. Min and max are the least and 
 
 ## Run
 
-The electrical figures come from one run of `signoff run signoff/clavarn.toml`, read from build/signoff/clavarn. It ended SIGNOFF OPEN. The benches and design files that it read are those of commit 895350592819, found by the run's own hashes of its inputs.
+The electrical figures come from one run of `signoff run signoff/clavarn.toml`, read from build/signoff/clavarn. It ended SIGNOFF OPEN. The benches and design files that it read are those of commit 94adaf206dcc, found by the run's own hashes of its inputs.
 
 The From column says what was simulated. Benches that place the whole amplifier run on its extracted layout (capacitance only). The loop benches, the noise shares, the settle-window bench and the pseudo-resistor bench place blocks or kit devices on the schematic. Model figures come from the Verilog-A model.
 
 ## Electrical characteristics
 
-The rows of the specification, from `signoff run signoff/clavarn.toml` at commit 895350592819. For mismatch samples typ is the median of the samples at tt.
+The rows of the specification, from `signoff run signoff/clavarn.toml` at commit 94adaf206dcc. For mismatch samples typ is the median of the samples at tt.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Row status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The rows of the specification, from `signoff run signoff/clavarn.toml` at commit
 
 ## Further characteristics
 
-The project's own rows, from the same run of `signoff run signoff/clavarn.toml` at commit 895350592819. The leakage rows inject a fixed current of either sign into one pseudo-resistor node at a time.
+The project's own rows, from the same run of `signoff run signoff/clavarn.toml` at commit 94adaf206dcc. The leakage rows inject a fixed current of either sign into one pseudo-resistor node at a time.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Row status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -129,9 +129,9 @@ The project's own rows, from the same run of `signoff run signoff/clavarn.toml` 
 | DC of IN against VREF, 1 ms after the settle window from EN rising, in each of 30 mismatch samples at typical | mismatch samples | -0.03608 | -0.02905 | -0.02536 | mV | at least -5, at most 5 | met | extracted |
 | DC of INN against OUT, 1 ms after the settle window from EN rising, in each of 30 mismatch samples at typical | mismatch samples | -0.01006 | 0.4778 | 0.9088 | mV | at least -5, at most 5 | met | extracted |
 | DC of X against V_D, 1 ms after the settle window from EN rising, in each of 30 mismatch samples at typical | mismatch samples | 0.4537 | 0.9358 | 1.428 | mV | at least -5, at most 5 | met | extracted |
-| Own DC conductance of IN, which the operating-point row of its DC level needs | at tt, ff_hot only |  | 687.6 |  | fS | at least 10 | met | schematic |
-| Own DC conductance of INN, which the operating-point row of its DC level needs | at tt, ff_hot only |  | 15.31 |  | fS | at least 10 | met | schematic |
-| Own DC conductance of X, which the operating-point row of its DC level needs | at tt, ff_hot only |  | 15.31 |  | fS | at least 10 | met | schematic |
+| Own DC conductance of IN, which the operating-point row of its DC level needs | at tt, ff_hot only |  | 687.7 |  | fS | at least 10 | met | extracted |
+| Own DC conductance of INN, which the operating-point row of its DC level needs | at tt, ff_hot only |  | 15.28 |  | fS | at least 10 | met | extracted |
+| Own DC conductance of X, which the operating-point row of its DC level needs | at tt, ff_hot only |  | 15.28 |  | fS | at least 10 | met | extracted |
 | Sign changes of the current returned into IN, IN forced from VSS to VDD |  | 1 | 1 | 1 |  | at least 1, at most 1 | met | extracted |
 | Sign changes of the current returned into INN, INN forced from VSS to VDD |  | 1 | 1 | 1 |  | at least 1, at most 1 | met | extracted |
 | Sign changes of the current returned into X, X forced from -VDD to VDD against AOUT |  | 1 | 1 | 1 |  | at least 1, at most 1 | met | extracted |
@@ -216,7 +216,7 @@ The project's own rows, from the same run of `signoff run signoff/clavarn.toml` 
 | Change of the DC of X against V_D from the operating point without injection, once the saturation current into X | multiple_x = 1 | 10.31 | 50.44 | 60.04 | mV | at least -50, at most 50 | missed, pending | extracted |
 | Injected current against clavarn.leakage at the corner's temperature, once the saturation current into X | multiple_x = -1 | 0 | 0.0003 | 0.0003 | % | at most 0.1 | met | extracted |
 | Injected current against clavarn.leakage at the corner's temperature, once the saturation current into X | multiple_x = 1 | 0 | 0.0003 | 0.0003 | % | at most 0.1 | met | extracted |
-| Corner of one PR_fb and PR_a2 element alone with 1 pF |  | 3.738e-05 | 0.001246 | 0.1308 | Hz | at most 1 | met | schematic |
+| Corner of one PR_fb and PR_a2 element alone with 1 pF |  | 3.872e-05 | 0.001246 | 0.1308 | Hz | at most 1 | met | schematic |
 | Mean of OUT over 1.05 to 2.05 ms against its mean over the last 1 ms, EN raised at 50 us |  | -0.9598 | -0.0319 | -0.0231 | mV | at least -20, at most 20 | met | extracted |
 | Least V_D - VS from EN rising to the end of the transient |  | -0.002224 | -0.0002409 | 0.001716 | V | at least -0.3 | met | extracted |
 | Settle window after EN rising, whole circuit |  | 58.86 | 74.15 | 94.4 | us | at least 50, at most 100 | met | extracted |
@@ -307,7 +307,7 @@ To restore the baseline, take EN low for at least 1 us with the source at its DC
 
 ## Curves
 
-The gain, impedance and noise curves come from the raw files of the same run of `signoff run signoff/clavarn.toml` (commit 895350592819) on the extracted layout. Each is checked against its rows before it is drawn.
+The gain, impedance and noise curves come from the raw files of the same run of `signoff run signoff/clavarn.toml` (commit 94adaf206dcc) on the extracted layout. Each is checked against its rows before it is drawn.
 
 ![Gain against frequency](datasheet_gain.png)
 
@@ -355,5 +355,5 @@ What is not met or not built stands in the project's pending list, and is printe
 | clavarn:spec:inj_x_well | V_D - VS reaches -0.321 V at ss_cold with +148 fA into X, extracted core (-0.3 V allowed, met at tt and ff_hot); same cause as inj_x_dc |
 | clavarn:spec:own_inn_dc | INN - OUT moves by -631.8 mV at ff_hot and -236.5 mV at tt with one saturation current drawn out of INN at the corner's own temperature, extracted core (+60.1 mV pushed in; ss_cold met); the node's own junctions return at most Is in reverse, so the node falls until PR_fb saturates; zin, net capacitance, gain and V_D - VS met; lvt on the node side, drawn, meets the row but the INN sweep of dc_sweep then fails its operating point at tt; four attempts recorded under signoff/records |
 | clavarn:spec:own_x_dc | X - V_D moves by -284.9 mV at ff_hot and -97.8 mV at tt with one saturation current drawn out of X at the corner's own temperature, extracted core (+60.0 mV pushed in; ss_cold met); same cause as own_inn_dc with PR_a2; lvt on the node side, drawn, meets the row but loses dc_sweep's rows at tt, and with PR_a2 alone at ff_hot; four attempts recorded under signoff/records |
-| crossings | make outside has not been rerun since the staggered release, and doc/outside_ci.md still holds the core before it. Run since at the seven crossings, extracted core: window and reset met (window 51.6 to 92.9 us, first phase 38.7 to 70.5 us, gap 12.5 to 23.3 us, reset follow -4.20 to -0.83 mV); dc_sweep nominal runs one crossing on IN, INN and X everywhere, but X counts 3 crossings in mismatch sample 23 at fs, 1.98 V, 70 C with high passives (one sweep point returns -309 pA between +2.8 and +40 pA, not yet shown to be a false Newton point); zin in the 30 samples at that corner, with the .nodeset steering, 2.84 to 3.28 GOhm (sample 16, which had IN at 0 V, 3.03 GOhm; its IN-at-0-V point was no DC state, dc_sweep shows 38 to 47 pA returned there); inject_own: IN runs away at ss_hot with ten times Is drawn out (0.048 GOhm), and own_inn_dc and own_x_dc miss at the hot crossings as at ff_hot |
+| crossings | make outside at commit 94adaf2 (doc/outside_ci.md), extracted core: every bench gives every row a value at the seven crossings except noise at sf, 1.62 V, 0 C with low passives, whose operating point with EN high fails in that deck (gmin and source stepping fail, and an op placed before the noise analysis fails too), while zin, gain, tran_on and kick converge there with the same .nodeset lines. Missed there: the operating-point DC rows at the 0 C crossings (X -7.1 mV at sf, 1.62 V, 0 C, the 30 samples to -9.9 mV), where own_conductance gives IN 0.77 fS and INN and X 0.48 fS, below ten times gmin, so the enable_dc rows hold those nodes (met at all seven crossings and in their 30 samples); dc_sweep counts 3 crossings on INN at ff, 1.62 V, 70 C with low passives, where one point of the lower half (INN 0.37 V) returns -0.13 nA with OUT at 0.03 V between points with OUT at 1.62 V and +0.3 uA, not yet shown to be a point that is no solution rather than a state held by S_set's junction on INN, whose well sits on OUT; the zin stretch row (2.95 GOhm at fs, 1.98 V, 70 C); the leakage stress and own-temperature rows as at the corners of CI, and IN runs away at ss, 1.62 V, 70 C with ten times Is drawn out, a real limit there, since dc_sweep shows PR_in returning 120 fA 300 mV below IN's level against the 339 fA drawn. X's three crossings in mismatch sample 23 at fs, 1.98 V, 70 C with high passives did not recur on this core (that sample alone, with 50 mV and 10 mV steps, one crossing). |
 | array4 | the four-channel array of the specification's later work is not built: no netlists, layout, LEF or rows yet; each channel keeps its own V_D driver (AD1 in the design review) |

@@ -221,3 +221,11 @@ These came from the mirrors bench (`signoff sim signoff/clavarn.toml mirrors --c
 ## DC rows at nodes below gmin
 
 - dc_x read -5.12 mV at ss_cold, where X sees 0.26 fS through PR_a2 against gmin of 1e-15 S, so the operating point gave gmin's equilibrium. The enable_dc bench now reads IN, INN and X 1 ms after the settle window of a transient from EN rising, as a part does after power-up. The operating-point rows of IN, INN and X run only at tt and ff_hot, where the pr bench gives each node's own conductance (the PR stacks and the off switch) at ten times gmin or more, and the transient rows run at the three corners and in the 30 samples at tt.
+
+## Crossings after the repairs
+
+These came from `make outside` on the extracted core, with every bench of the configuration at the seven crossings.
+
+- The copies of IN, INN and X that give each node's own conductance first shared the pr bench's deck. At sf, 1.62 V, 0 C with low passives that deck's operating point failed (gmin 1e-19 S), while the elements alone and each copy alone converged. The copies now have a deck of their own (own_conductance), which converges at every crossing and gives IN 0.77 fS and INN and X 0.48 fS there.
+- At the same crossing the noise bench's operating point with EN high fails, and an op placed before the noise analysis fails as well. The zin, gain, tran_on and kick benches converge there from the same .nodeset lines. The noise row has no value at that crossing and stands in signoff/pending.
+- At ff, 1.62 V, 70 C with low passives, the DC sweep of INN met OUT's level three times. One point of the lower half (INN 0.37 V) put OUT at 0.03 V and returned -0.13 nA, between points with OUT at 1.62 V and +0.3 uA. Whether it is a point that is no solution or a state held by S_set's junction on INN, whose well sits on OUT, has not been settled. The crossings row stands at 3 there, in signoff/pending.
