@@ -21,3 +21,5 @@ signoff sim signoff/clavarn.toml dc_sweep --corner tt,ss_cold,ff_hot --samples 0
 | ff_hot | -25.46 | 31.40 |
 
 At the seven crossings the figure is -27.1 to +31.8 mV (both at ss_hot), so the row is met everywhere. The circuit still loses rows that the kept circuit meets. In the dc_sweep bench at tt the first point of the INN sweep (INN forced to VREF through 1 kOhm, A1's loop open) fails its operating point on the extracted core and on the schematic, so dc_state_in, dc_state_inn and dc_state_x give no value at tt, where the kept circuit gives one crossing on each node at all three corners. With XMR1 changed alone the sweep converges at tt but fails at ff_hot (see the fourth attempt of own_x_dc). Every other row of the benches run at the three corners (inject_own, enable_dc, zin, pr, gain, noise, kick, window, tran, tran_on, capsource, reset, tester, psrr, idd, mirrors and the loops) held, and the inject bench's pending rows missed as before.
+
+**Rerun with the DC sweep started from the operating point.** The same patch with the dc_sweep bench of commit 8953505, which starts each sweep from the closed-loop operating point: `signoff sim signoff/clavarn.toml dc_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3`. tt and ss_cold then show one crossing on IN, INN and X, and at ff_hot the post refused the INN sweep, which met OUT's level three times at a point with OUT at the wrong rail. That run used the post before it took the level nearest the operating point, and the circuit stays a record.

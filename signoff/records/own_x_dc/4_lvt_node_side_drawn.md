@@ -21,3 +21,5 @@ signoff sim signoff/clavarn.toml dc_sweep --corner tt,ss_cold,ff_hot --samples 0
 | ff_hot | -25.58 | 31.39 | -25.45 | 31.40 |
 
 At the seven crossings the figure is -25.5 to +31.4 mV (both at ff, 1.98 V, 70 C with high passives), and -25.45 to +31.40 mV with PR_a2 alone, so the row is met everywhere. Both circuits lose rows of the dc_sweep bench that the kept circuit meets at all three corners. With both elements changed, the INN sweep fails its first operating point at tt. With PR_a2 alone, one point of the INN sweep at ff_hot (INN at 0.20 V) returns -0.68 pA with OUT at 0.08 V, between points that return +0.41 uA with OUT at 1.98 V, so the post finds INN at OUT's level three times, and dc_state_in, dc_state_inn and dc_state_x give no value at ff_hot.
+
+**Rerun with the DC sweep started from the operating point.** The same patch with the dc_sweep bench of commit 8953505, which starts each sweep from the closed-loop operating point: `signoff sim signoff/clavarn.toml dc_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3`. tt and ss_cold then show one crossing on IN, INN and X, and at ff_hot the post refused the INN sweep, which met OUT's level three times at a point with OUT at the wrong rail. That run used the post before it took the level nearest the operating point, and the circuit stays a record.
