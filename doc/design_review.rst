@@ -147,7 +147,7 @@ The drawn core was rerun with cases that its benches did not make (LR1 to LR7), 
      - high
      - In mismatch sample 16 at fs, 1.98 V, 70 C the zin bench's operating point put IN at 0 V (0.059 GOhm). It was no DC state: Newton accepted a point that is no solution.
      - The dc_sweep bench forces IN, INN and X in turn across the supply and counts the sign changes of the returned current. The benches that start from the operating point set .nodeset on IN, INN and the inner nets of PR_in and PR_fb, and the DC rows are read in every mismatch sample.
-     - Rows dc_state_in, dc_state_inn and dc_state_x: one crossing at every corner. Rows dc_in_mismatch, dc_inn_mismatch and dc_x_mismatch: within 0.93 mV in the 30 samples at tt. The mismatch rows of dc_sweep miss one sample (sample 9 fails its INN sweep's first point) and are pending. At fs, 1.98 V, 70 C with high passives (signoff sim of the crossings, outside CI) dc_sweep returns 38 to 47 pA into IN 300 mV below VREF in all 30 samples, and the steered zin bench gives 2.84 to 3.28 GOhm, sample 16 3.03 GOhm. Row dc_x misses at ss_cold (-5.12 mV), where X is unresolved at gmin, and is pending.
+     - Rows dc_state_in, dc_state_inn and dc_state_x: one crossing at every corner. Rows dc_in_mismatch, dc_inn_mismatch and dc_x_mismatch: within 0.93 mV in the 30 samples at tt. The mismatch rows of dc_sweep then missed one sample (sample 9 failed its INN sweep's first point); since RR2 every sweep starts from the operating point and all 30 samples count one crossing (release run at 94adaf2). At fs, 1.98 V, 70 C with high passives (signoff sim of the crossings, outside CI) dc_sweep returns 38 to 47 pA into IN 300 mV below VREF in all 30 samples, and the steered zin bench gives 2.84 to 3.28 GOhm, sample 16 3.03 GOhm. Row dc_x missed at ss_cold (-5.12 mV), where X is unresolved at gmin, and RR2 replaced it there by the enable_dc rows.
    * - LR3
      - medium
      - The six stress rows' out_of_reach entries were sentences, and signoff printed "error" for them.
@@ -162,7 +162,7 @@ The drawn core was rerun with cases that its benches did not make (LR1 to LR7), 
      - low
      - The high-pass corner spans 0.04 mHz to 0.13 Hz and no row or datasheet entry gave it or a way to restore the baseline.
      - The datasheet gives the corner and the recovery from the model's settling run, and the EN pulse is now a working reset (LR1).
-     - ``make datasheet`` has a baseline table from build/model/settling_summary.csv. The datasheet in doc/ has not been regenerated from a run of this commit.
+     - ``make datasheet`` has a baseline table from build/model/settling_summary.csv. The datasheet in doc/ is regenerated from the release run at 94adaf2.
    * - LR6
      - low
      - No supply-rejection figure.
@@ -172,7 +172,7 @@ The drawn core was rerun with cases that its benches did not make (LR1 to LR7), 
      - medium
      - ``make typical`` stopped in a fresh clone.
      - It builds the layout and the model, runs every bench at tt and prints one table with each missed row's pending reason (clavarn/typical.py).
-     - ``make typical`` in a fresh clone printed 75 rows at tt, 3 missed, all pending (before the new benches); it fails only where a bench leaves no table or an unmeasured row.
+     - ``make typical`` in a fresh clone at fc72f4f printed 149 rows at tt, 5 missed, all pending; it fails only where a bench leaves no table or an unmeasured row.
    * - AR1
      - medium
      - Ten times Is into INN or X cannot stay within 50 mV, because their largest junctions sit at zero bias across their pseudo-resistors.

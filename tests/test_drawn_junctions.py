@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from clavarn.netlist import devices
@@ -11,7 +12,6 @@ KEYS = ("ad", "as", "pd", "ps")
 
 @pytest.fixture(scope="module")
 def drawn():
-    gdstk = pytest.importorskip("gdstk")
     spec = importlib.util.spec_from_file_location("clavarn_layout", ROOT / "layout" / "clavarn.py")
     layout = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(layout)

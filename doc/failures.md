@@ -108,7 +108,7 @@ At the crossings (`signoff sim benches/crossings.toml inject_own --corner ss_hot
 
 Once the DC rows at ss_cold were read from the enable_dc transient, we drew the third attempt of own_inn_dc and own_x_dc (XMF1 and XMR1 lvt, XMF2 and XMR2 regular) and ran it on the extracted core with `signoff sim signoff/clavarn.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 2` for each bench that the elements feed, and inject_own at the seven crossings. signoff/records/earlier/lvt_node_side_drawn.patch holds it, and each row records it as its fourth attempt.
 
-- `make layout` stopped with "drops of INN and VDD collide". The merge of the redrawn bias mirror and the VS pull-down left the bias block 203.3 um wide, and at a gap of 7 um A2's VDD drop met the gain network's INN riser in the channel. A2 now sits 6 um east of the bias block, and DRC, LVS and extraction pass.
+- `make layout` stopped with "drops of INN and VDD collide". The merge of the redrawn bias mirror and the VS pull-down left the bias block 203.3 um wide, and at a gap of 7 um A2's VDD drop met the gain network's INN riser in the channel. A2 now sits 10 um east of the bias block, since 7 and 8 um collide and 6 um leaves little margin, and DRC, LVS and extraction pass.
 - lvtn must enclose the lvt gate by 0.18 um (lvtn.4b) and keep 0.415 um from the regular gate across the shared strip (lvtn.3b). The decks here do not hold the lvtn edge to either rule, so the script draws both, and a mixed element's midpoint strip is 0.6 um long instead of 0.28 um. Magic splits that strip between the two devices, 0.126 um2 and 1.02 um each, and the schematic takes the same.
 - INN and X then stayed within -27.1 to +31.8 mV with one Is at the three corners and the seven crossings, and every other row of the benches that the elements feed held. The noise at ff_hot rose from 5.85 to 5.90 uVrms and the element's corner from 0.13 to 0.26 Hz, since the lvt device conducts far more than the regular one, which then sets the element's conductance alone. At tt V_D's settling after EN rising went from 26.7 to 32.3 us (36 us allowed) and the capsource bench's IN from -3.94 to -4.42 mV (5 mV allowed).
 - The dc_sweep bench lost its rows. With both elements changed, the first point of the INN sweep (INN forced to VREF, A1's loop open) fails its operating point at tt, on the extracted core and on the schematic, as it does in mismatch sample 9. With PR_a2 alone, one point of the INN sweep at ff_hot lands at OUT = 0.08 V between points at 1.98 V, a false point like the one on X in sample 23, and the post counts three level crossings. The core before the change gives one crossing on each node at all three corners, so the circuit is not kept until the INN sweep converges.

@@ -39,15 +39,15 @@ The nets are grouped by name: VD, VDR and AOUT follow the well drive, VS and X t
 
 ## Agreement with the transistors
 
-From `make model-parameters` (`signoff sim signoff/clavarn.toml model --corner tt,ss_cold,ff_hot`), model against the extracted core:
+From the model bench in `signoff run signoff/clavarn.toml --release` at commit 94adaf2 (the bench that `make model-parameters` runs alone), model against the extracted core:
 
 | Corner | \|Zin\| model (GOhm) | \|Zin\| extracted (GOhm) | Error (%) | C_net model (fF) | C_net extracted (fF) | G model (nS) | G extracted (nS) |
 |---|---|---|---|---|---|---|---|
-| tt | 5.69 | 5.60 | 1.7 | 22.9 | 23.6 | -0.100 | -0.099 |
-| ss_cold | 5.32 | 5.21 | 2.2 | 23.9 | 24.6 | -0.113 | -0.114 |
-| ff_hot | 5.01 | 5.03 | 0.5 | 31.2 | 30.7 | 0.039 | 0.047 |
+| tt | 5.78 | 5.68 | 1.8 | 22.9 | 23.6 | -0.096 | -0.095 |
+| ss_cold | 5.40 | 5.28 | 2.2 | 24.0 | 24.7 | -0.108 | -0.108 |
+| ff_hot | 4.95 | 4.96 | 0.4 | 31.4 | 31.0 | 0.044 | 0.051 |
 
-The row model_zin_agreement allows 25 %. The fitted parameters at tt are k = 1.0077, t = 0.9966, a well pole of 96 kHz, C_well = 631 fF, C_source = 415 fF and C_fixed = 24 fF. The model's TEST current ratio is 23.5 / 22.5 / 20.0 (the transistors give 21.8 / 21.7 / 18.6), because it keeps the normal-mode gate capacitances with TEST high. Its noise is 5.42 / 4.95 / 6.11 uVrms, the kit's .noise total without the pseudo-resistor share that the noise row adds.
+The row model_zin_agreement allows 25 %. The fitted parameters at tt are k = 1.0078, t = 0.9967, a well pole of 96 kHz, C_well = 617 fF, C_source = 459 fF and C_fixed = 24 fF. The model's TEST current ratio is 23.3 / 22.4 / 19.4 (the transistors give 22.1 / 22.0 / 18.3), because it keeps the normal-mode gate capacitances with TEST high. Its noise is 5.11 / 4.64 / 5.81 uVrms, the kit's .noise total without the pseudo-resistor share that the noise row adds.
 
 Two earlier fits were worse, and both are in doc/failures.md. With the well pole taken where VD/AOUT is 3 dB down (65 kHz at tt) and PR_in as a plain conductance, the error was 4.2 / 5.6 / 19.3 %. PR_in's admittance at 1 kHz brought ff_hot to 0.1 %, since PR_in's inner nets follow IN through its channels at 70 C, and the well pole from VD/AOUT's phase at 1 kHz brought tt and ss_cold to about 2 %, since VD/AOUT falls faster than one pole above 100 kHz.
 

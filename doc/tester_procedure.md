@@ -62,26 +62,26 @@ The relay may change with the tone running, and its operate and bounce time must
 | DC of OUT in step 3 against step 1 | within 20 mV | bench row, and readable by the tester |
 | DC of IN against VREF in step 3 | within 5 mV | bench only |
 
-The least difference of a working part at any corner and stray capacitance is 556 fF (ff_hot). A dead well drive gives near zero. A scratch copy of the tester bench with V_D tied to VDD through 1 Ohm, which the project does not keep, gave -0.003 fF at tt and -0.03 fF at ff_hot with s of 0.5 pF. We set the screen at 300 fF, about midway, so each side keeps about 250 fF. A reading error moves C by (Cs + C + s) times the relative error of the amplitude ratio. At s = 2 pF and ff_hot that is about 3.6 pF with TEST high and 3.0 pF with TEST low, so the 256 fF to the least good part allows an error of about 3.9 % in each ratio even when the two errors have opposite signs.
+The least difference of a working part at any corner and stray capacitance is 555 fF (ff_hot, in the run of the table below). A dead well drive gives near zero. A scratch copy of the tester bench with V_D tied to VDD through 1 Ohm, which the project does not keep, gave -0.003 fF at tt and -0.03 fF at ff_hot with s of 0.5 pF. We set the screen at 300 fF, about midway, so each side keeps about 250 fF. A reading error moves C by (Cs + C + s) times the relative error of the amplitude ratio. At s = 2 pF and ff_hot that is about 3.6 pF with TEST high and 3.0 pF with TEST low, so the 255 fF to the least good part allows an error of about 3.9 % in each ratio even when the two errors have opposite signs.
 
 ## Bench
 
 The tester bench runs the whole sequence as one transient of 12.9 ms on the extracted core, with s at IN of 0, 0.5 and 2 pF. A bench switch with 1 Ohm on and 1e15 Ohm off stands for the relay contact, so IN keeps no DC path but PR_in once it opens. The relay opens 50 us after the last direct reading, with the tone at full amplitude. The open socket is a second fixture in the same deck (the same source, relay, Cs and s, with no part) read at its socket node. The post-processing also checks that every window ends inside its hold and fails the run otherwise.
 
-The figures below come from `signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot --samples 0`, which simulates the extracted core (build/gds/clavarn.gds from `make layout`) at each stray capacitance of the rows. C_normal and C_test include s. The DC figures are means over the step 3 reading, from 1 ms after the hold.
+The figures below come from the tester bench in `signoff run signoff/clavarn.toml --release` at commit 94adaf2, which simulates the extracted core (build/gds/clavarn.gds from `make layout`) at each stray capacitance of the rows. C_normal and C_test include s. The DC figures are means over the step 3 reading, from 1 ms after the hold.
 
 | Corner | s (pF) | C_normal (fF) | C_test (fF) | C_test - C_normal (fF) | C_normal,cal (fF) | ratio,cal | DC of IN (mV) | DC of OUT (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 23.9 | 618.9 | 595.0 | 23.9 | 25.9 | -0.65 | -6.42 |
-| tt | 0.5 | 524.0 | 1118.9 | 594.8 | 24.0 | 25.7 | -0.43 | -4.31 |
-| tt | 2 | 2024.5 | 2618.8 | 594.4 | 24.5 | 25.3 | -0.22 | -2.19 |
-| ss_cold | 0 | 24.8 | 665.0 | 640.2 | 24.8 | 26.8 | -0.35 | -3.55 |
-| ss_cold | 0.5 | 524.8 | 1165.0 | 640.3 | 24.8 | 26.8 | -0.24 | -2.44 |
-| ss_cold | 2 | 2024.7 | 2665.0 | 640.3 | 24.7 | 26.9 | -0.13 | -1.30 |
-| ff_hot | 0 | 30.9 | 587.3 | 556.3 | 30.9 | 19.0 | -0.41 | -4.06 |
-| ff_hot | 0.5 | 531.0 | 1087.2 | 556.2 | 31.0 | 19.0 | -0.30 | -2.99 |
-| ff_hot | 2 | 2031.0 | 2587.1 | 556.1 | 31.0 | 19.0 | -0.17 | -1.66 |
+| tt | 0 | 23.9 | 618.1 | 594.2 | 23.9 | 25.9 | -0.66 | -10.33 |
+| tt | 0.5 | 524.0 | 1118.1 | 594.0 | 24.0 | 25.7 | -0.45 | -6.93 |
+| tt | 2 | 2024.4 | 2618.0 | 593.6 | 24.4 | 25.3 | -0.22 | -3.49 |
+| ss_cold | 0 | 24.9 | 664.2 | 639.3 | 24.9 | 26.7 | -0.41 | -6.82 |
+| ss_cold | 0.5 | 524.8 | 1164.2 | 639.3 | 24.8 | 26.7 | -0.27 | -4.49 |
+| ss_cold | 2 | 2024.8 | 2664.2 | 639.4 | 24.8 | 26.8 | -0.14 | -2.27 |
+| ff_hot | 0 | 31.2 | 586.6 | 555.4 | 31.2 | 18.8 | -0.47 | -9.17 |
+| ff_hot | 0.5 | 531.2 | 1086.5 | 555.3 | 31.2 | 18.8 | -0.34 | -6.46 |
+| ff_hot | 2 | 2031.3 | 2586.4 | 555.1 | 31.3 | 18.8 | -0.19 | -3.40 |
 
-The calibrated C_normal agrees with the net input capacitance of the zin bench's .ac run on the extracted core (23.6, 24.6 and 30.7 fF) within 0.9 fF. The DC of IN is S_in's charge injection behind Cs and s, and OUT carries it ten times. After TEST rises in step 4, IN sits within 0.46 mV of VREF and OUT within 3.7 mV of its step 1 level. The windows last 73.5 to 73.7 us at tt, 93.5 to 93.7 us at ss_cold and 58.4 us at ff_hot.
+The calibrated C_normal agrees with the net input capacitance of the zin bench's .ac run on the extracted core (23.6, 24.7 and 31.0 fF in the same run) within 0.8 fF. The DC of IN is S_in's charge injection behind Cs and s, and OUT carries it ten times. After TEST rises in step 4, IN sits within 0.72 mV of VREF and OUT within 1.9 mV of its step 1 level. The windows last 73.8 to 74.2 us at tt, 94.0 to 94.4 us at ss_cold and 58.6 to 58.9 us at ff_hot.
 
 The bench holds the step to about 50 ns for 160 us after each edge by breakpoints, and to 1 us elsewhere, since longer steps inside a window end it early. A rerun at tt with s = 2 pF and a 50 ns step throughout moved the capacitances by 0.002 fF or less, the DC figures by 0.01 mV at most and the windows by 0.01 us at most, and took 200 s. With the breakpoints one run takes about 50 s at tt and ff_hot and 57 s at ss_cold on one thread.
