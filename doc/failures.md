@@ -229,3 +229,10 @@ These came from `make outside` on the extracted core, with every bench of the co
 - The copies of IN, INN and X that give each node's own conductance first shared the pr bench's deck. At sf, 1.62 V, 0 C with low passives that deck's operating point failed (gmin 1e-19 S), while the elements alone and each copy alone converged. The copies now have a deck of their own (own_conductance), which converges at every crossing and gives IN 0.77 fS and INN and X 0.48 fS there.
 - At the same crossing the noise bench's operating point with EN high fails, and an op placed before the noise analysis fails as well. The zin, gain, tran_on and kick benches converge there from the same .nodeset lines. The noise row has no value at that crossing and stands in signoff/pending.
 - At ff, 1.62 V, 70 C with low passives, the DC sweep of INN met OUT's level three times. One point of the lower half (INN 0.37 V) put OUT at 0.03 V and returned -0.13 nA, between points with OUT at 1.62 V and +0.3 uA. Whether it is a point that is no solution or a state held by S_set's junction on INN, whose well sits on OUT, has not been settled. The crossings row stands at 3 there, in signoff/pending.
+
+## Tester screen and power-down current
+
+- The screen passed a part on C_test - C_normal of 300 fF or more. A part whose net capacitance in normal mode reaches 159.2 fF already has |Zin| below 1 GOhm at 1 kHz, and with C_test of 674.1 fF (tester bench at sf, 1.62 V, 0 C with low passives, extracted core) its difference can be 514.9 fF, which passed. The limit is now 530 fF, midway between that and the least good difference of 545.9 fF (fs, 1.98 V, 70 C with high passives), and doc/tester_procedure.md gives the budget that it leaves for Cs and the amplitude ratios. Good parts pass it at the three corners of CI and the seven crossings (`signoff sim signoff/clavarn.toml tester --corner tt`, `--corner ss_cold,ff_hot`, and `signoff sim benches/crossings.toml tester` at the crossings).
+- The planted weak well drive (C_BW typed 300 x 300 um) came out stronger than a pole near 1.3 kHz suggests. At tt its net capacitance is 423 fF with -2.24 nS (zin bench), so the pole lies below 1 kHz, and its difference of 80.7 to 293.7 fF fails the old 300 fF limit as well as the new one. A drive whose difference lies between 300 and 530 fF needs its pole near 2 kHz, and that case is not planted.
+- The idd bench printed 1000 nA with EN low, which was its own IBIAS source, fed from VDD and sunk by the chip through XMIOFF. The VDD pin and the IBIAS pin now have 0 V sources of their own, and the bench prints the VDD pin's current with EN low (3.0 pA at ss_cold, 11.7 pA at tt, 56.0 pA at ff_hot, `signoff sim signoff/clavarn.toml idd --corner tt,ss_cold,ff_hot`, extracted core). The supply_current figure still takes VDD and IBIAS together, enabled.
+- The row power_down_current holds that current at 85 pA at most. That is the sum of the kit's off currents of the devices that block VDD's paths with EN low, each alone at VGS = 0 with 1.98 V across it at ff and 70 C, from a single-device deck that the project does not keep. A1's twelve 8/4 um PMOS units give 48.7 pA, the off halves of the static gates (seven 2/0.5 um PMOS and four 1/0.5 um NMOS) 28.9 pA, the Schmitt triggers' off devices 3.0 pA, and the three 4/20 um NMOS of the PMOS bias branch and A2's tail 4.3 pA. S_vd (4.0 nA alone) is not counted, since it sits in series with A2's off tail.

@@ -12,7 +12,7 @@ The conductance at IN (|Zin| above 1 GOhm) is small against that of Cs (159 MOhm
 
 With s of 0.5 pF the ratio (C_test + s)/(C_normal + s) of a good part is about 2.1, and with 2 pF about 1.3, so a screen on the ratio would fail every part. We screen on the difference instead, in which s cancels:
 
-- C_test - C_normal is the pass/fail figure. It needs no calibration.
+- C_test - C_normal is the pass/fail figure, with a limit of 530 fF. It needs no open-socket calibration, only the value of Cs.
 - C_normal and C_test/C_normal are reported only after an open-socket calibration has removed s. The specification's TEST row (a current ratio of at least five) is judged on this calibrated ratio.
 
 The open-socket calibration runs the same relay sequence with no part inserted and reads the 1 kHz amplitude at the socket's IN contact through a high-impedance channel. That gives C_open = Cs * (A_direct / A_series - 1) of the fixture alone, and then
@@ -22,20 +22,20 @@ The open-socket calibration runs the same relay sequence with no part inserted a
 
 Note that an open socket holds neither the die's pad nor its ESD devices. Their capacitance stays in the calibrated figures unless it is taken from the pad ring's extraction and subtracted as a constant. The bench below places all of s at the socket, so it calibrates it away whole.
 
-The difference screen rejects a dead or weak well drive. A part whose C_normal has grown above a fifth of C_test but stays below C_test - 300 fF still passes it while its calibrated ratio falls below five, so the calibrated ratio is logged for every part.
+We do not screen on the calibrated C_normal. Its window would be wider (a good part has at most 35.4 fF against the 159.2 fF bound below), but the figure still holds the pad and its ESD devices. Their capacitance and its spread over process come from the pad ring, which is not part of this core, and a spread of about 120 fF would close that window. The difference holds neither, because both the pad and the socket cancel in it.
 
 ## Load board
 
 | Pin | Connection |
 |---|---|
-| IN | relay contact and Cs of 1 pF in parallel, from the tone source |
+| IN | relay contact and Cs of 1 pF (known to 1 %) in parallel, from the tone source |
 | OUT | digitizer, 5 pF in all |
 | VREF | 0.6 V |
 | IBIAS | 1 uA into the pin |
 | EN, TEST | tester logic through 1 kOhm |
 | VDD, VSS | 1.62 to 1.98 V |
 
-The relay contact closed gives the direct path and keeps Cs discharged. Opened, it leaves Cs in series with IN. The tone source gives 5 mV peak at 1 kHz on a DC level equal to VREF, from 50 Ohm, and can be held at its DC level without the tone. Cs's tolerance scales every capacitance figure by the same factor, so a 5 % part moves the difference by about 30 fF.
+The relay contact closed gives the direct path and keeps Cs discharged. Opened, it leaves Cs in series with IN. The tone source gives 5 mV peak at 1 kHz on a DC level equal to VREF, from 50 Ohm, and can be held at its DC level without the tone. Cs must be known to 1 % on each load board, and the tester computes with that measured value (see Limits).
 
 ## Sequence
 
@@ -56,13 +56,39 @@ The relay may change with the tone running, and its operate and bounce time must
 
 | Figure | Limit | Use |
 |---|---|---|
-| C_test - C_normal | at least 300 fF | pass/fail |
+| C_test - C_normal | at least 530 fF | pass/fail |
 | C_test / C_normal after the open-socket calibration | at least 5 | reported, the specification's TEST row |
 | C_normal after the open-socket calibration | above 0 fF | reported |
 | DC of OUT in step 3 against step 1 | within 20 mV | bench row, and readable by the tester |
 | DC of IN against VREF in step 3 | within 5 mV | bench only |
 
-The least difference of a working part at any corner and stray capacitance is 555 fF (ff_hot, in the run of the table below). A dead well drive gives near zero. A scratch copy of the tester bench with V_D tied to VDD through 1 Ohm, which the project does not keep, gave -0.003 fF at tt and -0.03 fF at ff_hot with s of 0.5 pF. We set the screen at 300 fF, about midway, so each side keeps about 250 fF. A reading error moves C by (Cs + C + s) times the relative error of the amplitude ratio. At s = 2 pF and ff_hot that is about 3.6 pF with TEST high and 3.0 pF with TEST low, so the 255 fF to the least good part allows an error of about 3.9 % in each ratio even when the two errors have opposite signs.
+The screen must fail every part whose |Zin| at 1 kHz is below 1 GOhm. That holds for every part whose net capacitance at IN in normal mode reaches 1/(2 pi 1 kHz 1 GOhm) = 159.2 fF, whatever its conductance. TEST ties the wells to the supply, so C_test is the whole gate and route capacitance and does not depend on the well drive. A failing part therefore shows a difference of at most the largest C_test of any part less 159.2 fF.
+
+A weak well drive lags at 1 kHz, which gives IN a negative conductance. That conductance raises the amplitude ratio as a capacitance would, so such a part reads a larger C_normal and a smaller difference than its capacitance alone. The bound stays on the safe side.
+
+The figures below come from the tester bench on the extracted core of this revision (build/gds/clavarn.gds from `make layout`). The three corners of CI are from `signoff sim signoff/clavarn.toml tester --corner tt`, then `--corner ss_cold,ff_hot`, and the crossings from `signoff sim benches/crossings.toml tester` at the seven crossings of `make outside`. C_test is read with s = 0.
+
+| Figure | Value | Where |
+|---|---|---|
+| Largest C_test, corners of CI | 664.2 fF | ss_cold |
+| Largest C_test, crossings | 674.1 fF | sf, 1.62 V, 0 C, low passives |
+| Largest difference of a failing part | 514.9 fF | 674.1 - 159.2 fF |
+| Least difference of a good part, corners of CI | 555.1 fF | ff_hot, s = 2 pF |
+| Least difference of a good part, crossings | 545.9 fF | fs, 1.98 V, 70 C, high passives, s = 2 pF |
+
+We set the limit at 530 fF, midway between 514.9 and 545.9 fF, so the failing side keeps 15.1 fF and the good side 15.9 fF (25.1 fF at the corners of CI).
+
+Two errors share those margins. A relative error d in one amplitude ratio moves C by (Cs + C + s) d. In the difference the two ratios' errors add when they have opposite signs, so the difference moves by up to (2 Cs + C_test + C_normal + 2 s) d. At s = 2 pF that is 6.83 pF times d for a failing part at the bound and 6.62 pF times d for the least good part. An error e in the value of Cs that the tester uses, of either sign, scales every figure by 1 + e.
+
+| Cs known to | Each ratio read to | Failing part reads at most | Least good part reads at least |
+|---|---|---|---|
+| exactly | 0.22 % | 529.9 fF | 531.3 fF |
+| 1 % | 0.14 % | 529.6 fF | 531.1 fF |
+| 2.9 % | exactly | 529.8 fF | 530.0 fF |
+
+The tester must therefore read each ratio to 0.14 % and know Cs to 1 %. At s = 0.5 pF the factors fall to 3.83 and 3.62 pF, and with Cs known to 1 % each ratio may be off by 0.26 %. A 1 pF capacitor's tolerance (typically 0.05 pF) does not meet 1 %, so Cs is measured on each load board and that value is used. The bench has no noise and reads two periods. On the tester each reading is averaged over as many periods as the 0.14 % needs.
+
+A dead well drive gives a difference near zero. A scratch copy of the tester bench with V_D tied to VDD through 1 Ohm, which the project does not keep, gave -0.003 fF at tt and -0.03 fF at ff_hot with s of 0.5 pF. The planted fault weak_well_drive (C_BW typed 300 x 300 um, which puts the well drive's pole below 1 kHz) gives 80.7 to 293.7 fF over the three corners of CI and the three values of s, so the old limit of 300 fF caught it too. No planted case yet lies between 300 and 530 fF. At tt its zin bench gives |Zin| of 0.29 GOhm with a net capacitance of 423 fF and -2.24 nS. These come from `signoff sim signoff/clavarn.toml zin --corner tt` and `signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot` in a copy with the patch applied and `make layout` rerun, extracted core.
 
 ## Bench
 
