@@ -23,7 +23,7 @@ Cload out 0 {cload}
 * these lines, never edit them, because the leakage tests compare them with that output.
 .param leak_kq = 8.6173332621e-05 leak_tnom = 303.15 leak_xtis = 5.2 leak_njs = 1.3632
 .param saturation_in = 4.161607e-16
-.param saturation_inn = 1.819536e-15
+.param saturation_inn = 1.352338e-15
 .param saturation_x = 1.819536e-15
 .func leak_gap(kelvin) {1.16 - 7.02e-4*kelvin*kelvin/(kelvin + 1108)}
 .func leak_scale(kelvin) {exp((leak_gap(leak_tnom)/(leak_kq*leak_tnom) - leak_gap(kelvin)/(leak_kq*kelvin) + leak_xtis*ln(kelvin/leak_tnom))/leak_njs)}

@@ -17,7 +17,7 @@ XNSIN nin vdd vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1176 as=0
 Vninn ninn 0 dc {vref} ac 1
 XNF1 ninn nfa nfa nfa sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
 XNF2 vref nfa nfa nfa sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
-XNSET ninn vdd vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.56 as=0.56 pd=4.56 ps=4.56
+XNSET ninn vdd vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
 Vnx nx 0 dc {vref} ac 1
 XNR1 nx nra nra nra sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
 XNR2 vref nra nra nra sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7

@@ -13,8 +13,8 @@ TEMPERATURES = (0.0, 27.0, 70.0)  # C, ss_cold, tt and ff_hot
 
 # Injected current in units of the node's saturation current. IN takes ten times, since
 # the pad's own leakage adds to it there. INN and X take it once, because their largest
-# junctions (S_set's and S_a2's drains) sit at zero bias across their pseudo-resistors,
-# and ten times would hold those near Vt ln 11.
+# junctions (the pseudo-resistors' drains) sit at zero bias across their elements, and
+# ten times would hold those near Vt ln 11.
 MULTIPLES = {"IN": 10, "INN": 1, "X": 1}
 
 # DIODE PARAMETERS
@@ -27,10 +27,10 @@ DIODES = {
 
 # JUNCTIONS ON THE PSEUDO-RESISTOR NODES
 # Every p+ diffusion on the node, with its area (um2) and perimeter (um) at or just above
-# the drawn ones (0.1176 and 1.4 for the small drains, 0.56 and 4.56 for S_set's and
-# S_a2's), so the currents bound the kit's from above. Each well sits at the node's own
-# level or at an element's midpoint, so none of these junctions has DC bias in normal
-# operation.
+# the drawn ones (0.1176 and 1.4 for the small drains, 0.56 and 4.56 for S_a2's), so the
+# currents bound the kit's from above. Each well sits at the node's own level or at an
+# element's midpoint, except S_set's on INN, whose well is held at VREF while it is open
+# and so carries A1's offset.
 NODES = {
     "IN": [
         ("XFB.XMI1 drain", "pfet_01v8_lvt", 0.12, 1.42),
@@ -38,7 +38,7 @@ NODES = {
     ],
     "INN": [
         ("XFB.XMF1 drain", "pfet_01v8", 0.12, 1.42),
-        ("XBIAS.XMSET drain", "pfet_01v8_lvt", 0.58, 4.58),
+        ("XBIAS.XMSET drain", "pfet_01v8_lvt", 0.12, 1.42),
     ],
     "X": [
         ("XA2.XMR1 drain", "pfet_01v8", 0.12, 1.42),

@@ -94,10 +94,14 @@ XMHBN SETB_IN hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=
 XMHBP SETB_IN hold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
 
 * SETTLE SWITCHES
-* Each well sits at the DC level of the pseudo-resistor node it touches. S_set's
-* well is on OUT, not VREF, because A1's offset moves INN off VREF, while INN
-* follows OUT through PR_fb.
-XMSET INN setb OUT OUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; lvt, 0.6 V of drive still gives 36 kOhm at ss_cold
+* S_set is a T-switch, because a single pfet with its well on OUT forward-biased its drain
+* on INN once a negative input took OUT - INN past 0.3 V, and leaked OUT into INN with
+* 0.1 V of reverse gate drive once a positive input took OUT near VDD. While it is open,
+* XMSETC holds the midpoint sm at VREF, so INN's drain sees only INN - VREF and the gate
+* is about 1 V beyond it. S_a2's well sits at AOUT, the DC level of X.
+XMSET INN setb sm sm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1176 as=0.1176 pd=1.4 ps=1.4 ; smallest lvt, since overload biases its drain on INN by the input
+XMSETO sm window OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; nfet, since a pfet's well on sm or OUT forward-biases at OUT's swing
+XMSETC sm setb VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; holds sm only
 XMSA2 X setb AOUT AOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; lvt, 6 kOhm at AOUT of 1 V
 XMSOUT OUT enb VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; holds 5 pF only, little injection
 

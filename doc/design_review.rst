@@ -18,7 +18,7 @@ First review
    * - DR1
      - high
      - PR_in in the V_D well has its junctions on IN reverse-biased by the pair's VGS. The leakage exceeds what a pseudo-resistor returns, IN runs away and every row fails. PR_fb and PR_a2 can fail the same way.
-     - Every junction on IN, INN and X sits at zero DC bias. Each PR element has its well at its own midpoint, nothing on these nodes sits in the V_D well, and the switches on them are PMOS with the well at the node's level (S_set's well on OUT, S_a2's on AOUT).
+     - Every junction on IN, INN and X sits at zero DC bias. Each PR element has its well at its own midpoint, nothing on these nodes sits in the V_D well, and the switches on them are PMOS with the well at the node's level (S_a2's on AOUT), except S_set, a T-switch whose midpoint and INN-side well are held at VREF while it is open, so that an overload cannot forward-bias its drain on INN.
      - Rows dc_in, dc_inn and dc_x (zin bench, within 5 mV), now at gmin of 1e-15 S. Met at every corner on the extracted core: IN -2.9 to 0.00 mV, INN -3.7 to 0.00 mV, X -1.8 to 0.00 mV, the worst at ss_cold. The bound from the 70 C junction leakage is in the third table (CR2, RV4).
    * - DR2
      - high

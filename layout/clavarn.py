@@ -703,6 +703,14 @@ class Band:
                     raise ValueError(f"drops of {net_a} and {net_b} collide at {a} and {b}")
         for net, box in bars:
             rect(self.cell, MET2, box)
+
+        # Two drops of one net closer than the met2 spacing are joined where they run side by side
+        for i, (net_a, a) in enumerate(bars):
+            for net_b, b in bars[i + 1:]:
+                low, high = max(a[1], b[1]), min(a[3], b[3])
+                gap = max(a[0], b[0]) - min(a[2], b[2])
+                if net_a == net_b and high > low and 0 < gap < TRACK_SPACING:
+                    rect(self.cell, MET2, (min(a[2], b[2]), low, max(a[0], b[0]), high))
         for net, y in self.y.items():
             xs = [x for n, x, _ in self.drops if n == net] + [x for _, n, x, y0 in self.pins if n == net and y0 is None]
             if not xs:
@@ -1390,7 +1398,7 @@ def draw_clavarn_a2(library):
 # band; sources face the VSS rail below or the VDD rail above. The release detector follows the
 # bias mirror, so that the block's pins keep their places. S_a2 sits in the nfet row in
 # its own well with drain and source exchanged, so that X leaves its lower bus straight down
-# to its pin.
+# to its pin. S_set's pfet sits in its own well on its midpoint sm, over its two nfets.
 NFET, PFET, PFET_LVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 BIAS_GROUPS = [
     ([("XMENBN", NFET, 1, 0.5, 1, "EN", "enb", "VSS")], [("XMENBP", PFET, 2, 0.5, 1, "EN", "enb", "VDD")]),
@@ -1425,16 +1433,17 @@ BIAS_GROUPS = [
     ([("XMHN3", NFET, 1, 1, 1, "hold", "VDD", "hn")], [("XMHP3", PFET, 2, 1, 1, "hold", "VSS", "hp")]),
     ([("XMHBN", NFET, 1, 0.5, 1, "hold", "setb_in", "VSS")],
      [("XMHBP", PFET, 2, 0.5, 1, "hold", "setb_in", "VDD")]),
-    ([], [("XMSET", PFET_LVT, 2, 0.35, 1, "setb", "INN", "OUT")]),
+    ([("XMSETC", NFET, 1, 0.5, 1, "setb", "sm", "VREF"), ("XMSETO", NFET, 1, 0.5, 1, "window", "sm", "OUT")],
+     [("XMSET", PFET_LVT, 0.42, 0.35, 1, "setb", "INN", "sm")]),
     ([("XMSA2", PFET_LVT, 2, 0.35, 1, "setb", "AOUT", "X")], []),
 ]
-BIAS_OWN_WELLS = {"XMSET": "OUT", "XMSA2": "AOUT"}   # pfets whose body is their source, each in its own n-well
+BIAS_OWN_WELLS = {"XMSET": "sm", "XMSA2": "AOUT"}   # pfets whose body is their source, each in its own n-well
 BIAS_OWN_WELL_GAP = 1.0
 
 # Band tracks from the nfet side up; every pair of drops that share a column keeps the nfet's track lower
 BIAS_TRACKS = ["xn2", "xn1", "pulse", "xp1", "sn", "sp", "hn", "hp", "vgn", "enb", "eni", "vdgate", "testb",
                "timer", "tap", "OUT", "VD", "VS", "VREF", "VDR", "IBIAS", "NBIAS", "PBIAS", "VDD", "VSS", "EN", "TEST",
-               "testi", "delayrc", "delayb", "delayed", "window", "hold", "setb", "setb_in", "INN", "AOUT"]
+               "testi", "delayrc", "delayb", "delayed", "window", "hold", "sm", "setb", "setb_in", "INN", "AOUT"]
 # SETB stays inside the block, where S_set and S_a2 sit; SETB_IN leaves it for S_in.
 BIAS_PINS = ["VDD", "VSS", "IBIAS", "EN", "TEST", "VREF", "PBIAS", "NBIAS", "SETB_IN", "VD", "VS", "VDR",
              "INN", "OUT", "AOUT"]

@@ -229,3 +229,12 @@ These came from `make outside` on the extracted core, with every bench of the co
 - The copies of IN, INN and X that give each node's own conductance first shared the pr bench's deck. At sf, 1.62 V, 0 C with low passives that deck's operating point failed (gmin 1e-19 S), while the elements alone and each copy alone converged. The copies now have a deck of their own (own_conductance), which converges at every crossing and gives IN 0.77 fS and INN and X 0.48 fS there.
 - At the same crossing the noise bench's operating point with EN high fails, and an op placed before the noise analysis fails as well. The zin, gain, tran_on and kick benches converge there from the same .nodeset lines. The noise row has no value at that crossing and stands in signoff/pending.
 - At ff, 1.62 V, 70 C with low passives, the DC sweep of INN met OUT's level three times. One point of the lower half (INN 0.37 V) put OUT at 0.03 V and returned -0.13 nA, between points with OUT at 1.62 V and +0.3 uA. Whether it is a point that is no solution or a state held by S_set's junction on INN, whose well sits on OUT, has not been settled. The crossings row stands at 3 there, in signoff/pending.
+
+## Overload through S_set's junction on INN
+
+S_set was one lvt pfet from INN to OUT with its well on OUT. A negative input moves OUT - INN by nine times the input, so a -45 mV step of 10 ms at the source forward-biased S_set's drain on INN and left OUT - IN 70.6 mV off its level 8 ms after the step at tt (overload bench, extracted core). A +100 mV step left -89.1 mV, because OUT near VDD left the pfet only 0.1 V of reverse gate drive.
+
+S_set is now a T-switch. A small lvt pfet (W/L = 0.42/0.35) joins INN to the midpoint sm and has its well on sm, an nfet gated by the window joins sm to OUT, and an nfet gated by setb holds sm at VREF while the switch is open. INN's drain then sees only INN - VREF, and the worst step of ±100 mV leaves 1.55 mV at ff_hot.
+
+- The well on sm puts INN's drain against VREF rather than OUT at DC, as the first cut's well did (above), so A1's offset now reaches INN through that junction and its gmin. With the smallest drain the zin bench's INN error stays within 1 mV at tt and ff_hot, and reset_follow reads -4.3 mV at ss_cold, whose step case starts from the operating point that gmin sets there (-2.4 mV before, -6.1 and -7.5 mV on the schematic with W = 0.42 and 1 um).
+- The first drawing put the drain drop of the clamp and the source drop of the pfet, both on sm, 0.03 um apart on met2, and both DRC decks flagged the notch. Band now joins two drops of one net that run closer than the track spacing.
