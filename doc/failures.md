@@ -238,3 +238,4 @@ S_set is now a T-switch. A small lvt pfet (W/L = 0.42/0.35) joins INN to the mid
 
 - The well on sm puts INN's drain against VREF rather than OUT at DC, as the first cut's well did (above), so A1's offset now reaches INN through that junction and its gmin. With the smallest drain the zin bench's INN error stays within 1 mV at tt and ff_hot, and reset_follow reads -4.3 mV at ss_cold, whose step case starts from the operating point that gmin sets there (-2.4 mV before, -6.1 and -7.5 mV on the schematic with W = 0.42 and 1 um).
 - The first drawing put the drain drop of the clamp and the source drop of the pfet, both on sm, 0.03 um apart on met2, and both DRC decks flagged the notch. Band now joins two drops of one net that run closer than the track spacing.
+- The T-switch took away the path that the old S_set gave between INN and OUT, its drain junction and its off channel. With one saturation current at the corner's own temperature into or out of INN, PR_fb alone now carries it, and at ff_hot OUT leaves its range (inject_own bench, extracted core: INN - OUT -1531 and +647 mV, |Zin| 0.18 and 0.098 GOhm, lowest gain -110 and -39 dB). The rows own_inn_zin and own_inn_gain_low, met before, now miss at ff_hot and stand in signoff/pending with own_inn_dc.
