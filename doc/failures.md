@@ -236,3 +236,13 @@ These came from `make outside` on the extracted core, with every bench of the co
 - The planted weak well drive (C_BW typed 300 x 300 um) came out stronger than a pole near 1.3 kHz suggests. At tt its net capacitance is 423 fF with -2.24 nS (zin bench), so the pole lies below 1 kHz, and its difference of 80.7 to 293.7 fF fails the old 300 fF limit as well as the new one. A drive whose difference lies between 300 and 530 fF needs its pole near 2 kHz, and that case is not planted.
 - The idd bench printed 1000 nA with EN low, which was its own IBIAS source, fed from VDD and sunk by the chip through XMIOFF. The VDD pin and the IBIAS pin now have 0 V sources of their own, and the bench prints the VDD pin's current with EN low (3.0 pA at ss_cold, 11.7 pA at tt, 56.0 pA at ff_hot, `signoff sim signoff/clavarn.toml idd --corner tt,ss_cold,ff_hot`, extracted core). The supply_current figure still takes VDD and IBIAS together, enabled.
 - The row power_down_current holds that current at 85 pA at most. That is the sum of the kit's off currents of the devices that block VDD's paths with EN low, each alone at VGS = 0 with 1.98 V across it at ff and 70 C, from a single-device deck that the project does not keep. A1's twelve 8/4 um PMOS units give 48.7 pA, the off halves of the static gates (seven 2/0.5 um PMOS and four 1/0.5 um NMOS) 28.9 pA, the Schmitt triggers' off devices 3.0 pA, and the three 4/20 um NMOS of the PMOS bias branch and A2's tail 4.3 pA. S_vd (4.0 nA alone) is not counted, since it sits in series with A2's off tail.
+
+## Overload through S_set's junction on INN
+
+S_set was one lvt pfet from INN to OUT with its well on OUT. A negative input moves OUT - INN by nine times the input, so a -45 mV step of 10 ms at the source forward-biased S_set's drain on INN and left OUT - IN 70.6 mV off its level 8 ms after the step at tt (overload bench, extracted core). A +100 mV step left -89.1 mV, because OUT near VDD left the pfet only 0.1 V of reverse gate drive.
+
+S_set is now a T-switch. A small lvt pfet (W/L = 0.42/0.35) joins INN to the midpoint sm and has its well on sm, an nfet gated by the window joins sm to OUT, and an nfet gated by setb holds sm at VREF while the switch is open. INN's drain then sees only INN - VREF, and the worst step of ±100 mV leaves 1.55 mV at ff_hot.
+
+- The well on sm puts INN's drain against VREF rather than OUT at DC, as the first cut's well did (above), so A1's offset now reaches INN through that junction and its gmin. With the smallest drain the zin bench's INN error stays within 1 mV at tt and ff_hot, and reset_follow reads -4.3 mV at ss_cold, whose step case starts from the operating point that gmin sets there (-2.4 mV before, -6.1 and -7.5 mV on the schematic with W = 0.42 and 1 um).
+- The first drawing put the drain drop of the clamp and the source drop of the pfet, both on sm, 0.03 um apart on met2, and both DRC decks flagged the notch. Band now joins two drops of one net that run closer than the track spacing.
+- The T-switch took away the path that the old S_set gave between INN and OUT, its drain junction and its off channel. With one saturation current at the corner's own temperature into or out of INN, PR_fb alone now carries it, and at ff_hot OUT leaves its range (inject_own bench, extracted core: INN - OUT -1531 and +647 mV, |Zin| 0.18 and 0.098 GOhm, lowest gain -110 and -39 dB). The rows own_inn_zin and own_inn_gain_low, met before, now miss at ff_hot and stand in signoff/pending with own_inn_dc.
