@@ -27,6 +27,7 @@ Iprobe 0 vd dc 0 ac 0
 
 * WIRE LOADS
 XWIRES in inn vs out x aout vd vdr 0 clavarn_wires
+.include block_wells.inc
 
 Cload out 0 {cload}
 

@@ -17,6 +17,7 @@ Vsrc src 0 dc {vref} sin({vref} 5m 1k)
 Cseries src in 1p
 
 XDUT in out vref ibias en test vdd 0 clavarn
+.include core_wells.inc
 Cload out 0 {cload}
 
 .control

@@ -16,6 +16,7 @@ Cel el pad {cel}
 Vsense pad in 0
 
 XDUT in out vref ibias en test vdd 0 clavarn
+.include core_wells.inc
 Cload out 0 {cload}
 
 * SATURATION CURRENT AT THE CIRCUIT TEMPERATURE

@@ -16,6 +16,7 @@ Rel src el {rel} noisy=0
 Cel el in {cel}
 
 XDUT in out vref ibias en test vdd 0 clavarn
+.include core_wells.inc
 Cload out 0 {cload}
 
 * STEERING

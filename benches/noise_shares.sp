@@ -21,6 +21,7 @@ XA2 vs x aout x vdr nbias vdd 0 clavarn_a2
 XFB in inn out vref setb_in 0 clavarn_fb
 XBIAS ibias en test vref inn out x aout vdr vd vs pbias nbias setb setb_in vdd 0 clavarn_bias
 XWIRES in inn vs out x aout vd vdr 0 clavarn_wires
+.include block_wells.inc
 
 Cload out 0 {cload}
 

@@ -23,6 +23,10 @@ XNR1 nx nra nra nra sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.
 XNR2 vref nra nra nra sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
 XNSA2 nx vdd vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.56 as=0.56 pd=4.56 ps=4.56
 
+* WELLS
+* The copies' midpoint wells to the substrate, in the order of the cell's ports
+XWELLS nra nfa nia nic 0 clavarn_wells
+
 * gmin is lowered for this deck alone, as in the pr bench. These copies shared a deck
 * with the pr bench's elements at first, and the operating point failed at sf, 1.62 V,
 * 0 C with low passives, while each part converged alone.

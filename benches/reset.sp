@@ -26,6 +26,7 @@ Rel src el {rel}
 Cel el in {cel}
 
 XDUT in out vref ibias en test vdd 0 clavarn
+.include core_wells.inc
 Cload out 0 {cload}
 
 * IN starts its Newton iterations at VREF, as in the benches that start with EN high.

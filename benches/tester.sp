@@ -31,6 +31,7 @@ Cseries drive in 1p
 Cstray in 0 {stray} ; pad, ESD, socket and board
 
 XDUT in out vref ibias en test vdd 0 clavarn
+.include core_wells.inc
 Cload out 0 {cload}
 
 * OPEN SOCKET

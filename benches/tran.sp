@@ -15,6 +15,7 @@ Rel src el {rel}
 Cel el in {cel}
 
 XDUT in out vref ibias en test vdd 0 clavarn
+.include core_wells.inc
 Cload out 0 {cload}
 
 .control

@@ -47,6 +47,52 @@ NODES = {
 }
 
 
+# FLOATING WELLS
+# Each pseudo-resistor element's midpoint n-well to the substrate, from the wells' netlist that
+# make layout writes, under the kit's n-well diode card (area in um2, perimeter in um). ngspice
+# scales the sidewall term with an emission coefficient of 1, since the card gives no ns.
+WELLS_NETLIST = Path(__file__).parents[1] / "design" / "clavarn_wells.spice"
+WELL_DIODE = {"js": 4.21e-18, "jsw": 4.94e-18, "n": 1.0791, "eg": 1.17, "xti": 5.2, "tref": 30.0}
+WELL_BIAS = 0.6  # V, a midpoint at VREF
+WELL_LINE = re.compile(r"^X(\w+)\s+(\w+)\s+VSS\s+nwell_junction\s+area=(\S+)\s+perimeter=(\S+)", re.I)
+
+
+def wells(path=WELLS_NETLIST):
+    """Every floating well of the netlist: (name, node, area in um2, perimeter in um)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing, run make layout")
+    found = []
+    for line in path.read_text().splitlines():
+        match = WELL_LINE.match(line)
+        if match:
+            name, port, area, perimeter = match.groups()
+            instance, node = port.split("_", 1)
+            found.append((name, f"{instance}.{node}", float(area), float(perimeter)))
+    if not found:
+        raise ValueError(f"{path} places no well junction")
+    return found
+
+
+def well_current(area_um2, perimeter_um, temp_c, bias=WELL_BIAS):
+    """Reverse current (A) of one n-well to the substrate at temp_c, as ngspice gives it for the kit's card."""
+    if area_um2 < 0 or perimeter_um < 0:
+        raise ValueError("well area and perimeter must not be negative")
+    kelvin = temp_c + KELVIN
+    if kelvin <= 0:
+        raise ValueError(f"{temp_c} C is below absolute zero")
+    card = WELL_DIODE
+    nominal = card["tref"] + KELVIN
+    thermal = K_BOLTZMANN * kelvin / Q_ELECTRON
+
+    def scale(emission):
+        return math.exp((kelvin / nominal - 1) * card["eg"] / (emission * thermal)
+                        + card["xti"] / emission * math.log(kelvin / nominal))
+
+    saturation = (card["js"] * area_um2 * scale(card["n"]) + card["jsw"] * perimeter_um * scale(1.0))
+    return saturation * (1 - math.exp(-bias / (card["n"] * thermal)))
+
+
 def bandgap(kelvin):
     """Silicon bandgap (eV) as BSIM4 takes it: 1.16 - 7.02e-4 T^2 / (T + 1108)."""
     return 1.16 - 7.02e-4 * kelvin**2 / (kelvin + 1108.0)
@@ -191,6 +237,12 @@ def main(argv=None):
             current = saturation_current(device, area, perimeter, HOT)
             print(f"{node:<4} {name:<18} {device:<14} {area:6.4f} um2 {perimeter:5.2f} um"
                   f" {current:.3e} A at {HOT:g} C")
+    print()
+    print(f"{'well':<8} {'node':<7} {'area':>10} {'perimeter':>10}"
+          + "".join(f" {f'{temp_c:g} C':>10}" for temp_c in TEMPERATURES))
+    for name, node, area, perimeter in wells():
+        print(f"{name:<8} {node:<7} {area:6.2f} um2 {perimeter:7.2f} um"
+              + "".join(f" {well_current(area, perimeter, temp_c):.3e}" for temp_c in TEMPERATURES))
     print()
     temperatures = arguments.temp or TEMPERATURES
     print(f"{'node':<4} {'temp':>6} {'saturation':>12} {'multiple':>8} {'injected':>12}")

@@ -15,6 +15,8 @@ from clavarn.netlist import NetlistError, capacitors, devices, node_capacitance
 from clavarn.raw import RawError, read_raw
 
 DECKS = Path("benches/model")
+WELLS_NETLIST = Path("design/clavarn_wells.spice")
+WELLS_LINE = Path("benches/core_wells.inc")
 OSDI = Path("build/model/clavarn.osdi")
 CELL = "clavarn"
 F0 = 1e3
@@ -68,6 +70,18 @@ def need(values, names, deck):
     if bad:
         raise BenchError(f"deck {deck} printed {', '.join(bad)} not finite")
     return [values[name] for name in names]
+
+
+def wells(root):
+    """The wells' netlist and the line that places it, with the extracted core's flat node names."""
+    netlist = (root / WELLS_NETLIST).resolve()
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} is missing, run make layout")
+    lines = [line for line in (root / WELLS_LINE).read_text().splitlines() if line.startswith("XWELLS ")]
+    if len(lines) != 1:
+        raise BenchError(f"{WELLS_LINE} holds no single XWELLS line")
+    flat = re.sub(r"(?i)\b(xdut\.)(x\w+)\.", r"\1\2_", lines[0])
+    return f".include {netlist}\n{flat}"
 
 
 def template(name, **fields):
@@ -133,6 +147,7 @@ def bench():
     osdi = (root / OSDI).resolve()
     if not osdi.is_file():
         raise BenchError(f"{osdi} is missing, run make model")
+    placed = wells(root)
 
     # NETLIST
     parts = devices(netlist, CELL)
@@ -146,7 +161,7 @@ def bench():
                        for net in nets if node(net) != "0")
 
     # CORE
-    core = run("core", template("core", header=header, netlist=netlist, probes=probes), directory)
+    core = run("core", template("core", header=header, netlist=netlist, wells=placed, probes=probes), directory)
     operating = {net: (0.0 if node(net) == "0" else need(core, [f"op_{net}"], "core")[0]) for net in nets}
     idd, zin, cin, gin = need(core, ["idd_a", "zin_ohm", "cin_f", "gin_s"], "core")
     tracking, f_source = model_fit.one_pole(F0, complex(*need(core, ["tracking_re", "tracking_im"], "core")))
@@ -204,14 +219,14 @@ def bench():
     groups["fixed"] += c_pr
 
     # NOISE
-    run("noise", template("noise", header=header, netlist=netlist), directory)
+    run("noise", template("noise", header=header, netlist=netlist, wells=placed), directory)
     spectrum = read_raw(directory / "noise_density.raw")
     white, flicker = model_fit.noise_fit(spectrum["frequency"], spectrum["inoise_spectrum"])
 
     # CUBIC
     vref = float(os.environ["SIGNOFF_VREF"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    values = run("thd", template("thd", header=header, netlist=netlist, amplitude=THD_AMPLITUDE, vref=vref,
+    values = run("thd", template("thd", header=header, netlist=netlist, wells=placed, amplitude=THD_AMPLITUDE, vref=vref,
                                  clip_amplitude=CLIP_AMPLITUDE), directory)
     out_low, out_high = need(values, ["out_low_v", "out_high_v"], "thd")
     record = read_raw(directory / "thd.raw")
@@ -223,7 +238,7 @@ def bench():
     cubic = model_fit.cubic_from_thd(thd, out_peak)
 
     # WINDOW
-    window, out_after = need(run("window", template("window", header=header, netlist=netlist), directory),
+    window, out_after = need(run("window", template("window", header=header, netlist=netlist, wells=placed), directory),
                              ["window_s", "out_after_v"], "window")
     step = out_after - operating["out"]
 

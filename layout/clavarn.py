@@ -207,6 +207,7 @@ class Drawn:
     junctions: dict = None
     strips: list = field(default_factory=list)
     keepout: dict = field(default_factory=dict)
+    well: tuple = None
 
     def __getitem__(self, name):
         return self.terminals[name]
@@ -559,7 +560,93 @@ def pseudo_resistor(cell, origin, lvt=False, w=0.42, l=2.0):
     end_perimeter = round(2 * (SD_LENGTH + w), 4)
     junctions = {"ad": end_area, "pd": end_perimeter, "as": round(end_area / 2, 4), "ps": round(end_perimeter / 2, 4)}
     keepout = {NWELL: grow(well, NWELL_SPACING)}
-    return Drawn(terminals, union(pen.box, ntap.box), diffusion, junctions, keepout=keepout)
+    return Drawn(terminals, union(pen.box, ntap.box), diffusion, junctions, keepout=keepout, well=well)
+
+
+# FLOATING WELLS
+# Each pseudo-resistor element's midpoint n-well by schematic instance and node, with its cell
+# and drawn box. make layout writes the junction of each to the substrate from this table.
+WELLS = {}
+WELLS_NETLIST = Path("design/clavarn_wells.spice")
+WELLS_CORE = Path("benches/core_wells.inc")
+WELLS_BLOCKS = Path("benches/block_wells.inc")
+
+# The kit's n-well diode card, sky130_fd_pr__model__parasitic__diode_ps2nw, with area in um2 and perimeter in um
+NWELL_DIODE = {"js": 4.21e-18, "jsw": 4.94e-18, "n": 1.0791, "eg": 1.17, "xti": 5.2, "tref": 30.0}
+K_OVER_Q = 1.38064852e-23 / 1.6021766208e-19  # ngspice's constants
+FORWARD_LIMIT = 10  # forward bias in units of n kT/q, about 0.28 V at 27 C
+
+
+def floating_well(cell, instance, node, box):
+    """Registers a well that no terminal drives, under the schematic name of its node."""
+    if (instance, node) in WELLS:
+        raise ValueError(f"well {instance}.{node} drawn twice")
+    WELLS[(instance, node)] = (cell.name, box)
+
+
+def well_size(box):
+    """Area (um2) and perimeter (um) of a rectangular well."""
+    width, height = box[2] - box[0], box[3] - box[1]
+    return round(width * height, 4), round(2 * (width + height), 4)
+
+
+def junction_current():
+    """ngspice's diode current of the card from WELL to VSS, with area and perimeter as parameters.
+
+    ngspice scales the sidewall term with an emission coefficient of 1 (the card gives no ns),
+    and both terms follow the bias with n. Beyond FORWARD_LIMIT the exponential goes on as its
+    tangent, since a current source has none of the diode's step limiting and Newton overflowed.
+    """
+    card = NWELL_DIODE
+    nominal = card["tref"] + 273.15
+    forward = f"(-v(WELL, VSS)*{1 / (card['n'] * K_OVER_Q):.8g}/(temper + 273.15))"
+    bias = (f"(1 - ({forward} < {FORWARD_LIMIT} ? exp({forward})"
+            f" : {math.exp(FORWARD_LIMIT):.8g}*({forward} - {FORWARD_LIMIT - 1})))")
+    terms = []
+    for density, size, emission in ((card["js"], "area", card["n"]), (card["jsw"], "perimeter", 1.0)):
+        gap = card["eg"] / (emission * K_OVER_Q)
+        terms.append(f"({{{size}}})*{density:g}*exp({gap:.8g}/{nominal:g} - {gap:.8g}/(temper + 273.15)"
+                     f" + {card['xti'] / emission:.8g}*ln((temper + 273.15)/{nominal:g}))*{bias}")
+    return " + ".join(terms)
+
+
+def wells_files():
+    """The wells' netlist and the lines that place it, by path."""
+    wells = sorted(WELLS.items())
+    ports = [f"{instance}_{node}" for (instance, node), _ in wells]
+    netlist = [
+        "* Clavarn floating n-wells to the substrate",
+        "* Written by python3 layout/clavarn.py (make layout) from the drawn wells. Regenerate it, never edit it.",
+        "",
+        "* Magic's extraction gives each well its capacitance to VSS but no diode, so the junctions",
+        "* are a cell of their own that every bench places beside the block by node name, in the",
+        "* schematic runs and the extracted ones alike. They carry no capacitance for that reason.",
+        ".subckt clavarn_wells " + " ".join(ports) + " VSS",
+    ]
+    for port, (_, (cell, box)) in zip(ports, wells):
+        area, perimeter = well_size(box)
+        netlist.append(f"X{port} {port} VSS nwell_junction area={area:g} perimeter={perimeter:g} ; drawn in {cell}")
+    netlist += [
+        ".ends clavarn_wells",
+        "",
+        "* N-WELL JUNCTION",
+        "* The kit's n-well diode in DC, written as a current source, because ngspice puts gmin across",
+        "* every diode, and at 0.6 V of reverse bias that draws ten times the junction's own current at 27 C.",
+        ".subckt nwell_junction WELL VSS area=0 perimeter=0",
+        "B1 WELL VSS I = " + junction_current(),
+        ".ends nwell_junction",
+        "",
+    ]
+
+    # A configuration that lists clavarn_wells as a cell takes its own copy in place of the included one.
+    head = ["* Written by python3 layout/clavarn.py (make layout). Regenerate it, never edit it.",
+            f".include ../{WELLS_NETLIST}"]
+    nodes = [f"{instance}.{node}".lower() for (instance, node), _ in wells]
+    return {
+        WELLS_NETLIST: "\n".join(netlist),
+        WELLS_CORE: "\n".join([*head, "XWELLS " + " ".join(f"xdut.{n}" for n in nodes) + " 0 clavarn_wells", ""]),
+        WELLS_BLOCKS: "\n".join([*head, "XWELLS " + " ".join(nodes) + " 0 clavarn_wells", ""]),
+    }
 
 
 # POLY RESISTORS
@@ -1015,6 +1102,8 @@ def _fb_input(library):
     first_x = snap(switch_well[2] + NWELL_SPACING + NWELL_PDIFF_ENCLOSURE + 0.2)
     first = pseudo_resistor(cell, (first_x, 2.5), lvt=True, l=20)
     second = pseudo_resistor(cell, (first_x, 2.5 + 3.2), lvt=True, l=20)
+    floating_well(cell, "XFB", "IA", first.well)
+    floating_well(cell, "XFB", "IC", second.well)
 
     # IB joins the right ends
     via12(cell, first["b"].center)
@@ -1089,6 +1178,7 @@ def _fb_array(library):
 
     # PR_FB
     element = pseudo_resistor(cell, (1.0, snap(stack_y + 2.0)))
+    floating_well(cell, "XFB", "FA", element.well)
 
     # BAND
     band = Band(cell, ["VSS", "OUT", "INN"], snap(element.box[3] + 1.0))
@@ -1293,6 +1383,7 @@ def draw_clavarn_a2(library):
 
     # PR_A2
     pr = pseudo_resistor(cell, A2_PR)
+    floating_well(cell, "XA2", "RA", pr.well)
     for name in ("XMR1", "XMR2"):
         junctions[name] = dict(pr.junctions)
     pr_x, pr_aout = pr["a"].center, pr["b"].center
@@ -1760,16 +1851,23 @@ def draw_clavarn(library, blocks):
     return top
 
 
-def main():
+def draw():
     library = gdstk.Library("clavarn")
     blocks = {"clavarn_a1": draw_clavarn_a1(library), "clavarn_a2": draw_clavarn_a2(library),
               "clavarn_bias": draw_clavarn_bias(library)}
     parts = draw_fb_parts(library)
     blocks["clavarn_fb_input"], blocks["clavarn_fb_array"] = parts["input"], parts["array"]
     draw_clavarn(library, blocks)
+    return library
+
+
+def main():
+    library = draw()
     path = Path("build/gds/clavarn.gds")
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
+    for generated, text in wells_files().items():
+        generated.write_text(text)
 
 
 if __name__ == "__main__":

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from clavarn.leakage import (MULTIPLES, NODES, check_run, deck_lines, injection, main, node_leakage,
-                             saturation_current, spice_lines)
+from clavarn import leakage
+from clavarn.leakage import (MULTIPLES, NODES, WELL_DIODE, check_run, deck_lines, injection, main, node_leakage,
+                             saturation_current, spice_lines, well_current, wells)
 from posts import assert_refused, printed_figures, run_post
 
 ROOT = Path(__file__).parents[1]
@@ -164,3 +165,49 @@ def test_check_run_takes_the_worse_node_in_either_order():
     for scale_in, scale_x in ((1.0, 1.5), (1.5, 1.0)):
         log = f"injected_in_a = {scale_in * exact_in:.6e}\ninjected_inn_a = 0\ninjected_x_a = {scale_x * exact_x:.6e}\n"
         assert check_run(log, 70.0, {"IN": 10, "INN": 0, "X": 1}) == pytest.approx(50, rel=1e-4)
+
+
+# FLOATING WELLS
+
+def test_well_current_known_answer():
+    # One PR_in well, 55.208 um2 and 85.08 um, as ngspice gives the kit's n-well diode at 0.6 V.
+    assert well_current(55.208, 85.08, 27.0) == pytest.approx(4.0135e-16, rel=1e-3, abs=0)
+    assert well_current(55.208, 85.08, 70.0) == pytest.approx(2.0145e-13, rel=1e-3, abs=0)
+    assert well_current(55.208, 85.08, 0.0) == pytest.approx(3.2599e-18, rel=1e-3, abs=0)
+
+
+def test_well_current_catches_a_factor_of_two(monkeypatch):
+    single = well_current(55.208, 85.08, 70.0)
+    assert well_current(2 * 55.208, 2 * 85.08, 70.0) == pytest.approx(2 * single, rel=1e-12, abs=0)
+    doubled = dict(WELL_DIODE, js=2 * WELL_DIODE["js"], jsw=2 * WELL_DIODE["jsw"])
+    monkeypatch.setitem(leakage.__dict__, "WELL_DIODE", doubled)
+    assert well_current(55.208, 85.08, 70.0) != pytest.approx(2.0145e-13, rel=0.5, abs=0)
+
+
+def test_well_current_refuses_bad_input():
+    with pytest.raises(ValueError):
+        well_current(-1.0, 1.0, 27.0)
+    with pytest.raises(ValueError):
+        well_current(1.0, 1.0, -300.0)
+
+
+def test_wells_are_listed_with_their_sizes():
+    listed = {node: (area, perimeter) for _, node, area, perimeter in wells()}
+    assert set(listed) >= {"XFB.IA", "XFB.IC", "XFB.FA", "XA2.RA"}
+    assert all(area > 0 and perimeter > 0 for area, perimeter in listed.values())
+
+
+def test_wells_refuse_a_netlist_without_them(tmp_path):
+    empty = tmp_path / "wells.spice"
+    empty.write_text(".subckt clavarn_wells VSS\n.ends\n")
+    with pytest.raises(ValueError):
+        wells(empty)
+    with pytest.raises(ValueError):
+        wells(tmp_path / "missing.spice")
+
+
+def test_printed_table_lists_the_wells(capsys):
+    assert main([]) == 0
+    table = capsys.readouterr().out
+    for name, node, _, _ in wells():
+        assert re.search(rf"^{name} +{re.escape(node)} ", table, flags=re.M), name

@@ -18,6 +18,7 @@ Cel el pad {cel}
 Vsense pad in 0
 
 XDUT in out vref ibias en test vdd 0 clavarn
+@wells@
 Cload out 0 {cload}
 
 .control

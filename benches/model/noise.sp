@@ -17,6 +17,7 @@ Rel src el {rel} noisy=0
 Cel el in {cel}
 
 XDUT in out vref ibias en test vdd 0 clavarn
+@wells@
 Cload out 0 {cload}
 
 * KLU breaks .noise, so this deck keeps Sparse.

@@ -229,3 +229,11 @@ These came from `make outside` on the extracted core, with every bench of the co
 - The copies of IN, INN and X that give each node's own conductance first shared the pr bench's deck. At sf, 1.62 V, 0 C with low passives that deck's operating point failed (gmin 1e-19 S), while the elements alone and each copy alone converged. The copies now have a deck of their own (own_conductance), which converges at every crossing and gives IN 0.77 fS and INN and X 0.48 fS there.
 - At the same crossing the noise bench's operating point with EN high fails, and an op placed before the noise analysis fails as well. The zin, gain, tran_on and kick benches converge there from the same .nodeset lines. The noise row has no value at that crossing and stands in signoff/pending.
 - At ff, 1.62 V, 70 C with low passives, the DC sweep of INN met OUT's level three times. One point of the lower half (INN 0.37 V) put OUT at 0.03 V and returned -0.13 nA, between points with OUT at 1.62 V and +0.3 uA. Whether it is a point that is no solution or a state held by S_set's junction on INN, whose well sits on OUT, has not been settled. The crossings row stands at 3 there, in signoff/pending.
+
+## The pseudo-resistor wells had no junction to the substrate
+
+Each pseudo-resistor element has its n-well at its midpoint, reverse-biased by about 0.6 V to the substrate. No netlist held that junction, since the MOS body pin has no well diode and Magic's extraction gives the well only its capacitance. The wells are now a cell of their own (clavarn_wells), written by `make layout` from each drawn well's area and perimeter, and every bench that places the core or its blocks places it beside them. The figures below come from `signoff sim signoff/clavarn.toml BENCH --corner C --samples 0` on the extracted core, and from `signoff sim benches/crossings.toml BENCH --corner ss_hot_high_vdd` for ss, 1.98 V, 70 C with high passives.
+
+- The first version used ngspice diodes with the kit card's DC parameters. ngspice puts gmin across every diode, and at 0.6 V of reverse bias 1e-15 S draws 0.6 fA, about ten times a PR_fb well's own current at 27 C. The zin bench then gave INN -15.8 mV and X -24.5 mV at tt with the card's saturation currents set to zero. Each junction is now a current source that follows ngspice's diode law for the card (tests/test_wells.py holds it within 0.1 % of the kit's diode at 27 and 70 C), and its exponential goes on as a straight line beyond about 0.28 V of forward bias, because Newton overflowed it once (X at -34 kV in the zin bench at tt).
+- PR_fb's and PR_a2's wells (7.0 um2, 13.1 um, 29.5 fA at 70 C) put INN and X one element drop below OUT and AOUT. dc_inn and dc_x read -8.78 and -8.77 mV at ff_hot, against 5 mV, and -1.65 and -1.93 mV at tt. A well on the driven end (OUT, AOUT) instead of the midpoint would draw its current from A1 and A2 and leave every junction on INN and X near zero bias, as S_set's well on OUT does. It is not drawn yet, and both rows stand in signoff/pending.
+- PR_in's wells (55.2 um2, 85.1 um, 201 fA each at 70 C) hold at the three corners of CI. IN sits at -0.58 mV at tt and -1.54 mV at ff_hot, and ten times IN's saturation current moves it by 4.1, 15.7 and 2.6 mV at tt, ss_cold and ff_hot. At ss, 1.98 V, 70 C IN runs away to -567 mV, and |Zin| falls to 0.098 GOhm. The well at IA can only be fed through the VREF-side element's half that conducts from its midpoint, whose current at ss and 70 C (PR_in conducts 0.93 pS there, against 130 pS at ff_hot) is below the 201 fA. More, shorter elements raise that half's current, but each upstream well adds its leakage to the same half, and the tap and enclosure of each well do not shrink with the element, so eight elements of 5 um would gain only about a factor of two. PR_in is not redrawn yet (pr_in_wells in signoff/pending).
