@@ -1,3 +1,3 @@
 * Written by python3 layout/clavarn.py (make layout). Regenerate it, never edit it.
 .include ../design/clavarn_wells.spice
-XWELLS xa2.ra xfb.fa xfb.ia xfb.ic 0 clavarn_wells
+XWELLS xa2.ra xfb.fa 0 clavarn_wells

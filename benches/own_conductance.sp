@@ -9,23 +9,23 @@ Vref vref 0 {vref}
 * and its other end and well at the node's level, so the operating-point DC rows can be
 * held only where this is ten times gmin or more.
 Vnin nin 0 dc {vref} ac 1
-XNI1 nin nia nia nia sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
-XNI2 nib nia nia nia sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
-XNI3 nib nic nic nic sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
-XNI4 vref nic nic nic sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+XNI1 nin nia nia vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+XNI2 nib nia nia vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+XNI3 nib nic nic vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+XNI4 vref nic nic vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
 XNSIN nin vdd vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
 Vninn ninn 0 dc {vref} ac 1
-XNF1 ninn nfa nfa nfa sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
-XNF2 vref nfa nfa nfa sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+XNF1 ninn nfa nfa nfa sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02
+XNF2 vref nfa nfa nfa sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02
 XNSET ninn vdd vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.56 as=0.56 pd=4.56 ps=4.56
 Vnx nx 0 dc {vref} ac 1
-XNR1 nx nra nra nra sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
-XNR2 vref nra nra nra sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+XNR1 nx nra nra nra sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02
+XNR2 vref nra nra nra sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02
 XNSA2 nx vdd vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.56 as=0.56 pd=4.56 ps=4.56
 
 * WELLS
 * The copies' midpoint wells to the substrate, in the order of the cell's ports
-XWELLS nra nfa nia nic 0 clavarn_wells
+XWELLS nra nfa 0 clavarn_wells
 
 * gmin is lowered for this deck alone, as in the pr bench. These copies shared a deck
 * with the pr bench's elements at first, and the operating point failed at sf, 1.62 V,

@@ -7,14 +7,19 @@ Vref vref 0 {vref}
 * PR_FB AND PR_A2 ELEMENT
 Vfb fb 0 dc {vref} ac 1
 Cfb fb 0 1p
-XF1 fb fm fm fm sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XF2 vref fm fm fm sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF1 fb fm fm fm sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02
+XF2 vref fm fm fm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02
 
 * PR_IN ELEMENT
 Vin in 0 dc {vref} ac 1
 Cin in 0 1p
-XI1 in im im im sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI2 vref im im im sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI1 in im im vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+XI2 vref im im vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+
+* WELLS
+* The element's midpoint well to the substrate. One element stands for PR_fb and PR_a2,
+* so PR_a2's port sits on VREF.
+XWELLS vref fm 0 clavarn_wells
 
 * gmin is lowered for this deck alone. The element converges at any gmin, and the
 * configuration's 1e-15 S across each junction would double its conductance at 0 C.

@@ -29,8 +29,8 @@ DIODES = {
 # Every p+ diffusion on the node, with its area (um2) and perimeter (um) at or just above
 # the drawn ones (0.1176 and 1.4 for the small drains, 0.56 and 4.56 for S_set's and
 # S_a2's), so the currents bound the kit's from above. Each well sits at the node's own
-# level or at an element's midpoint, so none of these junctions has DC bias in normal
-# operation.
+# level, at VREF or at an element's midpoint, so none of these junctions has DC bias in
+# normal operation.
 NODES = {
     "IN": [
         ("XFB.XMI1 drain", "pfet_01v8_lvt", 0.12, 1.42),
@@ -48,9 +48,10 @@ NODES = {
 
 
 # FLOATING WELLS
-# Each pseudo-resistor element's midpoint n-well to the substrate, from the wells' netlist that
-# make layout writes, under the kit's n-well diode card (area in um2, perimeter in um). ngspice
-# scales the sidewall term with an emission coefficient of 1, since the card gives no ns.
+# The midpoint n-wells of PR_fb and PR_a2 to the substrate (PR_in's sit on VREF), from the
+# wells' netlist that make layout writes, under the kit's n-well diode card (area in um2,
+# perimeter in um). ngspice scales the sidewall term with an emission coefficient of 1,
+# since the card gives no ns.
 WELLS_NETLIST = Path(__file__).parents[1] / "design" / "clavarn_wells.spice"
 WELL_DIODE = {"js": 4.21e-18, "jsw": 4.94e-18, "n": 1.0791, "eg": 1.17, "xti": 5.2, "tref": 30.0}
 WELL_BIAS = 0.6  # V, a midpoint at VREF

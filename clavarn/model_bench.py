@@ -84,6 +84,18 @@ def wells(root):
     return f".include {netlist}\n{flat}"
 
 
+def well_junctions(root, renamed):
+    """The junction of each floating well among the copied nets, by the extracted core's flat name."""
+    netlist = (root / WELLS_NETLIST).resolve()
+    lines = [f".include {netlist}"]
+    for line in netlist.read_text().splitlines():
+        match = re.match(r"(?i)^X(\w+)\s+\w+\s+VSS\s+(nwell_junction\s+.*?)\s*(;.*)?$", line)
+        if match and match.group(1).lower() in renamed:
+            node = renamed[match.group(1).lower()]
+            lines.append(f"XW_{node} {node} 0 {match.group(2)}")
+    return "\n".join(lines)
+
+
 def template(name, **fields):
     text = (DECKS / f"{name}.sp").read_text()
     for key, value in fields.items():
@@ -97,24 +109,29 @@ def template(name, **fields):
 def chain(parts, first, last):
     """Devices of a two-terminal chain from net first to net last, such as a PR stack.
 
-    Each device joins exactly two nets, and each net inside the chain touches only two
-    devices of the whole core.
+    Each device joins exactly two nets by drain, gate and source, with its body on one
+    of them or on last, and each net inside the chain touches only two devices of the
+    whole core.
     """
+    def ends(device):
+        return set(n.lower() for n in device.nodes[:3])
+
     touching = {}
     for device in parts:
-        for net in set(n.lower() for n in device.nodes):
+        for net in ends(device):
             touching.setdefault(net, set()).add(device.name)
     by_name = {device.name: device for device in parts}
     path, net, previous = [], first.lower(), None
     while net != last.lower():
         candidates = [
             by_name[name] for name in touching.get(net, ())
-            if name != previous and len(set(n.lower() for n in by_name[name].nodes)) == 2
-            and by_name[name].model.startswith("sky130_fd_pr__pfet")
+            if name != previous and by_name[name].model.startswith("sky130_fd_pr__pfet")
+            and len(by_name[name].nodes) == 4 and len(ends(by_name[name])) == 2
+            and by_name[name].nodes[3].lower() in ends(by_name[name]) | {last.lower()}
         ]
         onward = []
         for device in candidates:
-            other = (set(n.lower() for n in device.nodes) - {net}).pop()
+            other = (ends(device) - {net}).pop()
             if other == last.lower() or len(touching.get(other, ())) == 2:
                 onward.append((device, other))
         if len(onward) != 1:
@@ -180,11 +197,12 @@ def bench():
     # Each stack is copied with the wiring on its inner nets. PR_fb's conductance on 1 pF
     # gives the low pole. PR_in's conductance is taken at 1 mHz, and its capacitance at
     # 1 kHz joins the input, since at ff_hot its inner nets follow IN through the channels.
-    element, stacks = [], {}
+    element, stacks, copied = [], {}, {}
     for label, first, last, end in (("fb", "inn", "out", "fb"), ("in", "in", "vref", "pin")):
         stack = chain(parts, first, last)
         stacks[label] = stack
         inner = {n.lower() for device in stack for n in device.nodes} - {first, last}
+        copied.update({net: f"{label}_{net}" for net in inner})
         rename = {first: end, last: "vref"}
         for device in stack:
             element.append(device.line(f"X{label}_{device.name}",
@@ -194,6 +212,7 @@ def bench():
                 ends = [f"{label}_{n.lower()}" if n.lower() in inner else rename.get(n.lower(), "0")
                         for n in (a, b)]
                 element.append(f"C{label}_{index} {ends[0]} {ends[1]} {value:.6g}")
+    element.append(well_junctions(root, copied))
     values = run("element", template("element", header=header, elements="\n".join(element)), directory)
     f_low, g_in, g_in_1k, c_pr = need(values, ["f_low_hz", "g_in_s", "g_in_1k_s", "c_in_f"], "element")
 

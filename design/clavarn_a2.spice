@@ -36,9 +36,10 @@ XCAO AOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF, holds the A2 cros
 
 * PR_A2
 * One element with its well at its midpoint, so no junction on X has DC bias. As in
-* PR_fb, a stack of two left X unresolved at 0 C.
-XMR1 X RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; regular Vt, 0.07 Hz on Ca at ff_hot
-XMR2 AOUT RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+* PR_fb, a stack of two left X unresolved at 0 C, and the AOUT side is lvt so that
+* AOUT feeds the midpoint well's leakage, which X alone could not.
+XMR1 X RA RA RA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02 ; regular Vt, sets the corner on Ca
+XMR2 AOUT RA RA RA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02 ; lvt, feeds RA's well from AOUT
 
 * WELL DRIVE BANDWIDTH
 * R_bw with the well, guard and CBW sets a pole near 100 kHz from passives alone.

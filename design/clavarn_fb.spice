@@ -22,18 +22,23 @@ XC2I INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VS
 * One back-to-back pfet pair with gate, source and well at its midpoint, so no junction
 * on INN has DC bias. A stack of two left INN unresolved at 0 C, where the pair conducts
 * 0.26 fS, and the operating point failed there at a gmin of 1e-15 S.
-XMF1 INN FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; regular Vt, 0.13 Hz on C1 at ff_hot
-XMF2 OUT FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+* The midpoint well leaks about 30 fA to the substrate at 70 C, and INN has no other DC
+* path, so the OUT side is lvt and carries that current at a fraction of a mV. The INN
+* side stays regular, since lvt there gave dc_sweep a false point at ff_hot.
+XMF1 INN FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02 ; regular Vt, sets the corner on C1
+XMF2 OUT FA FA FA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02 ; lvt, feeds FA's well from OUT
 
 * PR_IN
 * Smallest junctions on IN, because they are the one input capacitance not bootstrapped.
 * lvt elements return the 70 C leakage of IN's junctions at tt, where regular ones let IN
 * run away. At L = 20 um the stack's 0.13 nS at ff_hot about cancels the well-drive lag
 * conductance, and the 1 nF electrode puts its corner far below 1 Hz.
-XMI1 IN IA IA IA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; lvt, 6 fS to 260 pS an element over the corners
-XMI2 IB IA IA IA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
-XMI3 IB IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
-XMI4 VREF IC IC IC sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7
+* Both wells sit on VREF, as S_in's does. A midpoint well leaks about 200 fA at 70 C,
+* which only the current-limited direction of an element could feed, and IN ran away.
+XMI1 IN IA IA VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; lvt, 6 fS to 260 pS an element over the corners
+XMI2 IB IA IA VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; well on VREF
+XMI3 IB IC IC VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; well on VREF
+XMI4 VREF IC IC VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; well on VREF
 
 * S_IN
 * Closes in the settle window, so IN is released at VREF behind a source with no DC

@@ -4,11 +4,9 @@
 * Magic's extraction gives each well its capacitance to VSS but no diode, so the junctions
 * are a cell of their own that every bench places beside the block by node name, in the
 * schematic runs and the extracted ones alike. They carry no capacitance for that reason.
-.subckt clavarn_wells XA2_RA XFB_FA XFB_IA XFB_IC VSS
-XXA2_RA XA2_RA VSS nwell_junction area=6.968 perimeter=13.08 ; drawn in clavarn_a2
-XXFB_FA XFB_FA VSS nwell_junction area=6.968 perimeter=13.08 ; drawn in clavarn_fb_array
-XXFB_IA XFB_IA VSS nwell_junction area=55.208 perimeter=85.08 ; drawn in clavarn_fb_input
-XXFB_IC XFB_IC VSS nwell_junction area=55.208 perimeter=85.08 ; drawn in clavarn_fb_input
+.subckt clavarn_wells XA2_RA XFB_FA VSS
+XXA2_RA XA2_RA VSS nwell_junction area=7.3968 perimeter=13.72 ; drawn in clavarn_a2
+XXFB_FA XFB_FA VSS nwell_junction area=7.3968 perimeter=13.72 ; drawn in clavarn_fb_array
 .ends clavarn_wells
 
 * N-WELL JUNCTION

@@ -313,17 +313,26 @@ def _gate_end(pen, fingers, edge, direction):
     return pen.rect(LI, (row[0] - LI_LICON_END, row[1], row[2] + LI_LICON_END, row[3]))
 
 
-def _fet_core(pen, origin, kind, wf, l, nf, ends):
-    """Diffusion, implants, gates and the licon and li of every source and drain strip."""
+def _fet_core(pen, origin, kind, wf, l, nf, ends, sd=None):
+    """Diffusion, implants, gates and the licon and li of every source and drain strip.
+
+    l is one gate length for every finger, or a list of them from the left, and sd
+    the lengths of the nf + 1 strips (SD_LENGTH each by default).
+    """
     polarity, lvt = FETS[kind]
     x0, y0 = origin
-    width = nf * l + (nf + 1) * SD_LENGTH
+    lengths = list(l) if isinstance(l, (list, tuple)) else [l] * nf
+    sd = list(sd) if sd else [SD_LENGTH] * (nf + 1)
+    if len(lengths) != nf or len(sd) != nf + 1:
+        raise ValueError(f"{len(lengths)} gate lengths and {len(sd)} strips for {nf} fingers")
+    width = sum(lengths) + sum(sd)
     diffusion = pen.rect(DIFF, (x0, y0, x0 + width, y0 + wf))
     pen.rect(PSDM if polarity == "p" else NSDM, grow(diffusion, IMPLANT_ENCLOSURE))
     if lvt:
         pen.rect(LVTN, grow(diffusion, LVTN_GATE_ENCLOSURE))
 
-    fingers = [(x0 + SD_LENGTH + j * (l + SD_LENGTH), x0 + (j + 1) * (l + SD_LENGTH)) for j in range(nf)]
+    starts = [snap(x0 + sum(lengths[:i]) + sum(sd[:i])) for i in range(nf + 1)]
+    fingers = [(snap(starts[j] + sd[j]), snap(starts[j] + sd[j] + lengths[j])) for j in range(nf)]
     for x_low, x_high in fingers:
         low = y0 - POLY_ENDCAP if ends == "top" else y0
         high = y0 + wf + POLY_ENDCAP if ends == "bottom" else y0 + wf
@@ -335,10 +344,9 @@ def _fet_core(pen, origin, kind, wf, l, nf, ends):
         bars["top"] = _gate_end(pen, fingers, y0 + wf, 1)
 
     strips = []
-    for i in range(nf + 1):
-        x = x0 + i * (l + SD_LENGTH)
+    for x, length in zip(starts, sd):
         column = pen.cuts(LICON, (x + LICON_GATE_SPACING, y0 + LICON_DIFF_END,
-                                  x + SD_LENGTH - LICON_GATE_SPACING, y0 + wf - LICON_DIFF_END),
+                                  x + length - LICON_GATE_SPACING, y0 + wf - LICON_DIFF_END),
                           LICON_SIZE, LICON_SPACING)
         li_y = stretch(column[1] - LI_LICON_END, column[3] + LI_LICON_END, LI_AREA / LI_WIDTH + GRID)
         li = pen.rect(LI, (column[0], li_y[0], column[2], li_y[1]))
@@ -536,29 +544,45 @@ def isolated_pwell(cell, inner):
 
 
 # PSEUDO-RESISTOR
-def pseudo_resistor(cell, origin, lvt=False, w=0.42, l=2.0):
-    """Two pfets in series on one diffusion; the midpoint ties both gates and the element's own n-well.
+def pseudo_resistor(cell, origin, lvt=False, w=0.42, l=2.0, driven_lvt=False, body_tap=False):
+    """Two pfets in series on one diffusion; the midpoint ties both gates and, by default, their n-well.
 
-    Terminals a and b are the ends, m the midpoint on its n-tap.
+    Terminals a and b are the ends, m the midpoint on its n-tap. driven_lvt makes the
+    pfet on b alone an lvt one. With body_tap the n-tap is a terminal w of its own for a
+    driven node, and m is the midpoint's li.
     """
     pen = Pen(cell)
-    diffusion, strips, bars = _fet_core(pen, origin, "pfet_01v8_lvt" if lvt else "pfet_01v8", w, l, 2, "bottom")
+    # An lvt gate beside a regular one needs lvtn's enclosure and spacing across the middle strip
+    middle_length = SD_LENGTH
+    if driven_lvt:
+        middle_length = snap(LVTN_GATE_ENCLOSURE + LVTN_FET_SPACING + GRID)
+    diffusion, strips, bars = _fet_core(pen, origin, "pfet_01v8_lvt" if lvt else "pfet_01v8", w, l, 2, "bottom",
+                                        sd=[SD_LENGTH, middle_length, SD_LENGTH])
+    if driven_lvt:
+        gate_x = strips[1]["x"] + middle_length
+        pen.rect(LVTN, (gate_x - LVTN_GATE_ENCLOSURE, diffusion[1] - LVTN_GATE_ENCLOSURE,
+                        diffusion[2] + LVTN_GATE_ENCLOSURE, diffusion[3] + LVTN_GATE_ENCLOSURE))
     terminals = {}
     for name, strip in (("a", strips[0]), ("b", strips[2])):
         terminals[name] = Terminal(MET1, pen.rect(MET1, _strip_metal(pen, strip)), name)
 
-    # midpoint ties gates and tap on li
+    # midpoint ties gates, and tap unless driven
     tap_y = diffusion[3] + DIFF_SPACING
     tap_box = (diffusion[0], tap_y, diffusion[2], tap_y + TAP_WIDTH)
     ntap = tap(cell, tap_box, "n")
     middle = strips[1]["li"]
-    pen.rect(LI, (middle[0], bars["bottom"][1], middle[2], tap_y))
     well = pen.rect(NWELL, grow(union(diffusion, tap_box), NWELL_PDIFF_ENCLOSURE))
-    terminals["m"] = ntap["tap"]
+    if body_tap:
+        terminals["m"] = Terminal(LI, pen.rect(LI, (middle[0], bars["bottom"][1], middle[2], middle[3])), "m")
+        terminals["w"] = ntap["tap"]
+    else:
+        pen.rect(LI, (middle[0], bars["bottom"][1], middle[2], tap_y))
+        terminals["m"] = ntap["tap"]
 
     end_area = round(SD_LENGTH * w, 4)
     end_perimeter = round(2 * (SD_LENGTH + w), 4)
-    junctions = {"ad": end_area, "pd": end_perimeter, "as": round(end_area / 2, 4), "ps": round(end_perimeter / 2, 4)}
+    junctions = {"ad": end_area, "pd": end_perimeter,
+                 "as": round(middle_length * w / 2, 4), "ps": round(middle_length + w, 4)}
     keepout = {NWELL: grow(well, NWELL_SPACING)}
     return Drawn(terminals, union(pen.box, ntap.box), diffusion, junctions, keepout=keepout, well=well)
 
@@ -1089,7 +1113,7 @@ def _fb_input(library):
     """PR_in (two lvt elements) and S_in, beside the IN route at the pin end.
 
     IN is the pin on the south edge, which the route touches from below; VREF and
-    SETB_IN face north. Each element and S_in has an n-well of its own.
+    SETB_IN face north. Each element and S_in has an n-well of its own, all on VREF.
     """
     cell = library.new_cell("clavarn_fb_input")
     pins = {}
@@ -1100,10 +1124,8 @@ def _fb_input(library):
     rect(cell, NWELL, switch_well)
 
     first_x = snap(switch_well[2] + NWELL_SPACING + NWELL_PDIFF_ENCLOSURE + 0.2)
-    first = pseudo_resistor(cell, (first_x, 2.5), lvt=True, l=20)
-    second = pseudo_resistor(cell, (first_x, 2.5 + 3.2), lvt=True, l=20)
-    floating_well(cell, "XFB", "IA", first.well)
-    floating_well(cell, "XFB", "IC", second.well)
+    first = pseudo_resistor(cell, (first_x, 2.5), lvt=True, l=20, body_tap=True)
+    second = pseudo_resistor(cell, (first_x, 2.5 + 3.2), lvt=True, l=20, body_tap=True)
 
     # IB joins the right ends
     via12(cell, first["b"].center)
@@ -1129,6 +1151,12 @@ def _fb_input(library):
     band.drop("VREF", *vref)
     via12(cell, second["a"].center)
     band.drop("VREF", *second["a"].center)
+
+    # Both wells on VREF
+    well_x = snap(center(first["w"].box)[0])
+    for element in (first, second):
+        via12(cell, (well_x, center(element["w"].box)[1]))
+    band.drop("VREF", well_x, center(first["w"].box)[1])
     band.pin("VREF", "VREF", vref[0])
     via12(cell, switch["g"].center)
     band.pin("SETB_IN", "SETB_IN", switch["g"].center[0], switch["g"].center[1])
@@ -1177,7 +1205,7 @@ def _fb_array(library):
     via12(cell, (vss_x, center(substrate["tap"].box)[1]))
 
     # PR_FB
-    element = pseudo_resistor(cell, (1.0, snap(stack_y + 2.0)))
+    element = pseudo_resistor(cell, (1.0, snap(stack_y + 2.0)), driven_lvt=True)
     floating_well(cell, "XFB", "FA", element.well)
 
     # BAND
@@ -1382,7 +1410,7 @@ def draw_clavarn_a2(library):
     via_stack(cell, cb_tab, MET1, MET3)
 
     # PR_A2
-    pr = pseudo_resistor(cell, A2_PR)
+    pr = pseudo_resistor(cell, A2_PR, driven_lvt=True)
     floating_well(cell, "XA2", "RA", pr.well)
     for name in ("XMR1", "XMR2"):
         junctions[name] = dict(pr.junctions)

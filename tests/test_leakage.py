@@ -193,7 +193,7 @@ def test_well_current_refuses_bad_input():
 
 def test_wells_are_listed_with_their_sizes():
     listed = {node: (area, perimeter) for _, node, area, perimeter in wells()}
-    assert set(listed) >= {"XFB.IA", "XFB.IC", "XFB.FA", "XA2.RA"}
+    assert set(listed) == {"XFB.FA", "XA2.RA"}
     assert all(area > 0 and perimeter > 0 for area, perimeter in listed.values())
 
 

@@ -47,7 +47,14 @@ def test_generated_files_are_the_layouts(layout):
 def test_every_floating_well_is_in_the_netlist(layout):
     drawn = {f"{instance}.{node}" for instance, node in layout.WELLS}
     assert drawn == {node for _, node, _, _ in wells()}
-    assert {"XFB.IA", "XFB.IC", "XFB.FA", "XA2.RA"} <= drawn
+    assert {"XFB.FA", "XA2.RA"} <= drawn
+    assert not {"XFB.IA", "XFB.IC"} & drawn
+
+
+def test_pr_in_wells_are_on_vref():
+    text = (ROOT / "design" / "clavarn_fb.spice").read_text()
+    bodies = re.findall(r"(?m)^XMI\d \S+ \S+ \S+ (\S+) ", text)
+    assert bodies == ["VREF"] * 4
 
 
 # DRAWN WELLS

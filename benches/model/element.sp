@@ -3,7 +3,8 @@ PR_fb and PR_in from the extracted core, each alone
 
 * ELEMENTS
 * PR_fb runs from fb to VREF with 1 pF, which is C1, and PR_in from pin to VREF. Each is
-* copied from the core with its inner nets renamed and their wiring kept.
+* copied from the core with its inner nets renamed, their wiring kept and the junction
+* of any floating well placed.
 Vref vref 0 {vref}
 Vfb fb 0 dc {vref} ac 1
 Cfb fb 0 1p

@@ -91,7 +91,7 @@ The floor plan runs from IN on the west edge to OUT on the east edge, with A1 an
 
 - MP1 and MP2 are four units each of four 6.25/4 um fingers, in ABBA over BAAB, with a dummy finger tied to V_D at each end of each row. They sit alone in the V_D well with its own n-tap ring.
 - IN enters on met2 and runs to MP1's gates over a 2 um met1 guard on V_D, with a 3 um V_D n-well under it. PR_in and S_in sit at the pin end, outside the well.
-- Every pseudo-resistor element sits in its own small n-well, tied to its midpoint.
+- Every pseudo-resistor element sits in its own small n-well. PR_fb's and PR_a2's wells are tied to their midpoints, and their halves on OUT and AOUT are lvt, 0.6 um of diffusion from the regular halves. PR_in's two wells are tied to VREF.
 - A2's pair is drawn ABBA in a deep n-well, with the isolated p-well tapped on A2's tail node.
 - C1 and C2 are ten identical units in two rows of five, with C1 in the middle of the top row (ten units leave no centre unit) and the INN strap on the north side of every unit.
 - The poly resistors are straight res_high_po segments joined in met1: R_bw 24 x 28.75 um, Rz 4 x 26.75 um, the timer 124 x 60 um and the TEST delay 18 x 60 um.

@@ -235,5 +235,8 @@ These came from `make outside` on the extracted core, with every bench of the co
 Each pseudo-resistor element has its n-well at its midpoint, reverse-biased by about 0.6 V to the substrate. No netlist held that junction, since the MOS body pin has no well diode and Magic's extraction gives the well only its capacitance. The wells are now a cell of their own (clavarn_wells), written by `make layout` from each drawn well's area and perimeter, and every bench that places the core or its blocks places it beside them. The figures below come from `signoff sim signoff/clavarn.toml BENCH --corner C --samples 0` on the extracted core, and from `signoff sim benches/crossings.toml BENCH --corner ss_hot_high_vdd` for ss, 1.98 V, 70 C with high passives.
 
 - The first version used ngspice diodes with the kit card's DC parameters. ngspice puts gmin across every diode, and at 0.6 V of reverse bias 1e-15 S draws 0.6 fA, about ten times a PR_fb well's own current at 27 C. The zin bench then gave INN -15.8 mV and X -24.5 mV at tt with the card's saturation currents set to zero. Each junction is now a current source that follows ngspice's diode law for the card (tests/test_wells.py holds it within 0.1 % of the kit's diode at 27 and 70 C), and its exponential goes on as a straight line beyond about 0.28 V of forward bias, because Newton overflowed it once (X at -34 kV in the zin bench at tt).
-- PR_fb's and PR_a2's wells (7.0 um2, 13.1 um, 29.5 fA at 70 C) put INN and X one element drop below OUT and AOUT. dc_inn and dc_x read -8.78 and -8.77 mV at ff_hot, against 5 mV, and -1.65 and -1.93 mV at tt. A well on the driven end (OUT, AOUT) instead of the midpoint would draw its current from A1 and A2 and leave every junction on INN and X near zero bias, as S_set's well on OUT does. It is not drawn yet, and both rows stand in signoff/pending.
-- PR_in's wells (55.2 um2, 85.1 um, 201 fA each at 70 C) hold at the three corners of CI. IN sits at -0.58 mV at tt and -1.54 mV at ff_hot, and ten times IN's saturation current moves it by 4.1, 15.7 and 2.6 mV at tt, ss_cold and ff_hot. At ss, 1.98 V, 70 C IN runs away to -567 mV, and |Zin| falls to 0.098 GOhm. The well at IA can only be fed through the VREF-side element's half that conducts from its midpoint, whose current at ss and 70 C (PR_in conducts 0.93 pS there, against 130 pS at ff_hot) is below the 201 fA. More, shorter elements raise that half's current, but each upstream well adds its leakage to the same half, and the tap and enclosure of each well do not shrink with the element, so eight elements of 5 um would gain only about a factor of two. PR_in is not redrawn yet (pr_in_wells in signoff/pending).
+- PR_fb's and PR_a2's wells (7.0 um2, 13.1 um, 29.5 fA at 70 C) put INN and X one element drop below OUT and AOUT, since INN and X have no other DC path and the well's current came through the OUT-side or AOUT-side half. dc_inn and dc_x read -8.78 and -8.77 mV at ff_hot, against 5 mV, and -1.65 and -1.93 mV at tt.
+- A well on OUT or AOUT was not taken, because the drain on INN or X would then sit in a well on a node that the signal moves away from. The midpoint well stays, and the driven half of each element (XMF2, XMR2) is now a pfet_01v8_lvt of the same W/L, which conducts 6.2 nS at ff and 70 C against 1.6 pS for the regular half. A shorter regular half was not enough, because at ss, sf and tt and 70 C a regular pfet_01v8 of 0.42/0.35 conducts no more than one of 0.42/2 (1.7 pS, its junction floor). The node-side halves stay regular, since lvt there put a false point into dc_sweep. The lvt gate needs 0.6 um of diffusion between the two gates (lvtn 0.18 um around the gate and 0.415 um from the regular one), so the wells grew to 7.4 um2 and 31 fA at 70 C. dc_inn and dc_x now read -0.26 and +0.02 mV at tt, -0.13 and -0.47 mV at ss_cold, and -0.003 and -0.003 mV at ff_hot.
+- The lvt half has a cost that no row holds yet. With INN above OUT (a negative step at the input) it passes its off current, 1.06 pA at tt and 197 pA at ff_hot with 0.45 V across the element, where two regular halves passed 0.56 and 65 fA. The overload row in signoff/pending carries it.
+- PR_in's wells (55.2 um2, 85.1 um, 201 fA each at 70 C) held at the three corners of CI, but at ss, 1.98 V, 70 C IN ran away to -567 mV and |Zin| fell to 0.098 GOhm. The well at IA could only be fed through the half of an element that conducts from its midpoint, whose current at ss and 70 C was below the 201 fA. Both PR_in elements now have their wells on VREF, as S_in has, so PR_in has no floating well, IN's junctions still sit at zero bias, and the wells' current goes to VREF. At ss, 1.98 V, 70 C IN now sits at -0.0001 mV with |Zin| at 5.22 GOhm.
+- With the body on VREF the gate of each PR_in half sees its channel's capacitance to VREF instead of to its own well. At ff_hot, where PR_in conducts 0.13 nS, that load comes through the channel to IN, and |Zin| at 1 kHz fell to 3.27 GOhm (cin 45 fF, gin +0.11 nS), where the release run of commit 94adaf2 gave 4.97 GOhm. It is 5.72 GOhm at tt and 5.27 GOhm at ss_cold, where the channels are too weak to carry it.
