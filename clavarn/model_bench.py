@@ -15,6 +15,8 @@ from clavarn.netlist import NetlistError, capacitors, devices, node_capacitance
 from clavarn.raw import RawError, read_raw
 
 DECKS = Path("benches/model")
+WELLS_NETLIST = Path("design/clavarn_wells.spice")
+WELLS_LINE = Path("benches/core_wells.inc")
 OSDI = Path("build/model/clavarn.osdi")
 CELL = "clavarn"
 F0 = 1e3
@@ -70,6 +72,30 @@ def need(values, names, deck):
     return [values[name] for name in names]
 
 
+def wells(root):
+    """The wells' netlist and the line that places it, with the extracted core's flat node names."""
+    netlist = (root / WELLS_NETLIST).resolve()
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} is missing, run make layout")
+    lines = [line for line in (root / WELLS_LINE).read_text().splitlines() if line.startswith("XWELLS ")]
+    if len(lines) != 1:
+        raise BenchError(f"{WELLS_LINE} holds no single XWELLS line")
+    flat = re.sub(r"(?i)\b(xdut\.)(x\w+)\.", r"\1\2_", lines[0])
+    return f".include {netlist}\n{flat}"
+
+
+def well_junctions(root, renamed):
+    """The junction of each floating well among the copied nets, by the extracted core's flat name."""
+    netlist = (root / WELLS_NETLIST).resolve()
+    lines = [f".include {netlist}"]
+    for line in netlist.read_text().splitlines():
+        match = re.match(r"(?i)^X(\w+)\s+\w+\s+VSS\s+(nwell_junction\s+.*?)\s*(;.*)?$", line)
+        if match and match.group(1).lower() in renamed:
+            node = renamed[match.group(1).lower()]
+            lines.append(f"XW_{node} {node} 0 {match.group(2)}")
+    return "\n".join(lines)
+
+
 def template(name, **fields):
     text = (DECKS / f"{name}.sp").read_text()
     for key, value in fields.items():
@@ -83,24 +109,29 @@ def template(name, **fields):
 def chain(parts, first, last):
     """Devices of a two-terminal chain from net first to net last, such as a PR stack.
 
-    Each device joins exactly two nets, and each net inside the chain touches only two
-    devices of the whole core.
+    Each device joins exactly two nets by drain, gate and source, with its body on one
+    of them or on last, and each net inside the chain touches only two devices of the
+    whole core.
     """
+    def ends(device):
+        return set(n.lower() for n in device.nodes[:3])
+
     touching = {}
     for device in parts:
-        for net in set(n.lower() for n in device.nodes):
+        for net in ends(device):
             touching.setdefault(net, set()).add(device.name)
     by_name = {device.name: device for device in parts}
     path, net, previous = [], first.lower(), None
     while net != last.lower():
         candidates = [
             by_name[name] for name in touching.get(net, ())
-            if name != previous and len(set(n.lower() for n in by_name[name].nodes)) == 2
-            and by_name[name].model.startswith("sky130_fd_pr__pfet")
+            if name != previous and by_name[name].model.startswith("sky130_fd_pr__pfet")
+            and len(by_name[name].nodes) == 4 and len(ends(by_name[name])) == 2
+            and by_name[name].nodes[3].lower() in ends(by_name[name]) | {last.lower()}
         ]
         onward = []
         for device in candidates:
-            other = (set(n.lower() for n in device.nodes) - {net}).pop()
+            other = (ends(device) - {net}).pop()
             if other == last.lower() or len(touching.get(other, ())) == 2:
                 onward.append((device, other))
         if len(onward) != 1:
@@ -133,6 +164,7 @@ def bench():
     osdi = (root / OSDI).resolve()
     if not osdi.is_file():
         raise BenchError(f"{osdi} is missing, run make model")
+    placed = wells(root)
 
     # NETLIST
     parts = devices(netlist, CELL)
@@ -146,7 +178,7 @@ def bench():
                        for net in nets if node(net) != "0")
 
     # CORE
-    core = run("core", template("core", header=header, netlist=netlist, probes=probes), directory)
+    core = run("core", template("core", header=header, netlist=netlist, wells=placed, probes=probes), directory)
     operating = {net: (0.0 if node(net) == "0" else need(core, [f"op_{net}"], "core")[0]) for net in nets}
     idd, zin, cin, gin = need(core, ["idd_a", "zin_ohm", "cin_f", "gin_s"], "core")
     tracking, f_source = model_fit.one_pole(F0, complex(*need(core, ["tracking_re", "tracking_im"], "core")))
@@ -165,11 +197,12 @@ def bench():
     # Each stack is copied with the wiring on its inner nets. PR_fb's conductance on 1 pF
     # gives the low pole. PR_in's conductance is taken at 1 mHz, and its capacitance at
     # 1 kHz joins the input, since at ff_hot its inner nets follow IN through the channels.
-    element, stacks = [], {}
+    element, stacks, copied = [], {}, {}
     for label, first, last, end in (("fb", "inn", "out", "fb"), ("in", "in", "vref", "pin")):
         stack = chain(parts, first, last)
         stacks[label] = stack
         inner = {n.lower() for device in stack for n in device.nodes} - {first, last}
+        copied.update({net: f"{label}_{net}" for net in inner})
         rename = {first: end, last: "vref"}
         for device in stack:
             element.append(device.line(f"X{label}_{device.name}",
@@ -179,6 +212,7 @@ def bench():
                 ends = [f"{label}_{n.lower()}" if n.lower() in inner else rename.get(n.lower(), "0")
                         for n in (a, b)]
                 element.append(f"C{label}_{index} {ends[0]} {ends[1]} {value:.6g}")
+    element.append(well_junctions(root, copied))
     values = run("element", template("element", header=header, elements="\n".join(element)), directory)
     f_low, g_in, g_in_1k, c_pr = need(values, ["f_low_hz", "g_in_s", "g_in_1k_s", "c_in_f"], "element")
 
@@ -204,14 +238,14 @@ def bench():
     groups["fixed"] += c_pr
 
     # NOISE
-    run("noise", template("noise", header=header, netlist=netlist), directory)
+    run("noise", template("noise", header=header, netlist=netlist, wells=placed), directory)
     spectrum = read_raw(directory / "noise_density.raw")
     white, flicker = model_fit.noise_fit(spectrum["frequency"], spectrum["inoise_spectrum"])
 
     # CUBIC
     vref = float(os.environ["SIGNOFF_VREF"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    values = run("thd", template("thd", header=header, netlist=netlist, amplitude=THD_AMPLITUDE, vref=vref,
+    values = run("thd", template("thd", header=header, netlist=netlist, wells=placed, amplitude=THD_AMPLITUDE, vref=vref,
                                  clip_amplitude=CLIP_AMPLITUDE), directory)
     out_low, out_high = need(values, ["out_low_v", "out_high_v"], "thd")
     record = read_raw(directory / "thd.raw")
@@ -223,7 +257,7 @@ def bench():
     cubic = model_fit.cubic_from_thd(thd, out_peak)
 
     # WINDOW
-    window, out_after = need(run("window", template("window", header=header, netlist=netlist), directory),
+    window, out_after = need(run("window", template("window", header=header, netlist=netlist, wells=placed), directory),
                              ["window_s", "out_after_v"], "window")
     step = out_after - operating["out"]
 

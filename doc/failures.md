@@ -246,3 +246,14 @@ S_set is now a T-switch. A small lvt pfet (W/L = 0.42/0.35) joins INN to the mid
 - The well on sm puts INN's drain against VREF rather than OUT at DC, as the first cut's well did (above), so A1's offset now reaches INN through that junction and its gmin. With the smallest drain the zin bench's INN error stays within 1 mV at tt and ff_hot, and reset_follow reads -4.3 mV at ss_cold, whose step case starts from the operating point that gmin sets there (-2.4 mV before, -6.1 and -7.5 mV on the schematic with W = 0.42 and 1 um).
 - The first drawing put the drain drop of the clamp and the source drop of the pfet, both on sm, 0.03 um apart on met2, and both DRC decks flagged the notch. Band now joins two drops of one net that run closer than the track spacing.
 - The T-switch took away the path that the old S_set gave between INN and OUT, its drain junction and its off channel. With one saturation current at the corner's own temperature into or out of INN, PR_fb alone now carries it, and at ff_hot OUT leaves its range (inject_own bench, extracted core: INN - OUT -1531 and +647 mV, |Zin| 0.18 and 0.098 GOhm, lowest gain -110 and -39 dB). The rows own_inn_zin and own_inn_gain_low, met before, now miss at ff_hot and stand in signoff/pending with own_inn_dc.
+
+## The pseudo-resistor wells had no junction to the substrate
+
+Each pseudo-resistor element has its n-well at its midpoint, reverse-biased by about 0.6 V to the substrate. No netlist held that junction, since the MOS body pin has no well diode and Magic's extraction gives the well only its capacitance. The wells are now a cell of their own (clavarn_wells), written by `make layout` from each drawn well's area and perimeter, and every bench that places the core or its blocks places it beside them. The figures below come from `signoff sim signoff/clavarn.toml BENCH --corner C --samples 0` on the extracted core, and from `signoff sim benches/crossings.toml BENCH --corner ss_hot_high_vdd` for ss, 1.98 V, 70 C with high passives.
+
+- The first version used ngspice diodes with the kit card's DC parameters. ngspice puts gmin across every diode, and at 0.6 V of reverse bias 1e-15 S draws 0.6 fA, about ten times a PR_fb well's own current at 27 C. The zin bench then gave INN -15.8 mV and X -24.5 mV at tt with the card's saturation currents set to zero. Each junction is now a current source that follows ngspice's diode law for the card (tests/test_wells.py holds it within 0.1 % of the kit's diode at 27 and 70 C), and its exponential goes on as a straight line beyond about 0.28 V of forward bias, because Newton overflowed it once (X at -34 kV in the zin bench at tt).
+- PR_fb's and PR_a2's wells (7.0 um2, 13.1 um, 29.5 fA at 70 C) put INN and X one element drop below OUT and AOUT, since INN and X have no other DC path and the well's current came through the OUT-side or AOUT-side half. dc_inn and dc_x read -8.78 and -8.77 mV at ff_hot, against 5 mV, and -1.65 and -1.93 mV at tt.
+- A well on OUT or AOUT was not taken, because the drain on INN or X would then sit in a well on a node that the signal moves away from. The midpoint well stays, and the driven half of each element (XMF2, XMR2) is now a pfet_01v8_lvt of the same W/L, which conducts 6.2 nS at ff and 70 C against 1.6 pS for the regular half. A shorter regular half was not enough, because at ss, sf and tt and 70 C a regular pfet_01v8 of 0.42/0.35 conducts no more than one of 0.42/2 (1.7 pS, its junction floor). The node-side halves stay regular, since lvt there put a false point into dc_sweep. The lvt gate needs 0.6 um of diffusion between the two gates (lvtn 0.18 um around the gate and 0.415 um from the regular one), so the wells grew to 7.4 um2 and 31 fA at 70 C. dc_inn and dc_x now read -0.26 and +0.02 mV at tt, -0.13 and -0.47 mV at ss_cold, and -0.003 and -0.003 mV at ff_hot.
+- The lvt half has a cost that no row holds yet. With INN above OUT (a negative step at the input) it passes its off current, 1.06 pA at tt and 197 pA at ff_hot with 0.45 V across the element, where two regular halves passed 0.56 and 65 fA. The overload row in signoff/pending carries it.
+- PR_in's wells (55.2 um2, 85.1 um, 201 fA each at 70 C) held at the three corners of CI, but at ss, 1.98 V, 70 C IN ran away to -567 mV and |Zin| fell to 0.098 GOhm. The well at IA could only be fed through the half of an element that conducts from its midpoint, whose current at ss and 70 C was below the 201 fA. Both PR_in elements now have their wells on VREF, as S_in has, so PR_in has no floating well, IN's junctions still sit at zero bias, and the wells' current goes to VREF. At ss, 1.98 V, 70 C IN now sits at -0.0001 mV with |Zin| at 5.22 GOhm.
+- With the body on VREF the gate of each PR_in half sees its channel's capacitance to VREF instead of to its own well. At ff_hot, where PR_in conducts 0.13 nS, that load comes through the channel to IN, and |Zin| at 1 kHz fell to 3.27 GOhm (cin 45 fF, gin +0.11 nS), where the release run of commit 94adaf2 gave 4.97 GOhm. It is 5.72 GOhm at tt and 5.27 GOhm at ss_cold, where the channels are too weak to carry it.
