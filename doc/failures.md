@@ -239,3 +239,12 @@ S_set is now a T-switch. A small lvt pfet (W/L = 0.42/0.35) joins INN to the mid
 - The well on sm puts INN's drain against VREF rather than OUT at DC, as the first cut's well did (above), so A1's offset now reaches INN through that junction and its gmin. With the smallest drain the zin bench's INN error stays within 1 mV at tt and ff_hot, and reset_follow reads -4.3 mV at ss_cold, whose step case starts from the operating point that gmin sets there (-2.4 mV before, -6.1 and -7.5 mV on the schematic with W = 0.42 and 1 um).
 - The first drawing put the drain drop of the clamp and the source drop of the pfet, both on sm, 0.03 um apart on met2, and both DRC decks flagged the notch. Band now joins two drops of one net that run closer than the track spacing.
 - The T-switch took away the path that the old S_set gave between INN and OUT, its drain junction and its off channel. With one saturation current at the corner's own temperature into or out of INN, PR_fb alone now carries it, and at ff_hot OUT leaves its range (inject_own bench, extracted core: INN - OUT -1531 and +647 mV, |Zin| 0.18 and 0.098 GOhm, lowest gain -110 and -39 dB). The rows own_inn_zin and own_inn_gain_low, met before, now miss at ff_hot and stand in signoff/pending with own_inn_dc.
+
+## lvt in PR_fb with S_set as a T-switch
+
+We tried to give INN its own-leakage rows back by making PR_fb's devices lvt, first the one on INN (XMF1) and then both. Neither variant is kept, because each loses a row that the kept circuit meets (inject_own, overload, gain and dc_sweep benches at tt, ss_cold and ff_hot, and inject_own and dc_sweep at ff, 1.62 V, 70 C with low passives, extracted core). Both are recorded under own_inn_dc.
+
+- With XMF1 alone as lvt every own row of INN is met at the three corners and that crossing (INN - OUT -16.9 to +29.7 mV, |Zin| 4.95 GOhm, lowest gain 19.965 dB), but OUT - IN after a +100 mV overload reads -12.9 mV at tt and -580 mV at ff_hot. While OUT sits above INN, XMF1 is the device at zero gate drive, so the channel that returns INN's leakage also carries the overload's charge onto C1. 300 mV below its level INN takes 307 pA through the lvt device at ff_hot, against 82 fA through the regular one. The overload row allows about 0.5 pA for 10 ms on C1's 1 pF, and INN's own leakage needs 34 fA at 70 C, so the element's current one way must sit inside that window at every corner. Neither device type at W/L = 0.42/2 does so, the regular one returning too little and the lvt one far too much.
+- With both devices lvt the own DC row holds within 0.14 mV, but PR_fb then conducts 3.4 nS at zero bias at ff_hot, and the gain at 10 Hz falls to 0.12 dB. The overload row also reads 9.7 and -11.9 mV at tt.
+- XMF1's lvt drain has the lvt card's smaller sidewall current, so in both variants INN's saturation current falls from 110 to 33.9 fA at 70 C, and the stress that the rows apply falls with it.
+- In mismatch sample 15 at ff, 1.62 V, 70 C with low passives the INN sweep of the first variant counts three crossings, from one point of the lower half (INN 0.23 V) with OUT at 0.07 V between points with OUT at 1.62 V and +0.26 nA. S_set's old junction on INN is gone in that circuit, so this points to a point that is no solution, as in sample 19 at tt above. The kept circuit gives one crossing on INN at that crossing without mismatch.
