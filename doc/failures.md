@@ -257,3 +257,12 @@ Each pseudo-resistor element has its n-well at its midpoint, reverse-biased by a
 - The lvt half has a cost that no row holds yet. With INN above OUT (a negative step at the input) it passes its off current, 1.06 pA at tt and 197 pA at ff_hot with 0.45 V across the element, where two regular halves passed 0.56 and 65 fA. The overload row in signoff/pending carries it.
 - PR_in's wells (55.2 um2, 85.1 um, 201 fA each at 70 C) held at the three corners of CI, but at ss, 1.98 V, 70 C IN ran away to -567 mV and |Zin| fell to 0.098 GOhm. The well at IA could only be fed through the half of an element that conducts from its midpoint, whose current at ss and 70 C was below the 201 fA. Both PR_in elements now have their wells on VREF, as S_in has, so PR_in has no floating well, IN's junctions still sit at zero bias, and the wells' current goes to VREF. At ss, 1.98 V, 70 C IN now sits at -0.0001 mV with |Zin| at 5.22 GOhm.
 - With the body on VREF the gate of each PR_in half sees its channel's capacitance to VREF instead of to its own well. At ff_hot, where PR_in conducts 0.13 nS, that load comes through the channel to IN, and |Zin| at 1 kHz fell to 3.27 GOhm (cin 45 fF, gin +0.11 nS), where the release run of commit 94adaf2 gave 4.97 GOhm. It is 5.72 GOhm at tt and 5.27 GOhm at ss_cold, where the channels are too weak to carry it.
+
+## lvt in PR_fb with S_set as a T-switch
+
+We tried to give INN its own-leakage rows back by making PR_fb's devices lvt, first the one on INN (XMF1) and then both. Neither variant is kept, because each loses a row that the kept circuit meets (inject_own, overload, gain and dc_sweep benches at tt, ss_cold and ff_hot, and inject_own and dc_sweep at ff, 1.62 V, 70 C with low passives, extracted core). Both are recorded under own_inn_dc.
+
+- With XMF1 alone as lvt every own row of INN is met at the three corners and that crossing (INN - OUT -16.9 to +29.7 mV, |Zin| 4.95 GOhm, lowest gain 19.965 dB), but OUT - IN after a +100 mV overload reads -12.9 mV at tt and -580 mV at ff_hot. While OUT sits above INN, XMF1 is the device at zero gate drive, so the channel that returns INN's leakage also carries the overload's charge onto C1. 300 mV below its level INN takes 307 pA through the lvt device at ff_hot, against 82 fA through the regular one. The overload row allows about 0.5 pA for 10 ms on C1's 1 pF, and INN's own leakage needs 34 fA at 70 C, so the element's current one way must sit inside that window at every corner. Neither device type at W/L = 0.42/2 does so, the regular one returning too little and the lvt one far too much.
+- With both devices lvt the own DC row holds within 0.14 mV, but PR_fb then conducts 3.4 nS at zero bias at ff_hot, and the gain at 10 Hz falls to 0.12 dB. The overload row also reads 9.7 and -11.9 mV at tt.
+- XMF1's lvt drain has the lvt card's smaller sidewall current, so in both variants INN's saturation current falls from 110 to 33.9 fA at 70 C, and the stress that the rows apply falls with it.
+- In mismatch sample 15 at ff, 1.62 V, 70 C with low passives the INN sweep of the first variant counts three crossings, from one point of the lower half (INN 0.23 V) with OUT at 0.07 V between points with OUT at 1.62 V and +0.26 nA. S_set's old junction on INN is gone in that circuit, so this points to a point that is no solution, as in sample 19 at tt above. The kept circuit gives one crossing on INN at that crossing without mismatch.
