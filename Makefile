@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell $(SYSTEM_PYTHON) -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('signoff/clavarn.toml', 'rb'))['bench']))")
 
 CROSSINGS := ss_hot,ff_hot_low_vdd,ss_cold_low_rc,ff_hot_high_rc,tt_cold_high_vdd,sf_cold_low_rc,fs_hot_high_rc,ss_hot_high_vdd
-OUTSIDE_BENCHES := zin gain tran tran_on noise noise_shares idd test a1_loop a2_loop bcn_loop window pr own_conductance inject inject_own psrr capsource tester reset kick mirrors enable_dc
+OUTSIDE_BENCHES := zin gain tran tran_on noise noise_shares idd test a1_loop a2_loop bcn_loop window pr own_conductance inject inject_own psrr capsource tester reset kick mirrors enable_dc overload
 
 .PHONY: all typical test pending outside layout layout-plot model model-parameters dynamic-range settling datasheet clean
 
