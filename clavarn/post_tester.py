@@ -8,6 +8,7 @@ from clavarn.post import fail as post_fail
 from clavarn.raw import RawError
 
 F0 = 1e3  # test tone
+OMEGA = 2 * math.pi * F0
 SERIES_CAPACITANCE = 1e-12
 HOLD = 150e-6  # tone held at its DC level after each edge
 POINTS_PER_PERIOD = 200
@@ -20,6 +21,11 @@ READINGS = {
     "series_test": (10.9e-3, 12.9e-3),
 }
 
+# Bounds of C_test on good parts over the corners and crossings, read with no stray capacitance.
+# TEST ties the wells to the supply, so any part's C_test lies between them, whatever its well drive.
+LARGEST_TEST_CAPACITANCE = 674.1e-15
+LEAST_TEST_CAPACITANCE = 580.4e-15
+
 # The edge that starts each window. After the relay change it is EN rising.
 EDGES = {"en": 50e-6, "test_rise": 3.25e-3, "relay": 6.55e-3, "test_rerise": 9.75e-3}
 
@@ -27,11 +33,13 @@ NODES = ("time", "v(out)", "v(in)", "v(vref)", "v(socket)", "v(xdut.setb)", "v(v
 
 
 def fit_tone(time, value, start, stop, frequency=F0):
-    """Peak amplitude and mean level of a tone over [start, stop], with a linear drift.
+    """Complex phasor and mean level of a tone over [start, stop], with a linear drift.
 
     The span must hold a whole number of periods. It is resampled onto a uniform
     grid and fitted by least squares to a + b (t - mid) + c cos + d sin, so a slow
-    drift of the baseline neither leaks into the amplitude nor shifts the mean.
+    drift of the baseline neither leaks into the tone nor shifts the mean. The cosine
+    and sine are of absolute time, so phasors of different spans share one phase
+    reference, and the tone is the real part of phasor * exp(j 2 pi f t).
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -63,14 +71,29 @@ def fit_tone(time, value, start, stop, frequency=F0):
     phase = 2 * np.pi * frequency * grid
     basis = np.column_stack([np.ones(count), grid - middle, np.cos(phase), np.sin(phase)])
     coefficients, *_ = np.linalg.lstsq(basis, uniform, rcond=None)
-    return math.hypot(coefficients[2], coefficients[3]), coefficients[0]
+    return complex(coefficients[2], -coefficients[3]), coefficients[0]
 
 
-def capacitance(direct, series):
-    """Capacitance at IN from the amplitudes read directly and through the series capacitor."""
-    if not series > 0:
+def admittance(direct, series):
+    """Capacitance and conductance at IN from the phasors read directly and through the series capacitor.
+
+    The gain from IN to OUT is the same complex number in both readings, so their ratio is
+    the divider that Cs forms with the admittance Y at IN, and Y = j omega Cs (ratio - 1).
+    """
+    if not abs(series) > 0:
         raise ValueError("no tone through the series capacitor")
-    return SERIES_CAPACITANCE * (direct / series - 1)
+    excess = direct / series - 1
+    return SERIES_CAPACITANCE * excess.real, -OMEGA * SERIES_CAPACITANCE * excess.imag
+
+
+def admittance_bound(difference, conductance):
+    """Largest |Y| at IN in normal mode that a part with this difference and conductance can have.
+
+    C_normal lies between the least and the largest C_test less the difference, and the
+    stray capacitance cancels in the difference, so the bound needs no calibration.
+    """
+    susceptance = OMEGA * max(LARGEST_TEST_CAPACITANCE - difference, difference - LEAST_TEST_CAPACITANCE)
+    return math.hypot(susceptance, conductance)
 
 
 def window_end(time, setb, threshold, edge):
@@ -106,17 +129,17 @@ def figures(vectors):
         results[f"window_{name}_us"] = (window_end(time, setb, threshold, edge) - edge) * 1e6
 
     # READINGS
-    amplitude = {}
+    phasor = {}
     level = {}
     for name, (start, stop) in READINGS.items():
-        amplitude[name], level[name] = fit_tone(time, out, start, stop)
+        phasor[name], level[name] = fit_tone(time, out, start, stop)
     socket_direct, _ = fit_tone(time, socket, *READINGS["direct_normal"])
     socket_series, _ = fit_tone(time, socket, *READINGS["series_normal"])
 
-    # CAPACITANCE
-    c_normal = capacitance(amplitude["direct_normal"], amplitude["series_normal"])
-    c_test = capacitance(amplitude["direct_test"], amplitude["series_test"])
-    c_open = capacitance(socket_direct, socket_series)
+    # ADMITTANCE
+    c_normal, g_normal = admittance(phasor["direct_normal"], phasor["series_normal"])
+    c_test, g_test = admittance(phasor["direct_test"], phasor["series_test"])
+    c_open, g_open = admittance(socket_direct, socket_series)
     c_normal_cal = c_normal - c_open
     if c_normal_cal == 0:
         raise ValueError("calibrated normal capacitance is zero")
@@ -126,6 +149,10 @@ def figures(vectors):
     results["c_open_ff"] = c_open * 1e15
     results["c_normal_cal_ff"] = c_normal_cal * 1e15
     results["ratio_cal"] = (c_test - c_open) / c_normal_cal
+    results["g_normal_ns"] = g_normal * 1e9
+    results["g_test_ns"] = g_test * 1e9
+    results["g_open_ns"] = g_open * 1e9
+    results["y_bound_ns"] = admittance_bound(c_test - c_normal, g_normal) * 1e9
 
     # DC AFTER EACH SERIES RESET
     # OUT is held against its level in the direct reading, where IN sits at VREF.

@@ -83,7 +83,7 @@ The settle window releases in two phases. S_in opens first, from a copy of the w
 
 The dc_sweep bench forces IN, INN and X in turn across the supply, starting from the closed-loop operating point, and finds one zero crossing of the returned current on each at the three corners and in the 30 samples at tt, so each has one DC state. The operating point with EN low converges at every corner and crossing with ngspice's fallback to a transient operating point turned off, since a small NMOS holds VS at VSS while EN is low. The inject_own bench injects each node's junction saturation current at the corner's own temperature, ten times into IN. \|Zin\|, net capacitance, gain and V_D - VS hold everywhere, and IN moves by 15.8 mV at most. INN and X, drawn down by one saturation current, move by more than 50 mV at tt and ff_hot (out of reach, four recorded attempts). The psrr bench puts OUT's response to a VDD tone 58.5 to 59.6 dB below its response to the source from 100 Hz to 10 kHz. These figures are from `signoff run signoff/clavarn.toml --release` at commit 94adaf2, extracted core, except the window phases (bias block schematic). The datasheet and doc/outside_ci.md come from runs of the same commit.
 
-The tester procedure's bench runs its whole sequence on the extracted core with 0, 0.5 and 2 pF of stray capacitance at IN. C_test - C_normal is 555 to 639 fF against the screen's 530 fF, the ratio after an open-socket calibration 18.8 to 26.8, and after each relay change IN is within 0.66 mV of VREF. With EN low the VDD pin alone draws 3.0 pA at ss_cold, 11.7 pA at tt and 56.0 pA at ff_hot, against the 85 pA that the off devices' leakage allows (`signoff sim signoff/clavarn.toml idd --corner tt,ss_cold,ff_hot`, extracted core).
+The tester procedure's bench runs its whole sequence on the extracted core with 0, 0.5 and 2 pF of stray capacitance at IN. The tester reads each tone's amplitude and phase, and so the conductance at IN as well as its capacitance. C_test - C_normal is 555 to 639 fF against the screen's 530 fF, the bound of \|Y\| at IN 0.39 to 0.75 nS against the screen's 0.92 nS, the conductance at IN -0.108 to +0.051 nS (within 0.002 nS of the zin bench), the ratio after an open-socket calibration 18.8 to 26.8, and after each relay change IN is within 0.66 mV of VREF (`signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot -j 2`, extracted core). With EN low the VDD pin alone draws 3.0 pA at ss_cold, 11.7 pA at tt and 56.0 pA at ff_hot, against the 85 pA that the off devices' leakage allows (`signoff sim signoff/clavarn.toml idd --corner tt,ss_cold,ff_hot`, extracted core).
 
 ## Layout
 

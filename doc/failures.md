@@ -236,3 +236,10 @@ These came from `make outside` on the extracted core, with every bench of the co
 - The planted weak well drive (C_BW typed 300 x 300 um) came out stronger than a pole near 1.3 kHz suggests. At tt its net capacitance is 423 fF with -2.24 nS (zin bench), so the pole lies below 1 kHz, and its difference of 80.7 to 293.7 fF fails the old 300 fF limit as well as the new one. A drive whose difference lies between 300 and 530 fF needs its pole near 2 kHz, and that case is not planted.
 - The idd bench printed 1000 nA with EN low, which was its own IBIAS source, fed from VDD and sunk by the chip through XMIOFF. The VDD pin and the IBIAS pin now have 0 V sources of their own, and the bench prints the VDD pin's current with EN low (3.0 pA at ss_cold, 11.7 pA at tt, 56.0 pA at ff_hot, `signoff sim signoff/clavarn.toml idd --corner tt,ss_cold,ff_hot`, extracted core). The supply_current figure still takes VDD and IBIAS together, enabled.
 - The row power_down_current holds that current at 85 pA at most. That is the sum of the kit's off currents of the devices that block VDD's paths with EN low, each alone at VGS = 0 with 1.98 V across it at ff and 70 C, from a single-device deck that the project does not keep. A1's twelve 8/4 um PMOS units give 48.7 pA, the off halves of the static gates (seven 2/0.5 um PMOS and four 1/0.5 um NMOS) 28.9 pA, the Schmitt triggers' off devices 3.0 pA, and the three 4/20 um NMOS of the PMOS bias branch and A2's tail 4.3 pA. S_vd (4.0 nA alone) is not counted, since it sits in series with A2's off tail.
+
+## Tester screen blind to conductance
+
+- The screen read only the amplitude of each reading and passed a part on C_test - C_normal of 530 fF or more. A part can reach |Y| of 1 nS at 1 kHz through conductance as well. A well drive whose pole lies near 3.4 kHz lags at 1 kHz and leaves about 68 fF with -0.94 nS at IN by calculation, so |Zin| is 0.97 GOhm, while its difference of about 550 fF at tt passed. The conductance moved the amplitude ratio only as (G/omega)^2 / (2 (Cs + s + C)) of capacitance would, 4 to 10 fF. Each reading is now fitted as a phasor against the source, and the complex ratio of the direct and the series reading gives the conductance at IN with no calibration. The new row tester_admittance holds a bound of |Y| in normal mode, made from the difference and that conductance, at 0.92 nS or less, which every part with |Zin| below 1 GOhm exceeds.
+- The difference also passed an over-neutralised part. A net normal capacitance of -159.2 fF or less gives |Zin| below 1 GOhm as well, and raises the difference above C_test. The bound therefore takes the net normal capacitance as at least the least C_test (580.4 fF, fs, 1.98 V, 70 C with high passives) less the difference, as well as at most the largest C_test less it.
+- The tester's conductance agrees with the real part of the zin bench's input admittance within 0.002 nS at tt, ss_cold and ff_hot (`signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot -j 2` and the same for zin, extracted core). The planted weak well drive gives a difference of 99.2 to 307.9 fF and a bound of 2.70 to 4.15 nS over the three corners and strays, so it fails both rows.
+- The weak well drive's conductance does not agree with its zin figure at every stray. At tt the tester reads -2.26 nS with 2 pF against zin's -2.237 nS, but -2.14 nS with 0.5 pF and -1.07 nS with none, and at ff_hot -1.42 to -1.96 nS against -2.096 nS. That part leaves IN 14 to 85 mV below VREF and OUT 250 to 790 mV below its direct level in the series reading, so its two readings are taken at different operating points and the gain from IN to OUT is not the same in both. It fails tester_in_dc and tester_out_dc as well. This stays open: the conductance of a part that fails the DC rows is not a measurement (zin and tester benches in a copy with the patch applied and `make layout` rerun, `--corner tt,ss_cold,ff_hot -j 2`, extracted core).

@@ -1,113 +1,160 @@
 # Tester procedure for TEST
 
-In normal operation the back-gate drive cancels most of the input pair's gate-to-well capacitance, and the net capacitance at IN is 24 to 31 fF on the extracted core. TEST disconnects V_D and ties the wells to the supply, so the whole gate capacitance returns and the 1 kHz input current grows about 20 times, to a net capacitance of 590 to 670 fF. A production tester screens the neutralisation by measuring the capacitance at IN in both modes and passing the part on the difference.
+In normal operation the back-gate drive cancels most of the input pair's gate-to-well capacitance, and the net capacitance at IN is 24 to 31 fF on the extracted core. TEST disconnects V_D and ties the wells to the supply, so the whole gate capacitance returns and the 1 kHz input current grows about 20 times, to a net capacitance of 590 to 670 fF. A production tester screens the neutralisation by measuring the admittance at IN in both modes.
 
-The tester cannot reach IN's current directly. It reads the 1 kHz amplitude at OUT, once with the source connected straight to IN and once through a small series capacitor Cs, with TEST low and with TEST high. The gain from IN to OUT is the same in both readings of a pair, so the ratio of the two amplitudes is the divider that Cs forms with everything at IN:
+The tester cannot reach IN's current directly. It reads the 1 kHz tone at OUT, once with the source connected straight to IN and once through a small series capacitor Cs, with TEST low and with TEST high. Each reading gives the tone's amplitude and its phase against the source. The tone is a fixed sine of time and every reading starts on a whole millisecond, so the phasors of the direct and the series reading share one phase reference. The gain from IN to OUT is the same complex number in both readings of a pair, so the complex ratio r = P_direct / P_series is the divider that Cs forms with the admittance Y at IN:
 
-    C = Cs * (A_direct / A_series - 1)
+    Y = j omega Cs (r - 1)
+    C = Cs * Re(r - 1)
+    G = -omega Cs * Im(r - 1)
 
-The conductance at IN (|Zin| above 1 GOhm) is small against that of Cs (159 MOhm at 1 kHz), so the amplitude ratio alone is enough. C holds every capacitance at IN, including the pad, its ESD devices, the socket and the board (together s, 0.5 to 2 pF).
+C holds every capacitance at IN, including the pad, its ESD devices, the socket and the board (together s, 0.5 to 2 pF). The stray s is a capacitance, so G is the part's own conductance and needs no calibration.
+
+The amplitude ratio alone would not do. A conductance G raises |r| as if it added (G/omega)^2 / (2 (Cs + s + C)) to C, which is under 1 fF for a good part and 4 to 10 fF for the part that fails through conductance in the next section. Such a part is nearly invisible to the amplitude.
 
 ## Screen and calibration
 
-With s of 0.5 pF the ratio (C_test + s)/(C_normal + s) of a good part is about 2.1, and with 2 pF about 1.3, so a screen on the ratio would fail every part. We screen on the difference instead, in which s cancels:
+With s of 0.5 pF the ratio (C_test + s)/(C_normal + s) of a good part is about 2.1, and with 2 pF about 1.3, so a screen on that ratio would fail every part. The screen is made of two figures in which s cancels, and a part passes only when it meets both:
 
-- C_test - C_normal is the pass/fail figure, with a limit of 530 fF. It needs no open-socket calibration, only the value of Cs.
-- C_normal and C_test/C_normal are reported only after an open-socket calibration has removed s. The specification's TEST row (a current ratio of at least five) is judged on this calibrated ratio.
+- C_test - C_normal, with a limit of at least 530 fF. It needs only the value of Cs.
+- A bound of |Y| at IN in normal mode at 1 kHz, |Y|bound, with a limit of at most 0.92 nS. It needs only the value of Cs as well.
 
-The open-socket calibration runs the same relay sequence with no part inserted and reads the 1 kHz amplitude at the socket's IN contact through a high-impedance channel. That gives C_open = Cs * (A_direct / A_series - 1) of the fixture alone, and then
+TEST ties the wells to the supply, so C_test is the whole gate and route capacitance of any part, whatever its well drive, and it lies between the least and the largest C_test of a good part over the corners and crossings (C_test,min = 580.4 fF and C_test,max = 674.1 fF, read with s = 0). For a part with difference D the net normal capacitance therefore lies between C_test,min - D and C_test,max - D, and
+
+    |Y|bound = sqrt((omega * max(C_test,max - D, D - C_test,min))^2 + G_normal^2)
+
+is at least the part's real |Y|. The second term in the max covers a well drive with too much gain, which leaves a negative net capacitance.
+
+The two figures reject these parts:
+
+| Figure | Rejects |
+|---|---|
+| C_test - C_normal | every part whose normal-mode capacitance reaches 159.2 fF, whatever its conductance, and a dead or weak well drive |
+| \|Y\|bound | every part whose \|Zin\| at 1 kHz is below 1 GOhm, through capacitance of either sign, conductance, or both |
+
+A well drive whose pole lies a little above 1 kHz is the case that only the bound catches. With a pole at fp and x = 1 kHz / fp, it adds C_gb x^2/(1+x^2) of capacitance and a conductance of -omega C_gb x/(1+x^2), where C_gb is the gate-to-well capacitance that the drive cancels (about 550 fF). With the pole near 3.4 kHz and the 24 fF of a good part at tt, IN holds about 68 fF and -0.94 nS, so |Y| is 1.03 nS and |Zin| 0.97 GOhm, while its difference (618 less 68 fF, or 550 fF) passes. Its bound is at least 1.03 nS. These figures are calculated from the formula, not simulated.
+
+The tester also reports G_normal, G_test and the open socket's G, and C_normal and C_test/C_normal after an open-socket calibration. The specification's TEST row (a current ratio of at least five) is judged on the calibrated ratio.
+
+The open-socket calibration runs the same relay sequence with no part inserted and reads the 1 kHz tone at the socket's IN contact through a high-impedance channel. That gives C_open and G_open of the fixture alone, and then
 
     C_normal,cal = C_normal - C_open
     ratio,cal = (C_test - C_open) / (C_normal - C_open)
 
+The fixture holds only capacitance, so G_open reads the tester's phase error directly, omega (Cs + s) times the error in radians. A G_open beyond 0.02 nS at s = 2 pF shows a phase error above the 1 mrad that the screen allows (see Limits).
+
 Note that an open socket holds neither the die's pad nor its ESD devices. Their capacitance stays in the calibrated figures unless it is taken from the pad ring's extraction and subtracted as a constant. The bench below places all of s at the socket, so it calibrates it away whole.
 
-We do not screen on the calibrated C_normal. Its window would be wider (a good part has at most 35.4 fF against the 159.2 fF bound below), but the figure still holds the pad and its ESD devices. Their capacitance and its spread over process come from the pad ring, which is not part of this core, and a spread of about 120 fF would close that window. The difference holds neither, because both the pad and the socket cancel in it.
+We do not screen on the calibrated C_normal. Its window would be wider (a good part has at most 35.4 fF against the 159.2 fF bound below), but the figure still holds the pad and its ESD devices. Their capacitance and its spread over process come from the pad ring, which is not part of this core, and a spread of about 120 fF would close that window. The difference and the bound hold neither.
 
 ## Load board
 
 | Pin | Connection |
 |---|---|
-| IN | relay contact and Cs of 1 pF (known to 1 %) in parallel, from the tone source |
+| IN | relay contact and Cs of 1 pF (known to 0.5 %) in parallel, from the tone source |
 | OUT | digitizer, 5 pF in all |
 | VREF | 0.6 V |
 | IBIAS | 1 uA into the pin |
 | EN, TEST | tester logic through 1 kOhm |
 | VDD, VSS | 1.62 to 1.98 V |
 
-The relay contact closed gives the direct path and keeps Cs discharged. Opened, it leaves Cs in series with IN. The tone source gives 5 mV peak at 1 kHz on a DC level equal to VREF, from 50 Ohm, and can be held at its DC level without the tone. Cs must be known to 1 % on each load board, and the tester computes with that measured value (see Limits).
+The relay contact closed gives the direct path and keeps Cs discharged. Opened, it leaves Cs in series with IN. The tone source gives 5 mV peak at 1 kHz on a DC level equal to VREF, from 50 Ohm, and can be held at its DC level without the tone. The digitizer runs from the source's clock, so the tone's phase is known at every sample. Cs must be known to 0.5 % on each load board, and the tester computes with that measured value (see Limits).
 
 ## Sequence
 
 IN has no DC path but PR_in, which needs seconds to days to move it. A relay change is neither an EN nor a TEST edge, so no settle window follows it, and IN keeps whatever charge the change left on it. After every relay change the tester therefore takes EN low for at least 1 us, which starts a settle window when EN rises again. In the window S_in shorts IN to VREF, so every window ends with IN at VREF. A TEST edge while enabled starts a window as well.
 
-Cs keeps whatever the source holds at the instant the window ends. A tone running through a window end would leave up to 4.9 mV on IN and 49 mV at OUT, for minutes. The source is therefore held at its DC level from each EN or TEST edge until 150 us after it. That is half as long again as the longest window the specification allows (100 us), and on the extracted core the windows end 58 to 94 us after their edge. Each reading starts 1 ms after the hold ends, and lasts two whole tone periods.
+Cs keeps whatever the source holds at the instant the window ends. A tone running through a window end would leave up to 4.9 mV on IN and 49 mV at OUT, for minutes. The source is therefore held at its DC level from each EN or TEST edge until 150 us after it. That is half as long again as the longest window the specification allows (100 us), and on the extracted core the windows end 58 to 98 us after their edge over the corners and crossings. Each reading starts 1 ms after the hold ends, and lasts two whole tone periods.
 
 | Step | Relay | TEST | EN | Tone | Reading |
 |---|---|---|---|---|---|
-| 1 | direct | low | raised | off until 150 us after EN rises, then on | A_direct,normal from 1.15 ms after EN rises |
-| 2 | direct | raised | high | off from just before TEST rises until 150 us after | A_direct,test from 1.15 ms after TEST rises |
-| 3 | opened onto Cs | lowered while EN is low | low for at least 1 us, then raised | off before EN falls until 150 us after EN rises | A_series,normal from 1.15 ms after EN rises |
-| 4 | series | raised | high | off from just before TEST rises until 150 us after | A_series,test from 1.15 ms after TEST rises |
+| 1 | direct | low | raised | off until 150 us after EN rises, then on | P_direct,normal from 1.15 ms after EN rises |
+| 2 | direct | raised | high | off from just before TEST rises until 150 us after | P_direct,test from 1.15 ms after TEST rises |
+| 3 | opened onto Cs | lowered while EN is low | low for at least 1 us, then raised | off before EN falls until 150 us after EN rises | P_series,normal from 1.15 ms after EN rises |
+| 4 | series | raised | high | off from just before TEST rises until 150 us after | P_series,test from 1.15 ms after TEST rises |
 
-The relay may change with the tone running, and its operate and bounce time must end before EN is taken low. The sequence takes about 13 ms and the relay's own time. The amplitude is fitted over whole periods with a constant and a linear drift. OUT still drifts by up to 1.4 mV over a reading after a window, and a ramp of D over two periods that is not fitted reads as D/2pi of amplitude.
+The relay may change with the tone running, and its operate and bounce time must end before EN is taken low. The sequence takes about 13 ms and the relay's own time. Each reading is fitted over whole periods to a constant, a linear drift, and a cosine and a sine of absolute time, which give the amplitude and the phase in one fit. OUT still drifts by up to 1.4 mV over a reading after a window, and a ramp of D over two periods that is not fitted reads as D/2pi of amplitude.
 
 ## Limits
 
 | Figure | Limit | Use |
 |---|---|---|
 | C_test - C_normal | at least 530 fF | pass/fail |
+| \|Y\|bound in normal mode | at most 0.92 nS | pass/fail |
+| G_open | within 0.01 nS on the bench, 0.02 nS on the tester at s = 2 pF | bench row, and the tester's phase check |
 | C_test / C_normal after the open-socket calibration | at least 5 | reported, the specification's TEST row |
 | C_normal after the open-socket calibration | above 0 fF | reported |
+| G_normal, G_test | none | reported |
 | DC of OUT in step 3 against step 1 | within 20 mV | bench row, and readable by the tester |
 | DC of IN against VREF in step 3 | within 5 mV | bench only |
 
-The screen must fail every part whose |Zin| at 1 kHz is below 1 GOhm. That holds for every part whose net capacitance at IN in normal mode reaches 1/(2 pi 1 kHz 1 GOhm) = 159.2 fF, whatever its conductance. TEST ties the wells to the supply, so C_test is the whole gate and route capacitance and does not depend on the well drive. A failing part therefore shows a difference of at most the largest C_test of any part less 159.2 fF.
+The screen must fail every part whose |Zin| at 1 kHz is below 1 GOhm, that is every part whose |Y| reaches 1 nS. For the difference that holds for every part whose net capacitance in normal mode reaches 1/(2 pi 1 kHz 1 GOhm) = 159.2 fF, and such a part shows a difference of at most C_test,max less 159.2 fF. For the bound it holds for every such part by construction, since the bound is never below the part's real |Y|.
 
-A weak well drive lags at 1 kHz, which gives IN a negative conductance. That conductance raises the amplitude ratio as a capacitance would, so such a part reads a larger C_normal and a smaller difference than its capacitance alone. The bound stays on the safe side.
-
-The figures below come from the tester bench on the extracted core of this revision (build/gds/clavarn.gds from `make layout`). The three corners of CI are from `signoff sim signoff/clavarn.toml tester --corner tt`, then `--corner ss_cold,ff_hot`, and the crossings from `signoff sim benches/crossings.toml tester` at the seven crossings of `make outside`. C_test is read with s = 0.
+The figures below come from the tester bench on the extracted core of this revision (build/gds/clavarn.gds from `make layout`). The three corners of CI are from `signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot -j 2`, and the crossings from `signoff sim benches/crossings.toml tester` at the seven crossings of `make outside`. C_test is read with s = 0.
 
 | Figure | Value | Where |
 |---|---|---|
 | Largest C_test, corners of CI | 664.2 fF | ss_cold |
 | Largest C_test, crossings | 674.1 fF | sf, 1.62 V, 0 C, low passives |
+| Least C_test, corners of CI | 586.5 fF | ff_hot |
+| Least C_test, crossings | 580.4 fF | fs, 1.98 V, 70 C, high passives |
 | Largest difference of a failing part | 514.9 fF | 674.1 - 159.2 fF |
 | Least difference of a good part, corners of CI | 555.1 fF | ff_hot, s = 2 pF |
-| Least difference of a good part, crossings | 545.9 fF | fs, 1.98 V, 70 C, high passives, s = 2 pF |
+| Least difference of a good part, crossings | 545.6 fF | fs, 1.98 V, 70 C, high passives, s = 2 pF |
+| Least bound of a failing part | 1 nS | by construction |
+| Largest bound of a good part, corners of CI | 0.750 nS | ff_hot, s = 2 pF |
+| Largest bound of a good part, crossings | 0.848 nS | fs, 1.98 V, 70 C, high passives, s = 2 pF |
 
-We set the limit at 530 fF, midway between 514.9 and 545.9 fF, so the failing side keeps 15.1 fF and the good side 15.9 fF (25.1 fF at the corners of CI).
+We set the difference's limit at 530 fF, midway between 514.9 and 545.6 fF, so the failing side keeps 15.1 fF and the good side 15.6 fF (25.1 fF at the corners of CI). We set the bound's limit at 0.92 nS, near the middle of 0.848 and 1 nS, so the failing side keeps 0.080 nS and the good side 0.072 nS (0.170 nS at the corners of CI). The good part with the largest bound has the least difference and the largest conductance (+0.26 nS) of all.
 
-Two errors share those margins. A relative error d in one amplitude ratio moves C by (Cs + C + s) d. In the difference the two ratios' errors add when they have opposite signs, so the difference moves by up to (2 Cs + C_test + C_normal + 2 s) d. At s = 2 pF that is 6.83 pF times d for a failing part at the bound and 6.62 pF times d for the least good part. An error e in the value of Cs that the tester uses, of either sign, scales every figure by 1 + e.
+Three errors share those margins. The tester reads each complex ratio r as r (1 + d + j phi), with d the relative error of its amplitude and phi the error of its phase in radians. That moves C by (Cs + C + s) d + (G/omega) phi and G by G d - omega (Cs + C + s) phi. In the difference the two ratios' errors add when they have opposite signs, so at s = 2 pF the difference moves by up to 6.83 pF times d for a failing part at the capacitance bound, and 6.62 pF times d for the least good part. An error e in the value of Cs that the tester uses, of either sign, scales every C and G by 1 + e. It moves the bound most for a part with a negative net capacitance, whose difference is largest (739.6 fF at the bound).
 
-| Cs known to | Each ratio read to | Failing part reads at most | Least good part reads at least |
-|---|---|---|---|
-| exactly | 0.22 % | 529.9 fF | 531.3 fF |
-| 1 % | 0.14 % | 529.6 fF | 531.1 fF |
-| 2.9 % | exactly | 529.8 fF | 530.0 fF |
+We took the worst reading of the bound over every sign of d, phi and e in both ratios, for parts on |Y| = 1 nS at every mix of capacitance of either sign and conductance of either sign, with C_test at the end of its range that lowers the bound, and for every good part of the corners and crossings, each at s of 0, 0.5 and 2 pF.
 
-The tester must therefore read each ratio to 0.14 % and know Cs to 1 %. At s = 0.5 pF the factors fall to 3.83 and 3.62 pF, and with Cs known to 1 % each ratio may be off by 0.26 %. A 1 pF capacitor's tolerance (typically 0.05 pF) does not meet 1 %, so Cs is measured on each load board and that value is used. The bench has no noise and reads two periods. On the tester each reading is averaged over as many periods as the 0.14 % needs.
+| Cs known to | Each ratio's amplitude to | Each ratio's phase to | Failing part reads at least | Good part reads at most |
+|---|---|---|---|---|
+| exactly | 0.15 % | exactly | 0.936 nS | 0.907 nS |
+| exactly | exactly | 3 mrad | 0.946 nS | 0.867 nS |
+| 1 % | 0.07 % | 1 mrad | 0.923 nS | 0.912 nS |
+| 0.5 % | 0.1 % | 1 mrad | 0.934 nS | 0.908 nS |
+| 0.5 % | 0.1 % | 2 mrad | 0.926 nS | 0.915 nS |
 
-A dead well drive gives a difference near zero. A scratch copy of the tester bench with V_D tied to VDD through 1 Ohm, which the project does not keep, gave -0.003 fF at tt and -0.03 fF at ff_hot with s of 0.5 pF. The planted fault weak_well_drive (C_BW typed 300 x 300 um, which puts the well drive's pole below 1 kHz) gives 80.7 to 293.7 fF over the three corners of CI and the three values of s, so the old limit of 300 fF caught it too. No planted case yet lies between 300 and 530 fF. At tt its zin bench gives |Zin| of 0.29 GOhm with a net capacitance of 423 fF and -2.24 nS. These come from `signoff sim signoff/clavarn.toml zin --corner tt` and `signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot` in a copy with the patch applied and `make layout` rerun, extracted core.
+The tester must therefore know Cs to 0.5 % and read each ratio's amplitude to 0.1 % and its phase to 1 mrad, which is 160 ns at 1 kHz. That also meets the difference's own needs (each ratio to 0.14 % with Cs known to 1 %). The phase of the tester's channel cancels in the ratio, so 1 mrad applies to the timing of each reading against the source, which a digitizer on the source's clock holds. A 1 pF capacitor's tolerance (typically 0.05 pF) does not meet 0.5 %, so Cs is measured on each load board and that value is used. The bench has no noise and reads two periods. On the tester each reading is averaged over as many periods as the 0.1 % and 1 mrad need.
+
+A dead well drive gives a difference near zero. A scratch copy of the tester bench with V_D tied to VDD through 1 Ohm, which the project does not keep, gave -0.003 fF at tt and -0.03 fF at ff_hot with s of 0.5 pF. The planted fault weak_well_drive (C_BW typed 300 x 300 um, which puts the well drive's pole below 1 kHz) fails both rows at every corner and stray.
+
+| Corner | s (pF) | Difference (fF) | G_normal (nS) | \|Y\|bound (nS) | DC of IN (mV) | DC of OUT (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 99.2 | -1.07 | 3.77 | -70.1 | -787 |
+| tt | 0.5 | 153.2 | -2.14 | 3.91 | -47.4 | -684 |
+| tt | 2 | 174.5 | -2.26 | 3.87 | -24.0 | -467 |
+| ss_cold | 0 | 123.1 | -2.29 | 4.15 | -40.5 | -509 |
+| ss_cold | 0.5 | 136.6 | -2.23 | 4.05 | -27.4 | -383 |
+| ss_cold | 2 | 150.1 | -2.19 | 3.95 | -13.9 | -255 |
+| ff_hot | 0 | 269.8 | -1.73 | 3.07 | -84.5 | -785 |
+| ff_hot | 0.5 | 307.9 | -1.42 | 2.70 | -59.6 | -789 |
+| ff_hot | 2 | 228.8 | -1.96 | 3.41 | -32.1 | -687 |
+
+The zin bench gives the same part a net capacitance of 423.0, 486.2 and 358.3 fF with -2.237, -2.163 and -2.096 nS at tt, ss_cold and ff_hot (|Zin| of 0.288, 0.267 and 0.325 GOhm). The tester's G_normal agrees within 0.03 nS at tt and ss_cold with 2 pF, and is off by 0.07 to 1.17 nS in the other seven runs. Such a part leaves IN 14 to 85 mV below VREF and OUT 250 to 790 mV below its direct level in the series reading, so its two readings are not taken at one operating point and the gain from IN to OUT differs between them. The figures of a part that fails the DC rows therefore say only that it fails. These come from `signoff sim signoff/clavarn.toml zin --corner tt,ss_cold,ff_hot -j 2` and `signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot -j 2` in a copy with the patch applied and `make layout` rerun, extracted core. No planted case yet lies between the limit and 1 nS.
 
 ## Bench
 
 The tester bench runs the whole sequence as one transient of 12.9 ms on the extracted core, with s at IN of 0, 0.5 and 2 pF. A bench switch with 1 Ohm on and 1e15 Ohm off stands for the relay contact, so IN keeps no DC path but PR_in once it opens. The relay opens 50 us after the last direct reading, with the tone at full amplitude. The open socket is a second fixture in the same deck (the same source, relay, Cs and s, with no part) read at its socket node. The post-processing also checks that every window ends inside its hold and fails the run otherwise.
 
-The figures below come from the tester bench in `signoff run signoff/clavarn.toml --release` at commit 94adaf2, which simulates the extracted core (build/gds/clavarn.gds from `make layout`) at each stray capacitance of the rows. C_normal and C_test include s. The DC figures are means over the step 3 reading, from 1 ms after the hold.
+The figures below come from `signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot -j 2` on the extracted core of this revision (build/gds/clavarn.gds from `make layout`), at each stray capacitance of the rows. C_normal and C_test include s. The DC figures are means over the step 3 reading, from 1 ms after the hold.
 
-| Corner | s (pF) | C_normal (fF) | C_test (fF) | C_test - C_normal (fF) | C_normal,cal (fF) | ratio,cal | DC of IN (mV) | DC of OUT (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 23.9 | 618.1 | 594.2 | 23.9 | 25.9 | -0.66 | -10.33 |
-| tt | 0.5 | 524.0 | 1118.1 | 594.0 | 24.0 | 25.7 | -0.45 | -6.93 |
-| tt | 2 | 2024.4 | 2618.0 | 593.6 | 24.4 | 25.3 | -0.22 | -3.49 |
-| ss_cold | 0 | 24.9 | 664.2 | 639.3 | 24.9 | 26.7 | -0.41 | -6.82 |
-| ss_cold | 0.5 | 524.8 | 1164.2 | 639.3 | 24.8 | 26.7 | -0.27 | -4.49 |
-| ss_cold | 2 | 2024.8 | 2664.2 | 639.4 | 24.8 | 26.8 | -0.14 | -2.27 |
-| ff_hot | 0 | 31.2 | 586.6 | 555.4 | 31.2 | 18.8 | -0.47 | -9.17 |
-| ff_hot | 0.5 | 531.2 | 1086.5 | 555.3 | 31.2 | 18.8 | -0.34 | -6.46 |
-| ff_hot | 2 | 2031.3 | 2586.4 | 555.1 | 31.3 | 18.8 | -0.19 | -3.40 |
+| Corner | s (pF) | C_normal (fF) | C_test (fF) | C_test - C_normal (fF) | G_normal (nS) | G_test (nS) | \|Y\|bound (nS) | C_normal,cal (fF) | ratio,cal | DC of IN (mV) | DC of OUT (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 23.8 | 618.1 | 594.3 | -0.093 | -0.008 | 0.510 | 23.8 | 26.0 | -0.66 | -10.33 |
+| tt | 0.5 | 524.0 | 1118.1 | 594.1 | -0.093 | -0.008 | 0.511 | 24.0 | 25.8 | -0.45 | -6.93 |
+| tt | 2 | 2024.4 | 2618.0 | 593.6 | -0.093 | -0.009 | 0.514 | 24.4 | 25.3 | -0.22 | -3.49 |
+| ss_cold | 0 | 24.8 | 664.2 | 639.4 | -0.108 | -0.008 | 0.386 | 24.8 | 26.8 | -0.41 | -6.82 |
+| ss_cold | 0.5 | 524.8 | 1164.2 | 639.4 | -0.108 | -0.008 | 0.386 | 24.7 | 26.8 | -0.27 | -4.49 |
+| ss_cold | 2 | 2024.7 | 2664.2 | 639.4 | -0.108 | -0.008 | 0.386 | 24.7 | 26.8 | -0.14 | -2.27 |
+| ff_hot | 0 | 31.2 | 586.5 | 555.2 | 0.051 | 0.130 | 0.749 | 31.2 | 18.8 | -0.47 | -9.17 |
+| ff_hot | 0.5 | 531.2 | 1086.4 | 555.2 | 0.051 | 0.130 | 0.749 | 31.2 | 18.8 | -0.34 | -6.46 |
+| ff_hot | 2 | 2031.2 | 2586.3 | 555.1 | 0.051 | 0.129 | 0.750 | 31.2 | 18.8 | -0.19 | -3.40 |
 
-The calibrated C_normal agrees with the net input capacitance of the zin bench's .ac run on the extracted core (23.6, 24.7 and 31.0 fF in the same run) within 0.8 fF. The DC of IN is S_in's charge injection behind Cs and s, and OUT carries it ten times. After TEST rises in step 4, IN sits within 0.72 mV of VREF and OUT within 1.9 mV of its step 1 level. The windows last 73.8 to 74.2 us at tt, 94.0 to 94.4 us at ss_cold and 58.6 to 58.9 us at ff_hot.
+The conductance agrees with the real part of the input admittance that the zin bench's .ac run gives on the extracted core (-0.095, -0.108 and +0.051 nS at tt, ss_cold and ff_hot, from `signoff sim signoff/clavarn.toml zin --corner tt,ss_cold,ff_hot -j 2`) within 0.002 nS. The open socket's G reads below 0.00005 nS at every corner and stray. The calibrated C_normal agrees with the zin bench's net input capacitance (23.6, 24.7 and 31.0 fF in the same run) within 0.8 fF. The DC of IN is S_in's charge injection behind Cs and s, and OUT carries it ten times. After TEST rises in step 4, IN sits within 0.72 mV of VREF and OUT within 1.9 mV of its step 1 level. The windows last 73.8 to 74.2 us at tt, 94.0 to 94.4 us at ss_cold and 58.5 to 58.9 us at ff_hot.
 
 The bench holds the step to about 50 ns for 160 us after each edge by breakpoints, and to 1 us elsewhere, since longer steps inside a window end it early. A rerun at tt with s = 2 pF and a 50 ns step throughout moved the capacitances by 0.002 fF or less, the DC figures by 0.01 mV at most and the windows by 0.01 us at most, and took 200 s. With the breakpoints one run takes about 50 s at tt and ff_hot and 57 s at ss_cold on one thread.
