@@ -266,3 +266,10 @@ We tried to give INN its own-leakage rows back by making PR_fb's devices lvt, fi
 - With both devices lvt the own DC row holds within 0.14 mV, but PR_fb then conducts 3.4 nS at zero bias at ff_hot, and the gain at 10 Hz falls to 0.12 dB. The overload row also reads 9.7 and -11.9 mV at tt.
 - XMF1's lvt drain has the lvt card's smaller sidewall current, so in both variants INN's saturation current falls from 110 to 33.9 fA at 70 C, and the stress that the rows apply falls with it.
 - In mismatch sample 15 at ff, 1.62 V, 70 C with low passives the INN sweep of the first variant counts three crossings, from one point of the lower half (INN 0.23 V) with OUT at 0.07 V between points with OUT at 1.62 V and +0.26 nA. S_set's old junction on INN is gone in that circuit, so this points to a point that is no solution, as in sample 19 at tt above. The kept circuit gives one crossing on INN at that crossing without mismatch.
+
+## Tester screen blind to conductance
+
+- The screen read only the amplitude of each reading and passed a part on C_test - C_normal of 530 fF or more. A part can reach |Y| of 1 nS at 1 kHz through conductance as well. A well drive whose pole lies near 3.4 kHz lags at 1 kHz and leaves about 68 fF with -0.94 nS at IN by calculation, so |Zin| is 0.97 GOhm, while its difference of about 550 fF at tt passed. The conductance moved the amplitude ratio only as (G/omega)^2 / (2 (Cs + s + C)) of capacitance would, 4 to 10 fF. Each reading is now fitted as a phasor against the source, and the complex ratio of the direct and the series reading gives the conductance at IN with no calibration. The new row tester_admittance holds a bound of |Y| in normal mode, made from the difference and that conductance, at 0.92 nS or less, which every part with |Zin| below 1 GOhm exceeds.
+- The difference also passed an over-neutralised part. A net normal capacitance of -159.2 fF or less gives |Zin| below 1 GOhm as well, and raises the difference above C_test. The bound therefore takes the net normal capacitance as at least the least C_test (580.4 fF, fs, 1.98 V, 70 C with high passives) less the difference, as well as at most the largest C_test less it.
+- The tester's conductance agrees with the real part of the zin bench's input admittance within 0.002 nS at tt, ss_cold and ff_hot (`signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot -j 2` and the same for zin, extracted core). The planted weak well drive gives a difference of 99.2 to 307.9 fF and a bound of 2.70 to 4.15 nS over the three corners and strays, so it fails both rows.
+- The weak well drive's conductance does not agree with its zin figure at every stray. At tt the tester reads -2.26 nS with 2 pF against zin's -2.237 nS, but -2.14 nS with 0.5 pF and -1.07 nS with none, and at ff_hot -1.42 to -1.96 nS against -2.096 nS. That part leaves IN 14 to 85 mV below VREF and OUT 250 to 790 mV below its direct level in the series reading, so its two readings are taken at different operating points and the gain from IN to OUT is not the same in both. It fails tester_in_dc and tester_out_dc as well. This stays open: the conductance of a part that fails the DC rows is not a measurement (zin and tester benches in a copy with the patch applied and `make layout` rerun, `--corner tt,ss_cold,ff_hot -j 2`, extracted core).
