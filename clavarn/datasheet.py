@@ -821,6 +821,15 @@ def document(context):
         lines.append(f"| {corner} | {number(row['noise_uvrms'])} | {number(row['max_amplitude_mvpp'])} | "
                      f"{number(row['dynamic_range_db'])} |")
 
+    lines += ["", "## Overload recovery", "",
+              "From the overload bench on the extracted layout, in the same run. EN is high from the operating "
+              "point, the source steps for 10 ms through the 1 MOhm and 1 nF electrode, and OUT - IN is read "
+              f"8 ms after the step ends. The table gives the largest step of each sign after which OUT - IN "
+              f"comes back within {number(OVERLOAD_LIMIT_MV)} mV of its level before the step, over the steps "
+              "that the run holds. OUT clips from steps near 100 mV, so this is a recovery range, and the "
+              "model's linear range above is the range for signals.", "",
+              *context["range"]]
+
     lines += ["", "## Baseline and reset", "",
               "The gain network's high-pass corner is one PR_fb element on C1, so it moves by decades with "
               "temperature and process. After a step at the source OUT returns to VREF first with that corner and "
@@ -864,6 +873,53 @@ def document(context):
     return "\n".join(lines) + "\n"
 
 
+# INPUT RANGE
+# The overload rows step the source through the electrode for 10 ms and read OUT - IN 8 ms
+# after the step ends. The range of a sign reaches the largest step whose every smaller step
+# of that sign was run and recovered within the row's limit.
+OVERLOAD_ROWS = ("overload_out_in", "overload_wide")
+OVERLOAD_LIMIT_MV = 5.0
+
+
+def input_range(values):
+    """Largest recovering step below and above the source's level at each corner (mV), and whether the largest run step recovered."""
+    steps = {}
+    for value in values:
+        if value.row not in OVERLOAD_ROWS:
+            continue
+        fields = dict(item.partition("=")[::2] for item in value.condition.split())
+        if "step" not in fields:
+            raise DatasheetError(f"row {value.row} at {value.corner} has no step in {value.condition!r}")
+        step = float(fields["step"]) * 1e3
+        steps.setdefault(value.corner, {})[step] = abs(value.value) <= OVERLOAD_LIMIT_MV
+    result = {}
+    for corner in CORNERS:
+        if corner not in steps:
+            raise DatasheetError(f"no overload rows at {corner}")
+        ranges = []
+        for sign in (-1, 1):
+            run = sorted((step for step in steps[corner] if step * sign > 0), key=abs)
+            if not run:
+                raise DatasheetError(f"no overload step of sign {sign:+d} at {corner}")
+            reach = 0.0
+            for step in run:
+                if not steps[corner][step]:
+                    break
+                reach = step
+            ranges.append((reach, reach == run[-1]))
+        result[corner] = tuple(ranges)
+    return result
+
+
+def input_range_lines(values):
+    lines = ["| Corner | Below the source's level (mV) | Above it (mV) |", "|---|---|---|"]
+    for corner, ((low, low_open), (high, high_open)) in input_range(values).items():
+        below = f"{'at least ' if low_open else ''}{number(-low)}"
+        above = f"{'at least ' if high_open else ''}{number(high)}"
+        lines.append(f"| {corner} | {below} | {above} |")
+    return lines
+
+
 # MAIN
 
 def build(run, model, out, root=ROOT):
@@ -891,6 +947,7 @@ def build(run, model, out, root=ROOT):
     context = {"run": run.as_posix(), "model": model.as_posix(), "commit": commit[:12],
                "verdict": report["verdict"], "corners": corners, "characteristics": table, "status": status,
                "pending": pending, "summary": summary, "baseline": baseline, "reset": reset_text(values),
+               "range": input_range_lines(values),
                "diagram": block_diagram(readme),
                "ports": port_table(readme)}
     text = document(context)

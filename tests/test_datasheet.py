@@ -218,3 +218,41 @@ def test_reset_text_names_both_phases_and_fails_without_its_rows():
     assert "-3.8 to -0.9 mV" in text
     with pytest.raises(DatasheetError, match="reset_offset"):
         reset_text(values[:-1])
+
+
+# INPUT RANGE
+
+def overload_values(order):
+    from clavarn.datasheet import Value
+    figures = {"tt": {-0.1: 0.02, -0.3: 0.03, -0.6: 0.04, 0.1: -0.3, 0.3: -1.2, 0.45: -3.5, 0.6: -159.0},
+               "ss_cold": {-0.1: 0.01, -0.6: 0.01, 0.1: -0.3, 0.45: -0.5, 0.6: -25.7},
+               "ff_hot": {-0.1: 1.5, -0.6: 1.9, 0.1: -1.0, 0.35: -4.6, 0.45: -64.2, 0.6: -494.0}}
+    values = [Value("overload_wide" if abs(step) > 0.1 else "overload_out_in", corner, f"step={step}", figure,
+                    "mV", "layout")
+              for corner, steps in figures.items() for step, figure in steps.items()]
+    return values if order == "as written" else list(reversed(values))
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_input_range_stops_at_the_first_step_that_misses(order):
+    from clavarn.datasheet import input_range
+    result = input_range(overload_values(order))
+    assert result["tt"] == ((-600.0, True), (450.0, False))
+    assert result["ss_cold"] == ((-600.0, True), (450.0, False))
+    assert result["ff_hot"] == ((-600.0, True), (350.0, False))
+
+
+def test_input_range_needs_both_signs_at_every_corner():
+    from clavarn.datasheet import input_range
+    values = [value for value in overload_values("as written") if not (value.corner == "ff_hot" and "step=-" in value.condition)]
+    with pytest.raises(DatasheetError, match="ff_hot"):
+        input_range(values)
+    with pytest.raises(DatasheetError, match="ss_cold"):
+        input_range([value for value in overload_values("as written") if value.corner != "ss_cold"])
+
+
+def test_input_range_table_says_where_the_run_ends():
+    from clavarn.datasheet import input_range_lines
+    lines = input_range_lines(overload_values("as written"))
+    assert "| tt | at least 600 | 450 |" in lines
+    assert "| ff_hot | at least 600 | 350 |" in lines
