@@ -1172,6 +1172,9 @@ def _fb_input(library):
     return cell, pins
 
 
+FB_DRIVEN_LENGTH = 10.0   # PR_fb's lvt half on OUT, long against its off current in an overload
+
+
 def _fb_array(library):
     """C1 and C2 as ten 1 pF units, C1 in the middle of the upper row, and PR_fb.
 
@@ -1213,7 +1216,7 @@ def _fb_array(library):
     via12(cell, (vss_x, center(substrate["tap"].box)[1]))
 
     # PR_FB
-    element = pseudo_resistor(cell, (1.0, snap(stack_y + 2.0)), driven_lvt=True)
+    element = pseudo_resistor(cell, (1.0, snap(stack_y + 2.0)), l=(2.0, FB_DRIVEN_LENGTH), driven_lvt=True)
     floating_well(cell, "XFB", "FA", element.well)
 
     # BAND
