@@ -20,6 +20,12 @@ XDUT in out vref ibias en test vdd 0 clavarn
 .include core_wells.inc
 Cload out 0 {cload}
 
+* INTEGRATION
+* With the trapezoidal rule SETB and SETB_IN rang from step to step when S_in's release
+* flipped the hold detector, and at ss_cold that ended the window after TEST 23 us early,
+* together with S_in. Gear's method does not ring, and the window then ends as after EN.
+.options method=gear
+
 .control
 save v(src) v(in) v(out) v(vref) v(xdut.setb) v(xdut.setb_in) v(xdut.vd) v(vdd)
 * The step is held to 50 ns, as in the window bench. With 1 us the window after a TEST

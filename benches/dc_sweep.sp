@@ -47,6 +47,13 @@ Bforcex forcex xdut.aout V = V(level) + V(pathx) * V(step)
 Vfx fx forcex 0
 Bfx fx xdut.x I = (V(pathx) > 0.5 ? 1e-3 : 0) * (V(fx) - V(xdut.x))
 
+* STEERING
+* The pseudo-resistor nodes and their stacks' inner nets start at their own levels, as in the
+* zin bench. Without this the operating point of mismatch sample 1 at tt left the first point
+* of IN's sweep unsolved, and at ff_hot X's sweep lost convergence partway.
+.nodeset v(in)={vref} v(xdut.xfb.ia)={vref} v(xdut.xfb.ib)={vref} v(xdut.xfb.ic)={vref}
+.nodeset v(xdut.inn)={vref} v(xdut.xfb.fa)={vref}
+
 * The default vntol of 1 uV made the sweep of IN stop near 0.14 V at ss_cold. With 100 uV
 * it converges from either rail, and nodes away from 0 V keep reltol's tolerance.
 .options itl2=200 vntol=1e-4

@@ -22,13 +22,14 @@ XC2I INN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; top on INN, bottom on VS
 * One back-to-back pfet pair with gate, source and well at its midpoint, so no junction
 * on INN has DC bias. A stack of two left INN unresolved at 0 C, where the pair conducts
 * 0.26 fS, and the operating point failed there at a gmin of 1e-15 S.
-* The midpoint well leaks about 70 fA to the substrate at 70 C, and INN has no other DC
-* path, so the OUT side is lvt and carries that current at a fraction of a mV. It is 10 um
-* long because it passes its off current from FA to OUT while a negative input holds OUT
-* at the rail, and 2 um lost 9.7 mV on C1 in a 10 ms step at tt. The INN side stays
-* regular, since lvt there passes the same current in a positive overload.
+* The midpoint well leaks about 45 fA to the substrate at 70 C, and INN has no other DC
+* path, so the OUT side is lvt and carries that current at a few mV. It is 5 um long
+* because it passes its off current from FA to OUT while a negative input holds OUT at
+* the rail: 2 um lost 9.7 mV on C1 in a 10 ms step at tt, and 10 um left INN 7.3 mV below
+* OUT at ss, 1.98 V, 70 C. The INN side stays regular, since lvt there passes the same
+* current in a positive overload.
 XMF1 INN FA FA FA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1176 as=0.126 pd=1.4 ps=1.02 ; regular Vt, sets the corner on C1
-XMF2 OUT FA FA FA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1176 as=0.126 pd=1.4 ps=1.02 ; lvt, feeds FA's well from OUT, 10 um long against its off current in an overload
+XMF2 OUT FA FA FA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1176 as=0.126 pd=1.4 ps=1.02 ; lvt, feeds FA's well from OUT, 5 um long against its off current in an overload
 
 * PR_IN
 * Smallest junctions on IN, because they are the one input capacitance not bootstrapped.

@@ -6,7 +6,7 @@
 * schematic runs and the extracted ones alike. They carry no capacitance for that reason.
 .subckt clavarn_wells XA2_RA XFB_FA VSS
 XXA2_RA XA2_RA VSS nwell_junction area=7.3968 perimeter=13.72 ; drawn in clavarn_a2
-XXFB_FA XFB_FA VSS nwell_junction area=18.1168 perimeter=29.72 ; drawn in clavarn_fb_array
+XXFB_FA XFB_FA VSS nwell_junction area=11.4168 perimeter=19.72 ; drawn in clavarn_fb_array
 .ends clavarn_wells
 
 * N-WELL JUNCTION

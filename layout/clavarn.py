@@ -1172,7 +1172,7 @@ def _fb_input(library):
     return cell, pins
 
 
-FB_DRIVEN_LENGTH = 10.0   # PR_fb's lvt half on OUT, long against its off current in an overload
+FB_DRIVEN_LENGTH = 5.0   # PR_fb's lvt half on OUT, long against its off current in an overload
 
 
 def _fb_array(library):

@@ -273,3 +273,9 @@ We tried to give INN its own-leakage rows back by making PR_fb's devices lvt, fi
 - The difference also passed an over-neutralised part. A net normal capacitance of -159.2 fF or less gives |Zin| below 1 GOhm as well, and raises the difference above C_test. The bound therefore takes the net normal capacitance as at least the least C_test (580.4 fF, fs, 1.98 V, 70 C with high passives) less the difference, as well as at most the largest C_test less it.
 - The tester's conductance agrees with the real part of the zin bench's input admittance within 0.002 nS at tt, ss_cold and ff_hot (`signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot -j 2` and the same for zin, extracted core). The planted weak well drive gives a difference of 99.2 to 307.9 fF and a bound of 2.70 to 4.15 nS over the three corners and strays, so it fails both rows.
 - The weak well drive's conductance does not agree with its zin figure at every stray. At tt the tester reads -2.26 nS with 2 pF against zin's -2.237 nS, but -2.14 nS with 0.5 pF and -1.07 nS with none, and at ff_hot -1.42 to -1.96 nS against -2.096 nS. That part leaves IN 14 to 85 mV below VREF and OUT 250 to 790 mV below its direct level in the series reading, so its two readings are taken at different operating points and the gain from IN to OUT is not the same in both. It fails tester_in_dc and tester_out_dc as well. This stays open: the conductance of a part that fails the DC rows is not a measurement (zin and tester benches in a copy with the patch applied and `make layout` rerun, `--corner tt,ss_cold,ff_hot -j 2`, extracted core).
+
+## PR_fb's OUT half between the well current and the overload
+
+- With the OUT half of PR_fb lvt and 2 um long, FA's well current cost INN under 0.6 mV, but a negative step of 10 ms left OUT - IN 9.7 mV off at tt and 720 mV at ff_hot. While OUT sits at the low rail the lvt half passes its off current from FA to OUT, and INN supplies it. At 10 um tt came to 0.45 mV, but the weaker half then left INN 7.3 mV below OUT at ss, 1.98 V, 70 C. The half is now 5 um long, which gives 2.7 mV at tt and -3.1 mV there. At ff_hot the negative steps still leave hundreds of mV, and the row stands out of reach there (signoff/records/overload_out_in).
+- Two regular halves met the overload row, but FA's well current then reached FA only through XMF2's drain junction, and INN settled 15 mV below OUT at ff_hot, which dc_inn and reset_follow refuse. Shorter or wider regular halves (0.42/1, 1/2) did not help, since a regular pfet's current at zero gate drive at 70 C hardly grows with W or a shorter L, and the well grows with the device.
+- Moving S_set's INN-side device into FA's well, so that its junction on INN follows FA rather than VREF, kept the overload row with regular halves, but FA's larger well took dc_inn to -5.2 mV at tt and -17.7 mV at ff_hot. It is kept only as a record.
