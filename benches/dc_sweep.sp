@@ -55,8 +55,9 @@ Bfx fx xdut.x I = (V(pathx) > 0.5 ? 1e-3 : 0) * (V(fx) - V(xdut.x))
 .nodeset v(xdut.inn)={vref} v(xdut.xfb.fa)={vref}
 
 * The default vntol of 1 uV made the sweep of IN stop near 0.14 V at ss_cold. With 100 uV
-* it converges from either rail, and nodes away from 0 V keep reltol's tolerance.
-.options itl2=200 vntol=1e-4
+* it converges from either rail, and nodes away from 0 V keep reltol's tolerance. With 200
+* iterations a point IN's upper half lost convergence in mismatch sample 16 at tt.
+.options itl2=1000 vntol=1e-4
 
 .control
 op

@@ -121,7 +121,7 @@ We took the worst reading of the bound over every sign of d, phi and e in both r
 
 The tester must therefore know Cs to 0.5 % and read each ratio's amplitude to 0.1 % and its phase to 1 mrad, which is 160 ns at 1 kHz. That also meets the difference's own needs (each ratio to 0.14 % with Cs known to 1 %). The phase of the tester's channel cancels in the ratio, so 1 mrad applies to the timing of each reading against the source, which a digitizer on the source's clock holds. A 1 pF capacitor's tolerance (typically 0.05 pF) does not meet 0.5 %, so Cs is measured on each load board and that value is used. The bench has no noise and reads two periods. On the tester each reading is averaged over as many periods as the 0.1 % and 1 mrad need.
 
-A dead well drive gives a difference near zero. A scratch copy of the tester bench with V_D tied to VDD through 1 Ohm, which the project does not keep, gave -0.003 fF at tt and -0.03 fF at ff_hot with s of 0.5 pF. The planted fault weak_well_drive (C_BW typed 300 x 300 um, which puts the well drive's pole below 1 kHz) fails both rows at every corner and stray.
+A dead well drive gives a difference near zero. A scratch copy of the tester bench with V_D tied to VDD through 1 Ohm, which the project does not keep, gave -0.003 fF at tt and -0.03 fF at ff_hot with s of 0.5 pF. The planted fault weak_well_drive (C_BW typed 300 x 300 um, which puts the well drive's pole below 1 kHz) fails both rows at every corner and stray (tester and zin benches on a patched copy at commit 14700f7). The configuration's fault entry holds it to tester_difference, which keeps CI's time within its budget.
 
 | Corner | s (pF) | Difference (fF) | G_normal (nS) | \|Y\|bound (nS) | DC of IN (mV) | DC of OUT (mV) |
 |---|---|---|---|---|---|---|
