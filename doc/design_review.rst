@@ -227,7 +227,7 @@ The repairs of the drawn core (staggered release, DC sweep, own-temperature inje
 Review of the margin revision, channel part
 -------------------------------------------
 
-The revised plan's review (MR2 to MR4) was worked through on the drawn core before the array copies the channel. Results are from ``signoff run signoff/clavarn.toml --release`` at commit RELEASE_COMMIT, at tt, ss_cold and ff_hot on the extracted core, unless the row names another run.
+The revised plan's review (MR2 to MR4) was worked through on the drawn core before the array copies the channel. Results are from ``signoff run signoff/clavarn.toml`` at commit a5c1590 (the run of .ci/run in a fresh clone), at tt, ss_cold and ff_hot on the extracted core, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -242,14 +242,14 @@ The revised plan's review (MR2 to MR4) was worked through on the drawn core befo
      - high
      - A negative input forward-biased S_set's drain on INN, whose well sat on OUT, and a 10 ms step of -45 mV at the source left OUT - IN 70.5 mV off at tt. With S_set as two lvt devices on their own midpoint well, +100 mV still left -48 mV through the off devices.
      - S_set is a T-switch. A small lvt pfet joins INN to the midpoint sm in a well of its own, an nfet gated by the window joins sm to OUT, and an nfet gated by SETB holds sm at VREF while the switch is open, so the INN-side pfet sees INN - VREF across it and about 1 V of reverse gate drive. S_in and S_a2 are unchanged, since the bench shows no loss through them. PR_fb's OUT half, which feeds FA's well current (MR3), is lvt and 5 um long against its off current in an overload.
-     - New overload bench (10 ms steps at the source through the electrode, OUT - IN 8 ms after the step). Row overload_out_in: within 0.45 mV at tt and ss_cold for -100, -45, +45 and +100 mV, and within 1.01 mV for the positive steps at ff_hot. The negative steps at ff_hot leave 339.8 and 209.8 mV and stand out of reach with five records: while OUT sits at the low rail the OUT half passes its off current from FA, which INN supplies, and any device that feeds FA's well current within 5 mV at 70 C passes more than 0.5 pA. Two regular halves meet the row but put dc_inn at -15.1 mV and reset_follow at -15.6 mV at ff_hot, and we keep the rows that hold every corner. IN - VREF moves by 0.16 mV and X - AOUT by 0.02 mV at most (rows overload_in and overload_x). The recovery range is in the datasheet (row overload_wide, steps to 600 mV). The T-switch also removed the path that carried INN's excess current to OUT, so inj_inn_zin, inj_inn_gain_low, own_inn_zin and own_inn_gain_low, met before, now miss at one corner each and are recorded as out of reach.
+     - New overload bench (10 ms steps at the source through the electrode, OUT - IN 8 ms after the step). Row overload_out_in: within 2.71 mV at tt and ss_cold for -100, -45, +45 and +100 mV, and within 1.01 mV for the positive steps at ff_hot. The negative steps at ff_hot leave 659.8 and 228.1 mV and stand out of reach with six records: while OUT sits at the low rail the OUT half passes its off current from FA, which INN supplies, and any device that feeds FA's well current within 5 mV at 70 C passes more than 0.5 pA. Two regular halves meet the row but put dc_inn at -15.1 mV and reset_follow at -15.6 mV at ff_hot, and we keep the rows that hold every corner. IN - VREF moves by 0.16 mV and X - AOUT by 0.02 mV at most (rows overload_in and overload_x). The recovery range is in the datasheet (row overload_wide, steps to 600 mV). The T-switch also removed the path that carried INN's excess current to OUT, so inj_inn_zin, inj_inn_gain_low, own_inn_zin and own_inn_gain_low, met before, now miss at one corner each and are recorded as out of reach.
    * - MR3
      - medium
      - The n-well of each pseudo-resistor midpoint leaked to the substrate in no netlist. By the kit's n-well diode card PR_in's wells leaked 201 fA each at 70 C and IN ran away at ss, 1.98 V, 70 C (-567 mV, 0.098 GOhm), and PR_fb's and PR_a2's wells put INN and X 8.8 mV below OUT and V_D at ff_hot.
-     - make layout writes design/clavarn_wells.spice, one current source for each floating well that follows ngspice's diode law for the kit's card with the drawn area and perimeter, and every bench that places the core or its blocks includes it by node name. Magic extracts each well's capacitance but no diode, so the junctions carry none. PR_in's bodies sit on VREF, so PR_in has no floating well. The AOUT half of PR_a2 and the OUT half of PR_fb are lvt, so the driven node feeds the midpoint well. clavarn.leakage lists the wells.
-     - Rows dc_in, dc_inn and dc_x at tt and ff_hot: within 0.11 mV. enable_dc rows, dc_sweep (one crossing on each node at the three corners and in the 30 samples at tt) and the own_in rows hold. At ss, 1.98 V, 70 C (``make outside``) RESULT_SS_HOT_HIGH_VDD. The bodies on VREF let PR_in's channel load IN at ff_hot, so |Zin| there fell from 4.96 to 3.26 GOhm (the 1 GOhm row holds; the 5 GOhm stretch row is judged at tt, 5.64 GOhm).
+     - make layout writes design/clavarn_wells.spice, one current source for each floating well that follows ngspice's diode law for the kit's card with the drawn area and perimeter, and every bench that places the core or its blocks includes it by node name (signoff rewrites the names to the extracted ones). Magic extracts each well's capacitance but no diode, so the junctions carry none. PR_in's bodies sit on VREF, so PR_in has no floating well. The AOUT half of PR_a2 and the OUT half of PR_fb are lvt, so the driven node feeds the midpoint well. clavarn.leakage lists the wells.
+     - Rows dc_in, dc_inn and dc_x at tt and ff_hot: within 0.11 mV. enable_dc rows, dc_sweep (one crossing on each node at the three corners and in the 30 samples at tt) and the own_in rows hold. At ss, 1.98 V, 70 C with high passives (``signoff sim benches/crossings.toml zin enable_dc dc_sweep inject_own --corner ss_hot_high_vdd --samples 0`` at a5c1590) IN holds: IN -0.0001 mV, INN -3.10 mV and X -0.63 mV at the operating point, |Zin| 5.21 GOhm, one crossing on each node, and the enable_dc rows within 0.55 mV. Ten times Is drawn out of IN still runs IN away there (own_in_zin 0.048 GOhm), as at ss, 1.62 V, 70 C before. The bodies on VREF let PR_in's channel load IN at ff_hot, so |Zin| there fell from 4.96 to 3.26 GOhm (the 1 GOhm row holds; the 5 GOhm stretch row is judged at tt, 5.64 GOhm).
    * - MR4
      - medium
      - The screen passed a part on C_test - C_normal of 300 fF, while |Zin| falls below 1 GOhm once C_normal passes 159.2 fF, and a well drive that lags at 1 kHz passes through its conductance alone.
      - The difference limit is 530 fF, between the largest C_test at any corner and crossing less 159.2 fF (514.9 fF) and the least good difference (545.9 fF). The tester also fits each reading's phase, takes the admittance at IN from the complex ratio of the readings, and screens a bound of \|Y\| at 1 kHz that needs no calibration at 0.92 nS. doc/tester_procedure.md gives both derivations and the reading errors that they allow.
-     - Rows tester_difference (555.1 to 639.4 fF) and tester_admittance (0.386 to 0.750 nS), at three stray capacitances. The planted fault weak_well_drive (C_BW typed 300 x 300 um, the well drive's pole below 1 kHz, |Zin| 0.29 GOhm at tt) fails both rows at every corner and stray. No planted case yet lies between the old and the new limits.
+     - Rows tester_difference (554.2 to 639.3 fF) and tester_admittance (0.386 to 0.761 nS), at three stray capacitances. The planted fault weak_well_drive (C_BW typed 300 x 300 um, the well drive's pole below 1 kHz, |Zin| 0.29 GOhm at tt) fails both rows at every corner and stray. No planted case yet lies between the old and the new limits.

@@ -39,15 +39,15 @@ The nets are grouped by name: VD, VDR and AOUT follow the well drive, VS and X t
 
 ## Agreement with the transistors
 
-From the model bench in `signoff run signoff/clavarn.toml --release` at commit 94adaf2 (the bench that `make model-parameters` runs alone), model against the extracted core:
+From the model bench in `signoff run signoff/clavarn.toml` at commit a5c1590 (the bench that `make model-parameters` runs alone), model against the extracted core:
 
 | Corner | \|Zin\| model (GOhm) | \|Zin\| extracted (GOhm) | Error (%) | C_net model (fF) | C_net extracted (fF) | G model (nS) | G extracted (nS) |
 |---|---|---|---|---|---|---|---|
-| tt | 5.78 | 5.68 | 1.8 | 22.9 | 23.6 | -0.096 | -0.095 |
-| ss_cold | 5.40 | 5.28 | 2.2 | 24.0 | 24.7 | -0.108 | -0.108 |
-| ff_hot | 4.95 | 4.96 | 0.4 | 31.4 | 31.0 | 0.044 | 0.051 |
+| tt | 5.75 | 5.70 | 0.8 | 23.2 | 23.6 | -0.095 | -0.094 |
+| ss_cold | 5.38 | 5.25 | 2.5 | 24.1 | 24.9 | -0.108 | -0.108 |
+| ff_hot | 3.37 | 3.26 | 3.4 | 46.7 | 45.5 | 0.044 | 0.111 |
 
-The row model_zin_agreement allows 25 %. The fitted parameters at tt are k = 1.0078, t = 0.9967, a well pole of 96 kHz, C_well = 617 fF, C_source = 459 fF and C_fixed = 24 fF. The model's TEST current ratio is 23.3 / 22.4 / 19.4 (the transistors give 22.1 / 22.0 / 18.3), because it keeps the normal-mode gate capacitances with TEST high. Its noise is 5.11 / 4.64 / 5.81 uVrms, the kit's .noise total without the pseudo-resistor share that the noise row adds.
+The row model_zin_agreement allows 25 %. The fitted parameters at tt are k = 1.0076, a well pole of 96 kHz, C_well = 617 fF, C_source = 459 fF and C_fixed = 24 fF. The model's TEST current ratio is 23.2 / 22.4 / 13.5 (the transistors give 21.9 / 21.9 / 12.3), because it keeps the normal-mode gate capacitances with TEST high. Its noise is 5.11 / 4.64 / 5.81 uVrms, the kit's .noise total without the pseudo-resistor share that the noise row adds. At ff_hot the model's conductance is less than half the extracted core's, since PR_in's channels now load IN against their bodies on VREF, which the model's PR_in admittance does not hold, and |Zin| still agrees within 3.4 %.
 
 Two earlier fits were worse, and both are in doc/failures.md. With the well pole taken where VD/AOUT is 3 dB down (65 kHz at tt) and PR_in as a plain conductance, the error was 4.2 / 5.6 / 19.3 %. PR_in's admittance at 1 kHz brought ff_hot to 0.1 %, since PR_in's inner nets follow IN through its channels at 70 C, and the well pole from VD/AOUT's phase at 1 kHz brought tt and ss_cold to about 2 %, since VD/AOUT falls faster than one pole above 100 kHz.
 

@@ -90,19 +90,19 @@ The relay may change with the tone running, and its operate and bounce time must
 
 The screen must fail every part whose |Zin| at 1 kHz is below 1 GOhm, that is every part whose |Y| reaches 1 nS. For the difference that holds for every part whose net capacitance in normal mode reaches 1/(2 pi 1 kHz 1 GOhm) = 159.2 fF, and such a part shows a difference of at most C_test,max less 159.2 fF. For the bound it holds for every such part by construction, since the bound is never below the part's real |Y|.
 
-The figures below come from the tester bench on the extracted core of this revision (build/gds/clavarn.gds from `make layout`). The three corners of CI are from `signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot -j 2`, and the crossings from `signoff sim benches/crossings.toml tester` at the seven crossings of `make outside`. C_test is read with s = 0.
+The figures below come from the tester bench on the extracted core. The three corners of CI are from `signoff run signoff/clavarn.toml` at commit a5c1590, and the crossings from `signoff sim benches/crossings.toml tester` at the seven crossings of `make outside` at commit 14700f7, before the pseudo-resistor wells got their junctions and PR_in's bodies moved to VREF. Those changes left the corners' differences within 0.9 fF and their bounds within 0.011 nS, and the crossings have not been rerun since. C_test is read with s = 0.
 
 | Figure | Value | Where |
 |---|---|---|
 | Largest C_test, corners of CI | 664.2 fF | ss_cold |
 | Largest C_test, crossings | 674.1 fF | sf, 1.62 V, 0 C, low passives |
-| Least C_test, corners of CI | 586.5 fF | ff_hot |
+| Least C_test, corners of CI | 600.8 fF | ff_hot |
 | Least C_test, crossings | 580.4 fF | fs, 1.98 V, 70 C, high passives |
 | Largest difference of a failing part | 514.9 fF | 674.1 - 159.2 fF |
-| Least difference of a good part, corners of CI | 555.1 fF | ff_hot, s = 2 pF |
+| Least difference of a good part, corners of CI | 554.2 fF | ff_hot, s = 2 pF |
 | Least difference of a good part, crossings | 545.6 fF | fs, 1.98 V, 70 C, high passives, s = 2 pF |
 | Least bound of a failing part | 1 nS | by construction |
-| Largest bound of a good part, corners of CI | 0.750 nS | ff_hot, s = 2 pF |
+| Largest bound of a good part, corners of CI | 0.761 nS | ff_hot, s = 2 pF |
 | Largest bound of a good part, crossings | 0.848 nS | fs, 1.98 V, 70 C, high passives, s = 2 pF |
 
 We set the difference's limit at 530 fF, midway between 514.9 and 545.6 fF, so the failing side keeps 15.1 fF and the good side 15.6 fF (25.1 fF at the corners of CI). We set the bound's limit at 0.92 nS, near the middle of 0.848 and 1 nS, so the failing side keeps 0.080 nS and the good side 0.072 nS (0.170 nS at the corners of CI). The good part with the largest bound has the least difference and the largest conductance (+0.26 nS) of all.
@@ -141,20 +141,20 @@ The zin bench gives the same part a net capacitance of 423.0, 486.2 and 358.3 fF
 
 The tester bench runs the whole sequence as one transient of 12.9 ms on the extracted core, with s at IN of 0, 0.5 and 2 pF. A bench switch with 1 Ohm on and 1e15 Ohm off stands for the relay contact, so IN keeps no DC path but PR_in once it opens. The relay opens 50 us after the last direct reading, with the tone at full amplitude. The open socket is a second fixture in the same deck (the same source, relay, Cs and s, with no part) read at its socket node. The post-processing also checks that every window ends inside its hold and fails the run otherwise.
 
-The figures below come from `signoff sim signoff/clavarn.toml tester --corner tt,ss_cold,ff_hot -j 2` on the extracted core of this revision (build/gds/clavarn.gds from `make layout`), at each stray capacitance of the rows. C_normal and C_test include s. The DC figures are means over the step 3 reading, from 1 ms after the hold.
+The figures below come from the tester bench in `signoff run signoff/clavarn.toml` at commit a5c1590 (the run of .ci/run in a fresh clone), on the extracted core, at each stray capacitance of the rows. C_normal and C_test include s. The DC figures are means over the step 3 reading, from 1 ms after the hold.
 
 | Corner | s (pF) | C_normal (fF) | C_test (fF) | C_test - C_normal (fF) | G_normal (nS) | G_test (nS) | \|Y\|bound (nS) | C_normal,cal (fF) | ratio,cal | DC of IN (mV) | DC of OUT (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 23.8 | 618.1 | 594.3 | -0.093 | -0.008 | 0.510 | 23.8 | 26.0 | -0.66 | -10.33 |
-| tt | 0.5 | 524.0 | 1118.1 | 594.1 | -0.093 | -0.008 | 0.511 | 24.0 | 25.8 | -0.45 | -6.93 |
-| tt | 2 | 2024.4 | 2618.0 | 593.6 | -0.093 | -0.009 | 0.514 | 24.4 | 25.3 | -0.22 | -3.49 |
-| ss_cold | 0 | 24.8 | 664.2 | 639.4 | -0.108 | -0.008 | 0.386 | 24.8 | 26.8 | -0.41 | -6.82 |
-| ss_cold | 0.5 | 524.8 | 1164.2 | 639.4 | -0.108 | -0.008 | 0.386 | 24.7 | 26.8 | -0.27 | -4.49 |
-| ss_cold | 2 | 2024.7 | 2664.2 | 639.4 | -0.108 | -0.008 | 0.386 | 24.7 | 26.8 | -0.14 | -2.27 |
-| ff_hot | 0 | 31.2 | 586.5 | 555.2 | 0.051 | 0.130 | 0.749 | 31.2 | 18.8 | -0.47 | -9.17 |
-| ff_hot | 0.5 | 531.2 | 1086.4 | 555.2 | 0.051 | 0.130 | 0.749 | 31.2 | 18.8 | -0.34 | -6.46 |
-| ff_hot | 2 | 2031.2 | 2586.3 | 555.1 | 0.051 | 0.129 | 0.750 | 31.2 | 18.8 | -0.19 | -3.40 |
+| tt | 0 | 23.8 | 618.2 | 594.5 | -0.093 | -0.007 | 0.509 | 23.8 | 26.0 | -0.47 | -12.39 |
+| tt | 0.5 | 523.8 | 1118.3 | 594.5 | -0.093 | -0.007 | 0.509 | 23.8 | 26.0 | -0.32 | -5.76 |
+| tt | 2 | 2023.9 | 2618.4 | 594.4 | -0.092 | -0.006 | 0.509 | 23.9 | 25.9 | -0.16 | -6.70 |
+| ss_cold | 0 | 24.9 | 664.2 | 639.3 | -0.108 | -0.008 | 0.386 | 24.9 | 26.7 | -0.41 | -6.45 |
+| ss_cold | 0.5 | 524.9 | 1164.2 | 639.3 | -0.108 | -0.008 | 0.386 | 24.9 | 26.7 | -0.27 | -2.52 |
+| ss_cold | 2 | 2024.9 | 2664.2 | 639.3 | -0.108 | -0.008 | 0.386 | 24.9 | 26.7 | -0.14 | -0.91 |
+| ff_hot | 0 | 46.2 | 600.8 | 554.6 | 0.110 | 0.191 | 0.758 | 46.2 | 13.0 | -0.64 | -16.59 |
+| ff_hot | 0.5 | 546.2 | 1100.6 | 554.4 | 0.110 | 0.189 | 0.760 | 46.2 | 13.0 | -0.47 | -7.48 |
+| ff_hot | 2 | 2046.3 | 2600.5 | 554.2 | 0.109 | 0.188 | 0.761 | 46.3 | 13.0 | -0.26 | -4.02 |
 
-The conductance agrees with the real part of the input admittance that the zin bench's .ac run gives on the extracted core (-0.095, -0.108 and +0.051 nS at tt, ss_cold and ff_hot, from `signoff sim signoff/clavarn.toml zin --corner tt,ss_cold,ff_hot -j 2`) within 0.002 nS. The open socket's G reads below 0.00005 nS at every corner and stray. The calibrated C_normal agrees with the zin bench's net input capacitance (23.6, 24.7 and 31.0 fF in the same run) within 0.8 fF. The DC of IN is S_in's charge injection behind Cs and s, and OUT carries it ten times. After TEST rises in step 4, IN sits within 0.72 mV of VREF and OUT within 1.9 mV of its step 1 level. The windows last 73.8 to 74.2 us at tt, 94.0 to 94.4 us at ss_cold and 58.5 to 58.9 us at ff_hot.
+The conductance agrees with the real part of the input admittance that the zin bench's .ac run gives on the extracted core (-0.094, -0.108 and +0.111 nS at tt, ss_cold and ff_hot, from the model bench's extracted runs in the same run) within 0.002 nS. The open socket's G reads below 0.00005 nS at every corner and stray. The calibrated C_normal agrees with the zin bench's net input capacitance (23.9, 24.9 and 45.5 fF in the same run) within 0.8 fF. The DC of IN is S_in's charge injection behind Cs and s, and OUT carries it ten times. After TEST rises in step 4, IN sits within 1.52 mV of VREF and OUT within 8.8 mV of its step 1 level. The windows last 58.7 to 95.3 us over the three corners.
 
 The bench holds the step to about 50 ns for 160 us after each edge by breakpoints, and to 1 us elsewhere, since longer steps inside a window end it early. A rerun at tt with s = 2 pF and a 50 ns step throughout moved the capacitances by 0.002 fF or less, the DC figures by 0.01 mV at most and the windows by 0.01 us at most, and took 200 s. With the breakpoints one run takes about 50 s at tt and ff_hot and 57 s at ss_cold on one thread.
