@@ -98,7 +98,9 @@ XMHBP SETB_IN hold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=
 * on INN once a negative input took OUT - INN past 0.3 V, and leaked OUT into INN with
 * 0.1 V of reverse gate drive once a positive input took OUT near VDD. While it is open,
 * XMSETC holds the midpoint sm at VREF, so INN's drain sees only INN - VREF and the gate
-* is about 1 V beyond it. S_a2's well sits at AOUT, the DC level of X.
+* is about 1 V beyond it. sm's well is never left floating, since the clamp or the closed
+* switch always drives it, so it has no junction in clavarn_wells. S_a2's well sits at AOUT,
+* the DC level of X.
 XMSET INN setb sm sm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1176 as=0.1176 pd=1.4 ps=1.4 ; smallest lvt, since overload biases its drain on INN by the input
 XMSETO sm window OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; nfet, since a pfet's well on sm or OUT forward-biases at OUT's swing
 XMSETC sm setb VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; holds sm only
