@@ -3,6 +3,7 @@ import csv
 import hashlib
 import json
 import math
+import posixpath
 import re
 import subprocess
 import sys
@@ -318,7 +319,9 @@ def run_commit(inputs, root=ROOT):
     from HEAD to the first match and on to the oldest of the matches in a row. The
     datasheet then keeps its commit while only other files change.
     """
-    tracked = {path: digest for path, digest in inputs.items() if not path.startswith("build/")}
+    # A deck's .include reaches a file as benches/../design/..., which git does not resolve.
+    tracked = {posixpath.normpath(path): digest for path, digest in inputs.items()
+               if not posixpath.normpath(path).startswith("build/")}
     if not tracked:
         raise DatasheetError("the run lists no tracked input")
     try:

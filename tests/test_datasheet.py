@@ -174,6 +174,8 @@ def test_the_run_names_the_commit_that_brought_its_inputs(tmp_path):
     assert run_commit({"deck.sp": hashlib.sha256(b"first\n").hexdigest()}, tmp_path) == first
     with pytest.raises(DatasheetError, match="match none"):
         run_commit({"deck.sp": hashlib.sha256(b"edited\n").hexdigest()}, tmp_path)
+    included = {"benches/../deck.sp": hashlib.sha256(b"second\n").hexdigest(), "benches/../build/x.gds": "0"}
+    assert run_commit(included, tmp_path) == second
 
 
 def test_generator_without_a_run_fails(tmp_path):
