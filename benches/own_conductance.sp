@@ -25,6 +25,7 @@ XNSA2 nx vdd vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.56 as=0.56 pd
 
 * WELLS
 * The copies' midpoint wells to the substrate, in the order of the cell's ports
+.include ../design/clavarn_wells.spice
 XWELLS nra nfa 0 clavarn_wells
 
 * gmin is lowered for this deck alone, as in the pr bench. These copies shared a deck

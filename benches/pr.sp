@@ -19,6 +19,7 @@ XI2 vref im im vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 
 * WELLS
 * The element's midpoint well to the substrate. One element stands for PR_fb and PR_a2,
 * so PR_a2's port sits on VREF.
+.include ../design/clavarn_wells.spice
 XWELLS vref fm 0 clavarn_wells
 
 * gmin is lowered for this deck alone. The element converges at any gmin, and the
