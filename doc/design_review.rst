@@ -227,7 +227,7 @@ The repairs of the drawn core (staggered release, DC sweep, own-temperature inje
 Review of the margin revision, channel part
 -------------------------------------------
 
-The revised plan's review (MR2 to MR4) was worked through on the drawn core before the array copies the channel. Results are from ``signoff run signoff/clavarn.toml`` at commit a5c1590 (the run of .ci/run in a fresh clone), at tt, ss_cold and ff_hot on the extracted core, unless the row names another run.
+The revised plan's review (MR2 to MR4) was worked through on the drawn core before the array copies the channel. Results are from ``signoff run signoff/clavarn.toml`` at commit 4673584 (the run of .ci/run in a fresh clone), at tt, ss_cold and ff_hot on the extracted core, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +247,7 @@ The revised plan's review (MR2 to MR4) was worked through on the drawn core befo
      - medium
      - The n-well of each pseudo-resistor midpoint leaked to the substrate in no netlist. By the kit's n-well diode card PR_in's wells leaked 201 fA each at 70 C and IN ran away at ss, 1.98 V, 70 C (-567 mV, 0.098 GOhm), and PR_fb's and PR_a2's wells put INN and X 8.8 mV below OUT and V_D at ff_hot.
      - make layout writes design/clavarn_wells.spice, one current source for each floating well that follows ngspice's diode law for the kit's card with the drawn area and perimeter, and every bench that places the core or its blocks includes it by node name (signoff rewrites the names to the extracted ones). Magic extracts each well's capacitance but no diode, so the junctions carry none. PR_in's bodies sit on VREF, so PR_in has no floating well. The AOUT half of PR_a2 and the OUT half of PR_fb are lvt, so the driven node feeds the midpoint well. clavarn.leakage lists the wells.
-     - Rows dc_in, dc_inn and dc_x at tt and ff_hot: within 0.11 mV. enable_dc rows, dc_sweep (one crossing on each node at the three corners and in the 30 samples at tt) and the own_in rows hold. At ss, 1.98 V, 70 C with high passives (``signoff sim benches/crossings.toml zin enable_dc dc_sweep inject_own --corner ss_hot_high_vdd --samples 0`` at a5c1590) IN holds: IN -0.0001 mV, INN -3.10 mV and X -0.63 mV at the operating point, |Zin| 5.21 GOhm, one crossing on each node, and the enable_dc rows within 0.55 mV. Ten times Is drawn out of IN still runs IN away there (own_in_zin 0.048 GOhm), as at ss, 1.62 V, 70 C before. The bodies on VREF let PR_in's channel load IN at ff_hot, so |Zin| there fell from 4.96 to 3.26 GOhm (the 1 GOhm row holds; the 5 GOhm stretch row is judged at tt, 5.64 GOhm).
+     - Rows dc_in, dc_inn and dc_x at tt and ff_hot: within 0.062 mV, and 0.78 mV in the 30 samples at tt. enable_dc rows, dc_sweep (one crossing on each node at the three corners and in the 30 samples at tt) and the own_in rows hold. At ss, 1.98 V, 70 C with high passives (``signoff sim benches/crossings.toml zin enable_dc dc_sweep inject_own --corner ss_hot_high_vdd --samples 0`` at a5c1590) IN holds: IN -0.0001 mV, INN -3.10 mV and X -0.63 mV at the operating point, |Zin| 5.21 GOhm, one crossing on each node, and the enable_dc rows within 0.55 mV. Ten times Is drawn out of IN still runs IN away there (own_in_zin 0.048 GOhm), as at ss, 1.62 V, 70 C before. The bodies on VREF let PR_in's channel load IN at ff_hot, so |Zin| there fell from 4.96 to 3.26 GOhm (the 1 GOhm row holds; the 5 GOhm stretch row is judged at tt, 5.64 GOhm).
    * - MR4
      - medium
      - The screen passed a part on C_test - C_normal of 300 fF, while |Zin| falls below 1 GOhm once C_normal passes 159.2 fF, and a well drive that lags at 1 kHz passes through its conductance alone.

@@ -39,7 +39,7 @@ The nets are grouped by name: VD, VDR and AOUT follow the well drive, VS and X t
 
 ## Agreement with the transistors
 
-From the model bench in `signoff run signoff/clavarn.toml` at commit a5c1590 (the bench that `make model-parameters` runs alone), model against the extracted core:
+From the model bench in `signoff run signoff/clavarn.toml` at commit 4673584 (the bench that `make model-parameters` runs alone), model against the extracted core:
 
 | Corner | \|Zin\| model (GOhm) | \|Zin\| extracted (GOhm) | Error (%) | C_net model (fF) | C_net extracted (fF) | G model (nS) | G extracted (nS) |
 |---|---|---|---|---|---|---|---|

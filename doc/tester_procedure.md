@@ -90,7 +90,7 @@ The relay may change with the tone running, and its operate and bounce time must
 
 The screen must fail every part whose |Zin| at 1 kHz is below 1 GOhm, that is every part whose |Y| reaches 1 nS. For the difference that holds for every part whose net capacitance in normal mode reaches 1/(2 pi 1 kHz 1 GOhm) = 159.2 fF, and such a part shows a difference of at most C_test,max less 159.2 fF. For the bound it holds for every such part by construction, since the bound is never below the part's real |Y|.
 
-The figures below come from the tester bench on the extracted core. The three corners of CI are from `signoff run signoff/clavarn.toml` at commit a5c1590, and the crossings from `signoff sim benches/crossings.toml tester` at the seven crossings of `make outside` at commit 14700f7, before the pseudo-resistor wells got their junctions and PR_in's bodies moved to VREF. Those changes left the corners' differences within 0.9 fF and their bounds within 0.011 nS, and the crossings have not been rerun since. C_test is read with s = 0.
+The figures below come from the tester bench on the extracted core. The three corners of CI are from `signoff run signoff/clavarn.toml` at commit 4673584, and the crossings from `signoff sim benches/crossings.toml tester` at the seven crossings of `make outside` at commit 14700f7, before the pseudo-resistor wells got their junctions and PR_in's bodies moved to VREF. Those changes left the corners' differences within 0.9 fF and their bounds within 0.011 nS, and the crossings have not been rerun since. C_test is read with s = 0.
 
 | Figure | Value | Where |
 |---|---|---|
@@ -141,7 +141,7 @@ The zin bench gives the same part a net capacitance of 423.0, 486.2 and 358.3 fF
 
 The tester bench runs the whole sequence as one transient of 12.9 ms on the extracted core, with s at IN of 0, 0.5 and 2 pF. A bench switch with 1 Ohm on and 1e15 Ohm off stands for the relay contact, so IN keeps no DC path but PR_in once it opens. The relay opens 50 us after the last direct reading, with the tone at full amplitude. The open socket is a second fixture in the same deck (the same source, relay, Cs and s, with no part) read at its socket node. The post-processing also checks that every window ends inside its hold and fails the run otherwise.
 
-The figures below come from the tester bench in `signoff run signoff/clavarn.toml` at commit a5c1590 (the run of .ci/run in a fresh clone), on the extracted core, at each stray capacitance of the rows. C_normal and C_test include s. The DC figures are means over the step 3 reading, from 1 ms after the hold.
+The figures below come from the tester bench in `signoff run signoff/clavarn.toml` at commit 4673584 (the run of .ci/run in a fresh clone), on the extracted core, at each stray capacitance of the rows. C_normal and C_test include s. The DC figures are means over the step 3 reading, from 1 ms after the hold.
 
 | Corner | s (pF) | C_normal (fF) | C_test (fF) | C_test - C_normal (fF) | G_normal (nS) | G_test (nS) | \|Y\|bound (nS) | C_normal,cal (fF) | ratio,cal | DC of IN (mV) | DC of OUT (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
