@@ -34,8 +34,9 @@ XMF2 OUT FA FA FA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1176 as=0.126 pd=1
 * PR_IN
 * Smallest junctions on IN, because they are the one input capacitance not bootstrapped.
 * lvt elements return the 70 C leakage of IN's junctions at tt, where regular ones let IN
-* run away. At L = 20 um the stack's 0.13 nS at ff_hot about cancels the well-drive lag
-* conductance, and the 1 nF electrode puts its corner far below 1 Hz.
+* run away. At L = 20 um the 1 nF electrode puts the stack's corner far below 1 Hz. With
+* the bodies on VREF the channels load IN at ff_hot, where the net input conductance is
+* +0.11 nS and |Zin| 3.26 GOhm on the extracted core (run of .ci/run at 4673584).
 * Both wells sit on VREF, as S_in's does. A midpoint well leaks about 200 fA at 70 C,
 * which only the current-limited direction of an element could feed, and IN ran away.
 XMI1 IN IA IA VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1176 as=0.0588 pd=1.4 ps=0.7 ; lvt, 6 fS to 260 pS an element over the corners
