@@ -29,6 +29,12 @@ COMMITS_SEARCHED = 200
 # places the whole amplifier, which the configuration simulates from its extracted layout.
 SCHEMATIC_BENCHES = {"a1_loop", "a2_loop", "bcn_loop", "noise_shares", "window", "pr"}
 
+# The condition that a bench sets for every row it gives, beyond the corner table.
+BENCH_CONDITIONS = {
+    "psrr": "IBIAS from an ideal current source with nothing else on the pin; capacitance on the IBIAS pin lowers "
+            "the rejection at ss_cold, most at 10 kHz (see the supply rejection curve)",
+}
+
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 DYNAMIC_RANGE_HEADER = ["corner", "amplitude_vpp", "thd_dbc"]
 SUMMARY_HEADER = ["corner", "noise_uvrms", "max_amplitude_mvpp", "dynamic_range_db"]
@@ -566,6 +572,14 @@ def block_diagram(text):
     return section[fences[0]:fences[1] + 1]
 
 
+def power_up(text):
+    """The power-up paragraph under the port table, to which the EN row points."""
+    found = [line for line in readme_section(text, "Ports") if line.startswith("Power-up: ")]
+    if len(found) != 1:
+        raise DatasheetError("README.md's ports section has no single power-up paragraph")
+    return found[0]
+
+
 def port_table(text):
     table = [line for line in readme_section(text, "Ports") if line.startswith("|")]
     if len(table) < 3:
@@ -703,6 +717,7 @@ def characteristic_table(entries, status, pending):
             cells = ["", number(entry.typical), ""]
         else:
             cells = [number(entry.low), number(entry.typical), number(entry.high)]
+        condition = "; ".join(part for part in (condition, BENCH_CONDITIONS.get(row.bench)) if part)
         lines.append("| " + " | ".join([escape(sentence(row.about)), escape(condition), *cells,
                                         row.unit, row.limit(), status_text(row, status, pending),
                                         row.source]) + " |")
@@ -796,6 +811,7 @@ def document(context):
              "The specification's operating range, with the bench conditions under which every figure is given. "
              "The electrode is modelled as its series resistance and capacitance between the source and IN.", "",
              *operating_conditions(context["corners"]), "",
+             context["power_up"], "",
              "Every figure is given at the three corners below. Min and max are the least and greatest value over "
              "them, and typ is the value at tt. A row that the specification states at tt alone gives typ only.", "",
              *corner_table(context["corners"]), "",
@@ -854,7 +870,11 @@ def document(context):
               "|Zin| = |V(IN)/I(IN)| with TEST low (normal operation) and TEST high (wells tied to VDD).", "",
               "![Supply rejection against frequency](datasheet_psrr.png)", "",
               "OUT's response to a tone on VDD against its response to the same tone at the electrode source. "
-              "At 0 dB a supply tone would read as an input signal of the same size.", "",
+              "At 0 dB a supply tone would read as an input signal of the same size. IBIAS comes from an ideal "
+              "current source with nothing else on the pin. At ss_cold the enable switch between the IBIAS pin and "
+              "the bias diode (XMPASS) works near saturation, so the pin's voltage follows VDD, and capacitance on "
+              "the pin takes part of the bias current at the tone's frequency and lowers the rejection there, most "
+              "at 10 kHz. No bench of the project places such a capacitance.", "",
               "![Input-referred noise density](datasheet_noise.png)", "",
               "Input-referred noise density with the electrode resistor noiseless. It holds the kit's .noise "
               "and the thermal noise of the pseudo-resistors from their conductance at the corner, as the noise "
@@ -952,7 +972,7 @@ def build(run, model, out, root=ROOT):
                "pending": pending, "summary": summary, "baseline": baseline, "reset": reset_text(values),
                "range": input_range_lines(values),
                "diagram": block_diagram(readme),
-               "ports": port_table(readme)}
+               "ports": port_table(readme), "power_up": power_up(readme)}
     text = document(context)
 
     out.mkdir(parents=True, exist_ok=True)

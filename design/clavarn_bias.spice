@@ -13,7 +13,7 @@ XMTSIN testi testb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=
 XMTSIP testi testb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.56 as=0.56 pd=4.56 ps=4.56 ; logic unit
 
 * BIAS REFERENCE
-XMPASS IBIAS eni NBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; triode, under 15 mV at 1 uA
+XMPASS IBIAS eni NBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; enable switch, triode at 1 uA at tt and ff_hot but near saturation at ss_cold, where the IBIAS pin follows VDD
 XMNDIO NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.12 as=1.12 pd=8.56 ps=8.56 ; NMOS 1 uA unit, long for low flicker
 XMNOFF NBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; only holds a gate line
 XMIOFF IBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.28 as=0.28 pd=2.56 ps=2.56 ; sinks the bench current in a few mV

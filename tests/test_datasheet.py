@@ -258,3 +258,23 @@ def test_input_range_table_says_where_the_run_ends():
     lines = input_range_lines(overload_values("as written"))
     assert "| tt | at least 600 | 450 |" in lines
     assert "| ff_hot | at least 600 | 350 |" in lines
+
+
+# PINS AND CONDITIONS
+
+def test_power_up_comes_from_the_readme_ports_section():
+    from clavarn.datasheet import power_up
+    text = (ROOT / "README.md").read_text()
+    assert power_up(text).startswith("Power-up: hold EN low until VDD has settled")
+    with pytest.raises(DatasheetError, match="power-up"):
+        power_up(text.replace("Power-up: ", "Power up "))
+
+
+def test_supply_rejection_rows_carry_the_bench_condition():
+    from clavarn.datasheet import Characteristic, characteristic_table
+    rows = [Row("psrr_10k", "psrr.psrr_10k_db", "rejection at 10 kHz", "dB", high=0.0, stretch=True),
+            Row("zin_1k", "zin.zin_gohm", "|Zin| at 1 kHz", "GOhm", low=1.0, locked=True)]
+    entries = [Characteristic(row, "", 1.0, 1.0, 1.0) for row in rows]
+    lines = characteristic_table(entries, {"psrr_10k": "pass", "zin_1k": "pass"}, {})
+    assert "IBIAS from an ideal current source" in lines[2]
+    assert "ideal current source" not in lines[3]
