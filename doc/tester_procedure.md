@@ -62,7 +62,7 @@ The relay contact closed gives the direct path and keeps Cs discharged. Opened, 
 
 ## Sequence
 
-IN has no DC path but PR_in, which needs seconds to days to move it. A relay change is neither an EN nor a TEST edge, so no settle window follows it, and IN keeps whatever charge the change left on it. After every relay change the tester therefore takes EN low for at least 1 us, which starts a settle window when EN rises again. In the window S_in shorts IN to VREF, so every window ends with IN at VREF. A TEST edge while enabled starts a window as well.
+EN is held low while VDD comes up, and step 1 raises it only once VDD has settled within 1.62 to 1.98 V: with EN high while VDD ramps slowly the settle window can end before the amplifier is biased, and OUT can then stay at a rail until EN is taken low again (the datasheet, Operating conditions). IN has no DC path but PR_in, which needs seconds to days to move it. A relay change is neither an EN nor a TEST edge, so no settle window follows it, and IN keeps whatever charge the change left on it. After every relay change the tester therefore takes EN low for at least 1 us, which starts a settle window when EN rises again. In the window S_in shorts IN to VREF, so every window ends with IN at VREF. A TEST edge while enabled starts a window as well.
 
 Cs keeps whatever the source holds at the instant the window ends. A tone running through a window end would leave up to 4.9 mV on IN and 49 mV at OUT, for minutes. The source is therefore held at its DC level from each EN or TEST edge until 150 us after it. That is half as long again as the longest window the specification allows (100 us), and on the extracted core the windows end 58 to 98 us after their edge over the corners and crossings. Each reading starts 1 ms after the hold ends, and lasts two whole tone periods.
 
