@@ -167,7 +167,7 @@ The drawn core was rerun with cases that its benches did not make (LR1 to LR7), 
      - low
      - No supply-rejection figure.
      - psrr bench, reported rows and a datasheet curve.
-     - Stretch rows psrr_100, psrr_1k and psrr_10k: -59.4 to -58.3 dB at the three corners (OUT moves by about -39 dB of a VDD tone).
+     - Stretch rows psrr_100, psrr_1k and psrr_10k, with IBIAS from an ideal current source alone: -59.71 to -58.62 dB at the three corners (``signoff run signoff/clavarn.toml`` at commit 34a4fda, extracted core). No bench places capacitance on the IBIAS pin, which lowers the rejection at ss_cold.
    * - LR7
      - medium
      - ``make typical`` stopped in a fresh clone.
@@ -253,3 +253,8 @@ The revised plan's review (MR2 to MR4) was worked through on the drawn core befo
      - The screen passed a part on C_test - C_normal of 300 fF, while |Zin| falls below 1 GOhm once C_normal passes 159.2 fF, and a well drive that lags at 1 kHz passes through its conductance alone.
      - The difference limit is 530 fF, between the largest C_test at any corner and crossing less 159.2 fF (514.9 fF) and the least good difference (545.9 fF). The tester also fits each reading's phase, takes the admittance at IN from the complex ratio of the readings, and screens a bound of \|Y\| at 1 kHz that needs no calibration at 0.92 nS. doc/tester_procedure.md gives both derivations and the reading errors that they allow.
      - Rows tester_difference (554.2 to 639.3 fF) and tester_admittance (0.386 to 0.761 nS), at three stray capacitances. The planted fault weak_well_drive (C_BW typed 300 x 300 um, the well drive's pole below 1 kHz, |Zin| 0.29 GOhm at tt) fails both rows at every corner and stray. No planted case yet lies between the old and the new limits.
+   * - PU1
+     - medium
+     - EN tied high on a slow VDD ramp ended the window before biasing, leaving OUT at a rail.
+     - Hold EN low until VDD settles (pins, power-up, tester sequence).
+     - No bench ramps VDD; not run.

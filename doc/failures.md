@@ -279,3 +279,7 @@ We tried to give INN its own-leakage rows back by making PR_fb's devices lvt, fi
 - With the OUT half of PR_fb lvt and 2 um long, FA's well current cost INN under 0.6 mV, but a negative step of 10 ms left OUT - IN 9.7 mV off at tt and 720 mV at ff_hot. While OUT sits at the low rail the lvt half passes its off current from FA to OUT, and INN supplies it. At 10 um tt came to 0.45 mV, but the weaker half then left INN 7.3 mV below OUT at ss, 1.98 V, 70 C. The half is now 5 um long, which gives 2.7 mV at tt and -3.1 mV there. At ff_hot the negative steps still leave hundreds of mV, and the row stands out of reach there (signoff/records/overload_out_in).
 - Two regular halves met the overload row, but FA's well current then reached FA only through XMF2's drain junction, and INN settled 15 mV below OUT at ff_hot, which dc_inn and reset_follow refuse. Shorter or wider regular halves (0.42/1, 1/2) did not help, since a regular pfet's current at zero gate drive at 70 C hardly grows with W or a shorter L, and the well grows with the device.
 - Moving S_set's INN-side device into FA's well, so that its junction on INN follows FA rather than VREF, kept the overload row with regular halves, but FA's larger well took dc_inn to -5.2 mV at tt and -17.7 mV at ff_hot. It is kept only as a record.
+
+## EN tied high while VDD ramps
+
+With EN tied to VDD and VDD ramping over milliseconds, the settle window ended before A1 and the bias block were biased, S_set released INN far from IN, and OUT stayed at a rail until EN was taken low. The timer is fed from the buffered EN, which follows VDD while EN is high, and every bench of the project starts at full supply, so none showed it. The specification sets no supply ramp, and EN raised once VDD has settled meets every row, so the circuit stays. The README's ports, the datasheet's operating conditions and the tester procedure's sequence say to hold EN low until VDD has settled. No bench of the project ramps VDD, so this case has no run here.
