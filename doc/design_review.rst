@@ -157,7 +157,7 @@ The drawn core was rerun with cases that its benches did not make (LR1 to LR7), 
      - medium
      - The stress rows inject the 70 C leakage at every corner, 4,800 times what exists at 0 C.
      - New rows inject at the corner's own temperature (inject_own bench, the current computed in the deck from ``temper`` by the same law as python3 -m clavarn.leakage).
-     - Rows own_in_*: ten times Is into IN moves IN by 2.6 to 14.7 mV, |Zin| 4.99 GOhm or more, every row met. Rows own_inn_* and own_x_*: |Zin|, net capacitance, gain and V_D - VS met; own_inn_dc and own_x_dc miss (-631.8 and -293.3 mV at ff_hot, -236.7 and -103.9 mV at tt) and are pending with three recorded attempts.
+     - Rows own_in_*: ten times Is into IN moves IN by 2.6 to 14.7 mV, \|Zin\| 4.99 GOhm or more, every row met. Rows own_inn_* and own_x_*: \|Zin\|, net capacitance, gain and V_D - VS met; own_inn_dc and own_x_dc miss (-631.8 and -293.3 mV at ff_hot, -236.7 and -103.9 mV at tt) and are pending with three recorded attempts.
    * - LR5
      - low
      - The high-pass corner spans 0.04 mHz to 0.13 Hz and no row or datasheet entry gave it or a way to restore the baseline.
@@ -247,12 +247,12 @@ The revised plan's review (MR2 to MR4) was worked through on the drawn core befo
      - medium
      - The n-well of each pseudo-resistor midpoint leaked to the substrate in no netlist. By the kit's n-well diode card PR_in's wells leaked 201 fA each at 70 C and IN ran away at ss, 1.98 V, 70 C (-567 mV, 0.098 GOhm), and PR_fb's and PR_a2's wells put INN and X 8.8 mV below OUT and V_D at ff_hot.
      - make layout writes design/clavarn_wells.spice, one current source for each floating well that follows ngspice's diode law for the kit's card with the drawn area and perimeter, and every bench that places the core or its blocks includes it by node name (signoff rewrites the names to the extracted ones). Magic extracts each well's capacitance but no diode, so the junctions carry none. PR_in's bodies sit on VREF, so PR_in has no floating well. The AOUT half of PR_a2 and the OUT half of PR_fb are lvt, so the driven node feeds the midpoint well. clavarn.leakage lists the wells.
-     - Rows dc_in, dc_inn and dc_x at tt and ff_hot: within 0.062 mV, and 0.78 mV in the 30 samples at tt. enable_dc rows, dc_sweep (one crossing on each node at the three corners and in the 30 samples at tt) and the own_in rows hold. At ss, 1.98 V, 70 C with high passives (``signoff sim benches/crossings.toml zin enable_dc dc_sweep inject_own --corner ss_hot_high_vdd --samples 0`` at a5c1590) IN holds: IN -0.0001 mV, INN -3.10 mV and X -0.63 mV at the operating point, |Zin| 5.21 GOhm, one crossing on each node, and the enable_dc rows within 0.55 mV. Ten times Is drawn out of IN still runs IN away there (own_in_zin 0.048 GOhm), as at ss, 1.62 V, 70 C before. The bodies on VREF let PR_in's channel load IN at ff_hot, so |Zin| there fell from 4.96 to 3.26 GOhm (the 1 GOhm row holds; the 5 GOhm stretch row is judged at tt, 5.64 GOhm).
+     - Rows dc_in, dc_inn and dc_x at tt and ff_hot: within 0.062 mV, and 0.78 mV in the 30 samples at tt. enable_dc rows, dc_sweep (one crossing on each node at the three corners and in the 30 samples at tt) and the own_in rows hold. At ss, 1.98 V, 70 C with high passives (``signoff sim benches/crossings.toml zin enable_dc dc_sweep inject_own --corner ss_hot_high_vdd --samples 0`` at a5c1590) IN holds: IN -0.0001 mV, INN -3.10 mV and X -0.63 mV at the operating point, \|Zin\| 5.21 GOhm, one crossing on each node, and the enable_dc rows within 0.55 mV. Ten times Is drawn out of IN still runs IN away there (own_in_zin 0.048 GOhm), as at ss, 1.62 V, 70 C before. The bodies on VREF let PR_in's channel load IN at ff_hot, so \|Zin\| there fell from 4.96 to 3.26 GOhm (the 1 GOhm row holds; the 5 GOhm stretch row is judged at tt, 5.64 GOhm).
    * - MR4
      - medium
-     - The screen passed a part on C_test - C_normal of 300 fF, while |Zin| falls below 1 GOhm once C_normal passes 159.2 fF, and a well drive that lags at 1 kHz passes through its conductance alone.
+     - The screen passed a part on C_test - C_normal of 300 fF, while \|Zin\| falls below 1 GOhm once C_normal passes 159.2 fF, and a well drive that lags at 1 kHz passes through its conductance alone.
      - The difference limit is 530 fF, between the largest C_test at any corner and crossing less 159.2 fF (514.9 fF) and the least good difference (545.9 fF). The tester also fits each reading's phase, takes the admittance at IN from the complex ratio of the readings, and screens a bound of \|Y\| at 1 kHz that needs no calibration at 0.92 nS. doc/tester_procedure.md gives both derivations and the reading errors that they allow.
-     - Rows tester_difference (554.2 to 639.3 fF) and tester_admittance (0.386 to 0.761 nS), at three stray capacitances. The planted fault weak_well_drive (C_BW typed 300 x 300 um, the well drive's pole below 1 kHz, |Zin| 0.29 GOhm at tt) fails both rows at every corner and stray. No planted case yet lies between the old and the new limits.
+     - Rows tester_difference (554.2 to 639.3 fF) and tester_admittance (0.386 to 0.761 nS), at three stray capacitances. The planted fault weak_well_drive (C_BW typed 300 x 300 um, the well drive's pole below 1 kHz, \|Zin\| 0.29 GOhm at tt) fails both rows at every corner and stray. No planted case yet lies between the old and the new limits.
    * - PU1
      - medium
      - EN tied high on a slow VDD ramp ended the window before biasing, leaving OUT at a rail.
