@@ -282,4 +282,4 @@ We tried to give INN its own-leakage rows back by making PR_fb's devices lvt, fi
 
 ## EN tied high while VDD ramps
 
-With EN tied to VDD and VDD ramping over milliseconds, the settle window ended before A1 and the bias block were biased, S_set released INN far from IN, and OUT stayed at a rail until EN was taken low. The timer is fed from the buffered EN, which follows VDD while EN is high, and every bench of the project starts at full supply, so none showed it. The specification sets no supply ramp, and EN raised once VDD has settled meets every row, so the circuit stays. The README's ports, the datasheet's operating conditions and the tester procedure's sequence say to hold EN low until VDD has settled. No bench of the project ramps VDD, so this case has no run here.
+In a case outside the project's benches (extracted core, EN tied to VDD through 1 kOhm, VDD ramping from 0 V over milliseconds), the settle window ended before A1 and the bias block were biased, S_set released INN far from IN, and OUT stayed at a rail until EN was taken low. The timer is fed from the buffered EN, which follows VDD while EN is high, and every bench of the project starts at full supply, so none showed it. The specification sets no supply ramp, and EN raised once VDD has settled meets every row, so the circuit stays. The README's ports, the datasheet's operating conditions and the tester procedure's sequence say to hold EN low until VDD has settled. No bench of the project ramps VDD, and the case was not rerun here.
